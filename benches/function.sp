@@ -1,0 +1,30 @@
+* function: whole oscillator at its default trim code
+.include ../cells/brc_top.sp
+.include surround.inc
+
+vdd1 vdd 0 {vdd}
+vhub vhub 0 {vdd}
+von on 0 1
+xib vhub ibx on bench_ibias
+vib ibx ibias 0
+venb enb_in 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+xen en enb_in vdd 0 sg13g2_inv_1
+
+* default code 6
+xt0 t0 vdd 0 sg13g2_tielo
+xt1 t1 vdd 0 sg13g2_tiehi
+xt2 t2 vdd 0 sg13g2_tiehi
+xt3 t3 vdd 0 sg13g2_tielo
+
+xdut vdd 0 en ibias t0 t1 t2 t3 clk brc_top
+cl clk 0 50f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(clk) v(en) i(vdd1) i(vib)
+tran 20p 115n
+wrdata wave.txt v(clk) v(en) i(vdd1) i(vib)
+.endc
+.end

@@ -1,0 +1,151 @@
+import argparse
+import sys
+
+import numpy as np
+
+from brc import measure, sim
+from brc.sim import DEFAULT_CODE, TARGET_HZ, Setup
+
+RUN_NS = 125e-9
+SUPPLIES = (1.08, 1.14, 1.20, 1.26, 1.32)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def frequency(setup, code, supply, tag, temp=None):
+    data = sim.run(setup.folder / tag, sim.deck(setup, code=code, supply=supply, stop=RUN_NS, temp=temp, title=f"{tag} code {code}"))
+    return sim.clock(data, supply)
+
+
+def nearest_code(setup, supply, temp=None):
+    """Binary search for the code whose frequency is nearest the target; frequency rises with the code."""
+    found = {}
+
+    def at(code):
+        if code not in found:
+            found[code] = frequency(setup, code, supply, f"search_{code:02d}", temp)["freq"]
+        return found[code]
+
+    low, high = 0, 15
+    if at(low) >= TARGET_HZ:
+        return low, found
+    if at(high) <= TARGET_HZ:
+        return high, found
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) < TARGET_HZ:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda code: abs(at(code) - TARGET_HZ))
+    return best, found
+
+
+def trim(setup):
+    frequencies = []
+    for code in range(16):
+        figures = frequency(setup, code, setup.supply, f"code_{code:02d}")
+        frequencies.append(figures["freq"])
+        show("freq_mhz", figures["freq"] / 1e6)
+        show("duty_pct", figures["duty"])
+        show("swing_pct", figures["swing"])
+    code, error = measure.nearest_error_pct(frequencies, TARGET_HZ)
+    show("nearest_code", code)
+    show("error_pct", error)
+    for step in measure.largest_step_pct(frequencies):
+        show("step_pct", step)
+
+
+def supply(setup):
+    code, found = nearest_code(setup, 1.2)
+    nominal = found[code]
+    show("code", code)
+    show("nominal_mhz", nominal / 1e6)
+    for volts in SUPPLIES:
+        if volts == 1.2:
+            continue
+        value = frequency(setup, code, volts, f"supply_{volts:.2f}")["freq"]
+        show("freq_mhz", value / 1e6)
+        show("deviation_pct", abs(value / nominal - 1) * 100)
+
+
+def drift(setup):
+    code, found = nearest_code(setup, setup.supply, setup.temp)
+    nominal = found[code]
+    show("code", code)
+    show("nominal_mhz", nominal / 1e6)
+    worst = 0.0
+    for temp in (0, 85):
+        value = frequency(setup, code, setup.supply, f"temp_{temp}", temp)["freq"]
+        show("freq_mhz", value / 1e6)
+        worst = max(worst, abs(value / nominal - 1) * 100)
+    show("drift_pct", worst)
+
+
+def _reference(setup):
+    """A run with en held high: the clock period and the edges that the disable runs are timed against."""
+    probes = ("v(clk)", "v(en)", "v(xdut.n1)", "v(xdut.xcore.n3)")
+    data = sim.run(setup.folder / "reference", sim.deck(setup, code=DEFAULT_CODE, supply=setup.supply, stop=75e-9, probes=probes))
+    time, half = data["time"], setup.supply / 2
+    cycles = measure.periods(time, measure.column(data, "v(clk)"), setup.supply, 45e-9)
+    if len(cycles) < 4:
+        raise measure.MeasureError(f"{len(cycles)} clock periods after 45 ns, need at least 4")
+    rise, _ = cycles[0]
+    period = float(np.mean([length for _, length in cycles]))
+    n3 = measure.crossings(time, measure.column(data, "v(xdut.xcore.n3)"), half, "rise")
+    n3 = n3[n3 > rise]
+    if len(n3) == 0:
+        raise measure.MeasureError("n3 never rises after the reference edge")
+    return rise, period, float(n3[0])
+
+
+def _disable_run(setup, tag, fall, period):
+    data = sim.run(setup.folder / tag, sim.deck(setup, code=DEFAULT_CODE, supply=setup.supply, stop=fall + 5 * period,
+                                                en_fall=fall, title=f"disable at {fall * 1e9:.4f} ns"))
+    time, clk = data["time"], measure.column(data, "v(clk)")
+    pulses = measure.high_pulses(time, clk, setup.supply, 45e-9, time[-1])
+    if not pulses:
+        raise measure.MeasureError(f"{tag}: no clock pulse after 45 ns")
+    shortest = min(width for _, width in pulses)
+    falls = measure.crossings(time, clk, setup.supply / 2, "fall")
+    rises = measure.crossings(time, clk, setup.supply / 2, "rise")
+    if clk[-1] > setup.supply / 2 or (len(rises) and rises[-1] > falls[-1]):
+        raise measure.MeasureError(f"{tag}: clk is still high at the end of the run")
+    show("high_pct", shortest / period * 100)
+    show("stop_periods", (falls[-1] - fall) / period)
+
+
+def disable(setup):
+    rise, period, _ = _reference(setup)
+    show("period_ns", period * 1e9)
+    start = rise + 2 * period
+    for phase in range(8):
+        _disable_run(setup, f"phase_{phase}", start + phase * period / 8, period)
+
+
+def disable_fine(setup):
+    """en falls in 30 ps steps around the edge of n3 that closes the reset window of the enable latch."""
+    rise, period, closing = _reference(setup)
+    show("period_ns", period * 1e9)
+    for step in range(-5, 6):
+        offset = step * 30e-12
+        _disable_run(setup, f"offset_{step + 5:02d}", closing + 2 * period + offset, period)
+
+
+def main(argv=None):
+    benches = {"trim": trim, "supply": supply, "drift": drift, "disable": disable, "disable_fine": disable_fine}
+    parser = argparse.ArgumentParser(prog="python3 -m brc.benches")
+    parser.add_argument("bench", choices=sorted(benches))
+    arguments = parser.parse_args(argv)
+    try:
+        benches[arguments.bench](Setup.from_signoff())
+    except (sim.SimError, measure.MeasureError) as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

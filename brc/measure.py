@@ -1,0 +1,200 @@
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    names = lines[0]
+    if names[0].lower() != "time":
+        raise MeasureError(f"{path}: header must start with 'time', found '{names[0]}'")
+    if len({name.lower() for name in names}) != len(names):
+        raise MeasureError(f"{path}: repeated name in header")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}: row {number} has {len(fields)} columns, header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}: row {number} holds a value that is not a number") from None
+        if not np.all(np.isfinite(row)):
+            raise MeasureError(f"{path}: row {number} holds NaN or inf")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, need at least 2")
+
+    table = np.array(rows)
+    # ngspice repeats a time point at a breakpoint, so only a decrease is an error
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        number = int(np.argmax(step < 0)) + 3
+        raise MeasureError(f"{path}: time decreases at row {number}")
+
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def column(data, name):
+    if name in data:
+        return data[name]
+    matches = [key for key in data if key.lower() == name.lower()]
+    if len(matches) != 1:
+        raise MeasureError(f"no column '{name}'")
+    return data[matches[0]]
+
+
+def _array(name, values):
+    array = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or inf")
+    return array
+
+
+def _number(name, value):
+    value = float(value)
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is NaN or inf")
+    return value
+
+
+def _signal(time, values):
+    time = _array("time", time)
+    values = _array("signal", values)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasureError(f"time has shape {time.shape}, signal has shape {values.shape}")
+    return time, values
+
+
+def crossings(time, values, level, edge):
+    time, values = _signal(time, values)
+    above = values >= _number("level", level)
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    elif edge == "fall":
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(time, clk, vdd, start):
+    rises = crossings(time, clk, _number("vdd", vdd) / 2, "rise")
+    rises = rises[rises >= _number("start", start)]
+    return list(zip(rises[:-1].tolist(), np.diff(rises).tolist()))
+
+
+def _cycle_edges(time, clk, vdd, t_enable, window_start, min_cycles):
+    opening = _number("t_enable", t_enable) + _number("window_start", window_start)
+    rises = crossings(time, clk, _number("vdd", vdd) / 2, "rise")
+    rises = rises[rises >= opening]
+    count = max(len(rises) - 1, 0)
+    if count < min_cycles:
+        raise MeasureError(
+            f"{count} whole cycles in the window from {opening * 1e9:.3f} ns, "
+            f"need at least {min_cycles}")
+    return rises
+
+
+def frequency(time, clk, vdd, t_enable, window_start=45e-9, min_cycles=10):
+    rises = _cycle_edges(time, clk, vdd, t_enable, window_start, min_cycles)
+    return float((len(rises) - 1) / (rises[-1] - rises[0]))
+
+
+def duty(time, clk, vdd, t_enable, window_start=45e-9, min_cycles=10):
+    rises = _cycle_edges(time, clk, vdd, t_enable, window_start, min_cycles)
+    falls = crossings(time, clk, vdd / 2, "fall")
+    falls = falls[np.searchsorted(falls, rises[:-1])]
+    return float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]) * 100)
+
+
+def swing(time, clk, vdd, t_enable, window_start=45e-9, min_cycles=10):
+    rises = _cycle_edges(time, clk, vdd, t_enable, window_start, min_cycles)
+    time, clk = _signal(time, clk)
+    bounds = np.searchsorted(time, rises)
+    cycles = [clk[first:last + 1] for first, last in zip(bounds[:-1], bounds[1:])]
+    highs = np.mean([cycle.max() for cycle in cycles])
+    lows = np.mean([cycle.min() for cycle in cycles])
+    return float((highs - lows) / vdd * 100)
+
+
+def enable_time(time, en, vdd):
+    rises = crossings(time, en, _number("vdd", vdd) / 2, "rise")
+    if len(rises) == 0:
+        raise MeasureError("enable never rises through vdd/2")
+    return float(rises[0])
+
+
+def settle_time(time, clk, vdd, t_enable, tolerance=0.05, final_cycles=5):
+    cycles = periods(time, clk, vdd, t_enable)
+    if len(cycles) < final_cycles + 2:
+        raise MeasureError(f"{len(cycles)} periods after enable, need at least {final_cycles + 2}")
+
+    edges, lengths = np.array(cycles).T
+    final = np.mean(lengths[-final_cycles:])
+    outside = np.flatnonzero(np.abs(lengths - final) > tolerance * final)
+    first = outside[-1] + 1 if len(outside) else 0
+    if first == len(lengths):
+        raise MeasureError("last period is outside the tolerance of the final period")
+    return float(edges[first] - t_enable)
+
+
+def high_pulses(time, clk, vdd, start, stop):
+    """Rise time and width of every high pulse rising in [start, stop], except one still high at the end of the data."""
+    rises = crossings(time, clk, _number("vdd", vdd) / 2, "rise")
+    falls = crossings(time, clk, vdd / 2, "fall")
+    rises = rises[(rises >= _number("start", start)) & (rises <= _number("stop", stop))]
+    after = np.searchsorted(falls, rises)
+    return [(float(rise), float(falls[index] - rise))
+            for rise, index in zip(rises, after) if index < len(falls)]
+
+
+def mean_current(time, current, start, stop):
+    time, current = _signal(time, current)
+    start, stop = _number("start", start), _number("stop", stop)
+    if start < time[0] or stop > time[-1] or start >= stop:
+        raise MeasureError(
+            f"window {start:.4g} s to {stop:.4g} s lies outside the data "
+            f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{np.count_nonzero(inside)} points in the window, need at least 2")
+
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, current)], current[inside],
+                              [np.interp(stop, time, current)]))
+    return -float(np.trapezoid(samples, points)) / (stop - start)
+
+
+def largest_step_pct(frequencies):
+    values = _array("frequencies", frequencies)
+    if np.any(values <= 0):
+        raise MeasureError("frequencies must be positive")
+    return (np.abs(np.diff(values)) / np.minimum(values[:-1], values[1:]) * 100).tolist()
+
+
+def nearest_error_pct(frequencies, target):
+    values = _array("frequencies", frequencies)
+    target = _number("target", target)
+    if len(values) == 0 or target <= 0:
+        raise MeasureError("need at least one frequency and a positive target")
+    errors = np.abs(values - target) / target * 100
+    code = int(np.argmin(errors))
+    return code, float(errors[code])

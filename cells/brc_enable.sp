@@ -1,0 +1,42 @@
+* brc_enable: enable latch, set by en at once, reset only inside the n1 high and n3 low window
+
+.subckt brc_enable vdd vss en n1 n3 enq enqb
+XNEB enb en vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPEB enb en vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XN3B n3b n3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; smallest, loads n3 with under 1 fF
+XP3B n3b n3 vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
+
+* reset window, x low while en is low, n1 high and n3 low
+XNX1 x enb xa vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNX2 xa n1 xb vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNX3 xb n3b vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPX1 x enb vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
+XPX2 x n1 vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
+XPX3 x n3b vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
+
+* forced reset
+* d falls slowly once en is low, so a ring stalled with n1 low is still parked after tens of ns
+XPD d enb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1   ; recharges d at once when en rises
+XND d enb vss vss sg13_lv_nmos w=0.15u l=8.00u ng=1   ; weak, needs no ibias
+XCD d vss cap_cmim w=6.0u l=6.0u                       ; 54 fF, sets the delay with XND
+XNDB db d vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPDB db d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XNDD dd db vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPDD dd db vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+
+* latch, qb = not(en or q and x and dd)
+XNS qb en vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNH1 qb enq ha vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNH2 ha x hb vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNH3 hb dd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPS pa en vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XPH1 qb enq pa vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XPH2 qb x pa vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XPH3 qb dd pa vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+
+* outputs
+XNQ enq qb vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
+XPQ enq qb vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
+XNQB enqb enq vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
+XPQB enqb enq vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
+.ends brc_enable

@@ -1,0 +1,229 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from brc.measure import (
+    MeasureError, column, duty, enable_time, frequency, high_pulses, largest_step_pct, load,
+    mean_current, nearest_error_pct, periods, settle_time, swing)
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+EDGE = 50e-12
+STEP = 5e-12
+
+
+def write_text(name, text):
+    CASES.mkdir(exist_ok=True)
+    path = CASES / name
+    path.write_text(text)
+    return path
+
+
+def write(name, columns):
+    names = list(columns)
+    table = np.column_stack([columns[key] for key in names])
+    lines = [" " + "".join(f"{key:<18}" for key in names)]
+    lines += [" " + "  ".join(f"{value:.10e}" for value in row) for row in table]
+    return write_text(name, "\n".join(lines) + "\n")
+
+
+def pulse_wave(pulses, stop):
+    corner_times, corner_levels = [0.0], [0.0]
+    for rise, width in pulses:
+        corner_times += [rise - EDGE / 2, rise + EDGE / 2, rise + width - EDGE / 2, rise + width + EDGE / 2]
+        corner_levels += [0.0, VDD, VDD, 0.0]
+    time = np.linspace(0.0, stop, round(stop / STEP) + 1)
+    return time, np.interp(time, corner_times, corner_levels)
+
+
+def clock_case(name, pulses, stop, t_enable=10e-9):
+    time, clk = pulse_wave(pulses, stop)
+    en = np.interp(time, [0.0, t_enable - EDGE / 2, t_enable + EDGE / 2], [0.0, 0.0, VDD])
+    data = load(write(name, {"time": time, "v(clk)": clk, "v(en)": en}))
+    return data["time"], column(data, "v(clk)"), enable_time(data["time"], column(data, "V(EN)"), VDD)
+
+
+def square_pulses(freq, high_fraction, first, stop):
+    period = 1 / freq
+    count = int((stop - first) / period) + 1
+    return [(first + k * period, high_fraction * period) for k in range(count)]
+
+
+def pulses_from_periods(first, lengths):
+    rises = first + np.concatenate(([0.0], np.cumsum(lengths)))
+    return [(rise, 2.5e-9) for rise in rises]
+
+
+# clock measurements
+
+@pytest.mark.parametrize("freq", [200e6, 100e6])
+def test_square_wave(freq):
+    stop = 200e-9
+    time, clk, t_enable = clock_case(f"square_{freq / 1e6:.0f}.txt", square_pulses(freq, 0.4, 12.3e-9, stop), stop)
+
+    assert t_enable == pytest.approx(10e-9, abs=1e-12)
+    assert frequency(time, clk, VDD, t_enable) == pytest.approx(freq, rel=1e-3)
+    assert duty(time, clk, VDD, t_enable) == pytest.approx(40, abs=0.5)
+    assert swing(time, clk, VDD, t_enable) == pytest.approx(100, rel=0.01)
+
+
+def test_periods_after_start():
+    stop = 60e-9
+    time, clk, _ = clock_case("periods.txt", square_pulses(200e6, 0.4, 12.3e-9, stop), stop)
+    cycles = periods(time, clk, VDD, 40e-9)
+
+    assert cycles[0][0] == pytest.approx(42.3e-9, abs=1e-12)
+    assert len(cycles) == 3
+    assert all(length == pytest.approx(5e-9, abs=1e-12) for _, length in cycles)
+
+
+def test_too_few_cycles():
+    stop = 160e-9
+    time, clk, t_enable = clock_case("few_cycles.txt", square_pulses(100e6, 0.4, 12.3e-9, stop), stop)
+
+    with pytest.raises(MeasureError, match=r"\b9 whole cycles"):
+        frequency(time, clk, VDD, t_enable)
+    with pytest.raises(MeasureError, match=r"\b9 whole cycles"):
+        duty(time, clk, VDD, t_enable)
+    assert frequency(time, clk, VDD, t_enable, min_cycles=9) == pytest.approx(100e6, rel=1e-3)
+
+
+def test_settle_time_decaying_period():
+    lengths = np.array([8.0, 7.0, 6.0, 5.5, 5.2, 5.1] + [5.0] * 20) * 1e-9
+    pulses = pulses_from_periods(12e-9, lengths)
+    time, clk, t_enable = clock_case("settle.txt", pulses, pulses[-1][0] + 4e-9)
+
+    assert settle_time(time, clk, VDD, t_enable) == pytest.approx(28.5e-9, abs=0.1e-9)
+    assert settle_time(time, clk, VDD, t_enable, tolerance=0.01) == pytest.approx(38.8e-9, abs=0.1e-9)
+
+
+def test_settle_time_already_settled():
+    pulses = pulses_from_periods(12e-9, [5e-9] * 30)
+    time, clk, t_enable = clock_case("settled.txt", pulses, pulses[-1][0] + 4e-9)
+
+    assert settle_time(time, clk, VDD, t_enable) == pytest.approx(2e-9, abs=0.1e-9)
+
+
+def test_settle_time_too_few_periods():
+    pulses = pulses_from_periods(12e-9, [5e-9] * 6)
+    time, clk, t_enable = clock_case("settle_short.txt", pulses, pulses[-1][0] + 4e-9)
+
+    with pytest.raises(MeasureError, match="6 periods"):
+        settle_time(time, clk, VDD, t_enable)
+
+
+@pytest.mark.parametrize("runt", [2, 17])
+def test_high_pulses_runt(runt):
+    pulses = [(12e-9 + k * 5e-9, 0.4e-9 if k == runt else 2.5e-9) for k in range(20)]
+    time, clk, _ = clock_case(f"runt_{runt}.txt", pulses, 120e-9)
+    found = high_pulses(time, clk, VDD, 0.0, 120e-9)
+
+    assert len(found) == len(pulses)
+    for (rise, width), (expected_rise, expected_width) in zip(found, pulses):
+        assert rise == pytest.approx(expected_rise, abs=1e-12)
+        assert width == pytest.approx(expected_width, abs=1e-12)
+    assert min(range(len(found)), key=lambda k: found[k][1]) == runt
+
+
+def test_high_pulses_window_and_open_end():
+    pulses = [(12e-9 + k * 5e-9, 2.5e-9) for k in range(10)]
+    time, clk, _ = clock_case("open_end.txt", pulses, pulses[-1][0] + 1e-9)
+
+    assert [rise for rise, _ in high_pulses(time, clk, VDD, 21.9e-9, 37.1e-9)] == pytest.approx(
+        [22e-9, 27e-9, 32e-9, 37e-9], abs=1e-12)
+    assert len(high_pulses(time, clk, VDD, 0.0, time[-1])) == 9
+
+
+def test_enable_never_rises():
+    time = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(MeasureError, match="enable"):
+        enable_time(time, np.zeros_like(time), VDD)
+
+
+def test_nan_input():
+    time = np.linspace(0.0, 10e-9, 11)
+    clk = np.zeros_like(time)
+    clk[4] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        periods(time, clk, VDD, 0.0)
+
+
+# supply current
+
+def test_mean_current():
+    time = np.array([0.0, 50e-9, 100e-9, 100e-9, 150e-9, 200e-9])
+    current = np.array([-1e-3, -1e-3, -1e-3, -3e-3, -3e-3, -3e-3])
+    data = load(write("current.txt", {"time": time, "i(vdd1)": current}))
+    time, current = data["time"], column(data, "I(VDD1)")
+
+    assert mean_current(time, current, 0.0, 200e-9) == pytest.approx(2e-3, rel=1e-9)
+    assert mean_current(time, current, 25e-9, 175e-9) == pytest.approx(2e-3, rel=1e-9)
+    assert mean_current(time, current, 0.0, 150e-9) == pytest.approx(5e-3 / 3, rel=1e-9)
+    assert mean_current(time, -current, 0.0, 150e-9) == pytest.approx(-5e-3 / 3, rel=1e-9)
+
+    with pytest.raises(MeasureError, match="outside"):
+        mean_current(time, current, 150e-9, 250e-9)
+    with pytest.raises(MeasureError, match="points"):
+        mean_current(time, current, 10e-9, 20e-9)
+
+
+# trim tables
+
+def test_largest_step_pct():
+    ascending = [180e6, 185e6, 190e6, 210e6, 214e6]
+    expected = [5 / 180 * 100, 5 / 185 * 100, 20 / 190 * 100, 4 / 210 * 100]
+
+    assert largest_step_pct(ascending) == pytest.approx(expected, rel=1e-9)
+    assert largest_step_pct(ascending[::-1]) == pytest.approx(expected[::-1], rel=1e-9)
+    assert max(largest_step_pct(ascending[::-1])) == pytest.approx(20 / 190 * 100, rel=1e-9)
+
+
+def test_nearest_error_pct():
+    ascending = [190e6, 197e6, 204e6, 215e6]
+    code, error = nearest_error_pct(ascending, 200e6)
+    assert code == 1
+    assert error == pytest.approx(1.5, rel=1e-9)
+
+    code, error = nearest_error_pct(ascending[::-1], 200e6)
+    assert code == 2
+    assert error == pytest.approx(1.5, rel=1e-9)
+
+
+# file loading
+
+GOOD_HEADER = " time              v(a)              i(V1)\n"
+
+
+def test_load_round_trip():
+    path = write_text("good.txt", GOOD_HEADER
+                      + " 0.0000000000e+00  0.0000000000e+00  -1.0000000000e-03\n"
+                      + " 1.0000000000e-09  6.0000000000e-01  -2.0000000000e-03\n"
+                      + " 1.0000000000e-09  6.0000000000e-01  -2.0000000000e-03\n"
+                      + " 2.0000000000e-09  1.2000000000e+00  -3.0000000000e-03\n")
+    data = load(path)
+
+    assert list(data) == ["time", "v(a)", "i(V1)"]
+    assert column(data, "i(v1)") == pytest.approx([-1e-3, -2e-3, -2e-3, -3e-3])
+    assert column(data, "V(A)")[-1] == pytest.approx(1.2)
+    with pytest.raises(MeasureError, match="v\\(b\\)"):
+        column(data, "v(b)")
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("empty.txt", "", "empty"),
+    ("garbled.txt", GOOD_HEADER + " 0.0 0.0 0.0\n 1e-9 high 0.0\n", "not a number"),
+    ("short_row.txt", GOOD_HEADER + " 0.0 0.0 0.0\n 1e-9 0.0\n", "2 columns"),
+    ("no_time.txt", " v(a)  i(V1)\n 0.0 0.0\n 1.0 1.0\n", "time"),
+    ("decreasing.txt", GOOD_HEADER + " 0.0 0.0 0.0\n 2e-9 0.0 0.0\n 1e-9 0.0 0.0\n", "decreases"),
+    ("one_row.txt", GOOD_HEADER + " 0.0 0.0 0.0\n", "1 data rows"),
+    ("nan.txt", GOOD_HEADER + " 0.0 0.0 0.0\n 1e-9 nan 0.0\n", "NaN"),
+])
+def test_load_rejects(name, text, message):
+    with pytest.raises(MeasureError, match=message):
+        load(write_text(name, text))
+
+
+def test_load_missing_file():
+    with pytest.raises(MeasureError, match="no such file"):
+        load(CASES / "missing.txt")

@@ -1,0 +1,172 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from brc import benches, post, sim
+from brc.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.2
+EDGE = 50e-12
+
+
+def write_wave(folder, columns):
+    folder = CASES / folder
+    folder.mkdir(parents=True, exist_ok=True)
+    names = list(columns)
+    table = np.column_stack([columns[key] for key in names])
+    lines = [" " + "".join(f"{key:<22}" for key in names)]
+    lines += [" " + "  ".join(f"{value:.10e}" for value in row) for row in table]
+    (folder / "wave.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def square(time, period, high, first):
+    phase = np.mod(time - first, period)
+    level = np.clip(np.minimum(phase, high - phase) / EDGE + 0.5, 0, 1)
+    return np.where(time < first - EDGE, 0.0, level * VDD)
+
+
+def figures(capsys):
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def test_function_figures(capsys):
+    time = np.arange(0, 115e-9, 5e-12)
+    en = np.where(time > 5e-9, VDD, 0.0)
+    clk = square(time, 5e-9, 2.0e-9, 6e-9)
+    folder = write_wave("post_function", {"time": time, "v(clk)": clk, "v(en)": en,
+                                          "i(vdd1)": np.full_like(time, -80e-6), "i(vib)": np.full_like(time, 10e-6)})
+    post.function(folder, VDD)
+    found = figures(capsys)
+    assert found["freq_mhz"] == [pytest.approx(200, rel=1e-3)]
+    assert found["duty_pct"] == [pytest.approx(40, abs=0.5)]
+    assert found["idd_ua"] == [pytest.approx(90, rel=1e-3)]
+
+
+def test_startup_each_code(capsys):
+    time = np.arange(0, 125e-9, 5e-12)
+    en = np.where(time > 5e-9, VDD, 0.0)
+    slow = square(time, 5e-9, 2.5e-9, 6e-9) * (time > 24e-9)
+    fast = square(time, 4e-9, 2e-9, 6e-9)
+    folder = write_wave("post_startup", {"time": time, "v(clk0)": slow, "v(en0)": en, "v(clk15)": fast, "v(en15)": en})
+    post.startup(folder, VDD)
+    settle = figures(capsys)["settle_ns"]
+    assert settle[0] == pytest.approx(21, abs=0.1)
+    assert settle[1] == pytest.approx(1, abs=0.1)
+
+
+def test_power_reference_counted_in_both_orders(capsys):
+    time = np.arange(0, 115e-9, 5e-12)
+    en = np.where(time > 5e-9, VDD, 0.0)
+    clk = square(time, 5e-9, 2.5e-9, 6e-9)
+    folder = write_wave("post_power", {"time": time, "v(clk0)": clk, "v(en0)": en, "v(clk15)": clk, "v(en15)": en,
+                                       "i(vdd0)": np.full_like(time, -60e-6), "i(vib0)": np.full_like(time, 10e-6),
+                                       "i(vdd15)": np.full_like(time, -95e-6), "i(vib15)": np.full_like(time, 10e-6)})
+    post.power(folder, VDD)
+    assert figures(capsys)["idd_ua"] == [pytest.approx(70, rel=1e-3), pytest.approx(105, rel=1e-3)]
+
+
+def test_power_too_few_cycles():
+    time = np.arange(0, 100e-9, 5e-12)
+    en = np.where(time > 5e-9, VDD, 0.0)
+    clk = square(time, 10e-9, 5e-9, 6e-9)
+    current = np.full_like(time, -1e-6)
+    folder = write_wave("post_power_short", {"time": time, "v(clk0)": clk, "v(en0)": en, "v(clk15)": clk, "v(en15)": en,
+                                             "i(vdd0)": current, "i(vib0)": current, "i(vdd15)": current, "i(vib15)": current})
+    with pytest.raises(MeasureError, match="whole cycles"):
+        post.power(folder, VDD)
+
+
+def test_lockup_reads_each_case(capsys):
+    time = np.linspace(0, 1e-6, 2001)
+    folder = write_wave("post_lockup", {"time": time, "v(clk_ramp)": np.zeros_like(time), "v(clk_late)": np.full_like(time, 1.2),
+                                        "i(vdd_ramp)": np.full_like(time, -20e-9), "i(vib_ramp)": np.zeros_like(time),
+                                        "i(vdd_late)": np.full_like(time, -3e-6), "i(vib_late)": np.zeros_like(time)})
+    post.lockup(folder, VDD)
+    found = figures(capsys)
+    assert found["ipd_na"] == [pytest.approx(20, rel=1e-3), pytest.approx(3000, rel=1e-3)]
+    assert found["clk_pct"] == [pytest.approx(0, abs=1e-6), pytest.approx(100, rel=1e-6)]
+
+
+def test_missing_and_garbled_runs_fail(capsys):
+    missing = CASES / "post_missing"
+    missing.mkdir(parents=True, exist_ok=True)
+    (missing / "wave.txt").unlink(missing_ok=True)
+    assert post.main(["function", "--dir", str(missing), "--vdd", "1.2"]) == 1
+    garbled = CASES / "post_garbled"
+    garbled.mkdir(parents=True, exist_ok=True)
+    (garbled / "wave.txt").write_text(" time v(clk) v(en)\n 0 0 oops\n 1e-9 1.2 1.2\n")
+    assert post.main(["function", "--dir", str(garbled), "--vdd", "1.2"]) == 1
+    assert "function:" in capsys.readouterr().err
+
+
+def test_no_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert post.main(["power"]) == 1
+    assert "no run folder" in capsys.readouterr().err
+
+
+def test_benches_need_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert benches.main(["trim"]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# bench helpers
+
+@pytest.mark.parametrize("code", [0, 5, 10, 15])
+def test_ties_encode_the_code(code):
+    lines = sim.ties(code)
+    value = sum(1 << bit for bit, line in enumerate(lines) if line.endswith("sg13g2_tiehi"))
+    assert value == code
+
+
+def test_ties_reject_a_code_out_of_range():
+    with pytest.raises(sim.SimError):
+        sim.ties(16)
+
+
+@pytest.mark.parametrize("deck", ["function.sp", "powerdown.sp"])
+def test_decks_use_the_default_code(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    cells = dict(re.findall(r"(?m)^xt(\d) t\d vdd 0 (sg13g2_tie\w+)", text))
+    assert sorted(cells) == ["0", "1", "2", "3"]
+    assert sum(1 << int(bit) for bit, cell in cells.items() if cell == "sg13g2_tiehi") == sim.DEFAULT_CODE
+
+
+def test_unknown_process_fails():
+    with pytest.raises(sim.SimError, match="nokit|no process"):
+        sim.Setup.for_corner(CASES / "nokit", "nokit", 1.2, 27)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_nearest_code_search(monkeypatch, tmp_path, rising):
+    table = [180e6 + 4e6 * code for code in range(16)]
+    if not rising:
+        table = [190e6 + 0.4e6 * code for code in range(16)]
+    calls = []
+
+    def fake(setup, code, supply, tag, temp=None):
+        calls.append(code)
+        return {"freq": table[code]}
+
+    monkeypatch.setattr(benches, "frequency", fake)
+    code, found = benches.nearest_code(None, 1.2)
+    expected = min(range(16), key=lambda k: abs(table[k] - 200e6))
+    assert code == expected
+    assert len(set(calls)) <= 6
+
+
+def test_nearest_code_at_either_end(monkeypatch):
+    for table, expected in (([210e6 + code * 1e6 for code in range(16)], 0), ([150e6 + code * 1e6 for code in range(16)], 15)):
+        monkeypatch.setattr(benches, "frequency", lambda setup, code, supply, tag, temp=None, table=table: {"freq": table[code]})
+        assert benches.nearest_code(None, 1.2)[0] == expected

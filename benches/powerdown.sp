@@ -8,13 +8,13 @@ von on 0 0
 xib vhub ibx on bench_ibias
 vib ibx ibias 0
 venb enb_in 0 {vdd}
-xen en enb_in vdd 0 sg13g2_inv_1
+xen en enb_in vhub 0 sg13g2_inv_1
 
 * default code 6
-xt0 t0 vdd 0 sg13g2_tielo
-xt1 t1 vdd 0 sg13g2_tiehi
-xt2 t2 vdd 0 sg13g2_tiehi
-xt3 t3 vdd 0 sg13g2_tielo
+xt0 t0 vhub 0 sg13g2_tielo
+xt1 t1 vhub 0 sg13g2_tiehi
+xt2 t2 vhub 0 sg13g2_tiehi
+xt3 t3 vhub 0 sg13g2_tielo
 
 xdut vdd 0 en ibias t0 t1 t2 t3 clk brc_top
 cl clk 0 50f

@@ -55,8 +55,8 @@ def powerdown(folder, supply):
 def lockup(folder, supply):
     data = _wave(folder)
     stop = data["time"][-1]
-    for case in ("ramp", "late"):
-        show("ipd_na", sim.supply_current(data, stop - 200e-9, stop, f"i(vdd_{case})", f"i(vib_{case})") * 1e9)
+    for case in ("ramp", "lock", "late"):
+        show("ipd_na", sim.supply_current(data, stop - 500e-9, stop, f"i(vdd_{case})", f"i(vib_{case})") * 1e9)
         show("clk_pct", measure.column(data, f"v(clk_{case})")[-1] / supply * 100)
 
 

@@ -75,7 +75,7 @@ class Setup:
 def ties(code, prefix=""):
     if not 0 <= code <= 15:
         raise SimError(f"trim code {code} is outside 0 to 15")
-    return [f"xt{prefix}{bit} t{prefix}{bit} vdd 0 {'sg13g2_tiehi' if (code >> bit) & 1 else 'sg13g2_tielo'}"
+    return [f"xt{prefix}{bit} t{prefix}{bit} vhub 0 {'sg13g2_tiehi' if (code >> bit) & 1 else 'sg13g2_tielo'}"
             for bit in range(4)]
 
 
@@ -98,7 +98,7 @@ def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None,
              "xib vhub ibx on bench_ibias",
              "vib ibx ibias 0",
              f"venb enb_in 0 pwl({' '.join(enable)})",
-             "xen en enb_in vdd 0 sg13g2_inv_1",
+             "xen en enb_in vhub 0 sg13g2_inv_1",
              *ties(code),
              "xdut vdd 0 en ibias t0 t1 t2 t3 clk brc_top",
              "cl clk 0 50f",

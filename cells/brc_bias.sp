@@ -18,12 +18,13 @@ XRPD vref enqb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ; holds vref low in po
 * the aid cap sits at vdd in power-down and is shared onto vref at enable
 XAP aid enq vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XAN aid enq vref vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-XAPP aid enqb vref vdd sg13_lv_pmos w=0.50u l=0.13u ng=1
+XAPP aid enqb vref vdd sg13_lv_pmos w=0.50u l=0.18u ng=1
 XCA aid vss cap_cmim w=5.8u l=5.8u                       ; 50 fF, lands below the lowest final vref
 
 * dac cascode
 * without it the unit drains follow vbp, so the dac current rises 8% from ss, 1.08 V to ff, 1.32 V
-XCAS dp vcn ds vss sg13_lv_nmos w=10.0u l=0.50u ng=4   ; wide, near weak inversion so that ds stays above 0.2 V
+XCS dp enq dc vss sg13_lv_nmos w=2.00u l=0.13u ng=1    ; off in power-down, its 0.13 um cuts the cascode leakage
+XCAS dc vcn ds vss sg13_lv_nmos w=10.0u l=0.50u ng=4   ; wide, near weak inversion so that ds stays near 0.2 V at ff, 85 C
 
 * dac units, each leg behind its own switch
 * unit 0.15u/2.5u at 0.63 uA, gm/id near 8, 0.4 um2 for about 5% sigma
@@ -41,17 +42,20 @@ XW4 ds trim3 l4 vss sg13_lv_nmos w=0.50u l=0.13u ng=1
 * vbp diode
 XPD dp vbp vdd vdd sg13_lv_pmos w=8.00u l=1.00u ng=8   ; 8 pmos units of 1u/1u, carries the dac current
 XTPN dp enq vbp vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ; closes the diode while enabled
-XTPP dp enqb vbp vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
-XBPD vbp enqb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ; vbp to vss in power-down, starving pmos fully on
+XTPP dp enqb vbp vdd sg13_lv_pmos w=0.30u l=0.18u ng=1
+* vbp parks one threshold above vss in power-down, so the starving pmos stay on with less gate leakage
+XBPD vss enq vbp vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XCP vbp vdd cap_cmim w=5.8u l=5.8u                      ; 50 fF, to vdd so that vbp follows supply steps
 
 * vbn mirror and diode
 XPM pm vbp vdd vdd sg13_lv_pmos w=4.00u l=1.00u ng=4    ; 4 pmos units, half the dac current
-XPMS dn enqb pm vdd sg13_lv_pmos w=1.00u l=0.13u ng=1   ; opens the branch in power-down
+XPMS dn enqb pm vdd sg13_lv_pmos w=1.00u l=0.18u ng=1   ; opens the branch in power-down, 0.18 um for a tenth of the off current
 XND dn vbn vss vss sg13_lv_nmos w=4.00u l=2.00u ng=4    ; 4 nmos units of 1u/2u
 XTNN dn enq vbn vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XTNP dn enqb vbn vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
-XBNU vbn enq vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1  ; vbn to vdd in power-down, starving nmos fully on
+XTNP dn enqb vbn vdd sg13_lv_pmos w=0.30u l=0.18u ng=1
+* vbn parks one threshold below vdd in power-down: the starving nmos stay on, and their 30 um2 of gate
+* leak 5 nA/um2 at 1.32 V, 85 C, ff with the gates at vdd
+XBNU vdd enqb vbn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XCN vbn vss cap_cmim w=5.8u l=5.8u                      ; 50 fF
 
 * estimated wire load, bias lines

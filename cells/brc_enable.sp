@@ -15,24 +15,22 @@ XPX2 x n1 vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
 XPX3 x n3b vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
 
 * forced reset
-* d falls slowly once en is low, so a ring stalled with n1 low is still parked after tens of ns
-XPD d enb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1   ; recharges d at once when en rises
-XND d enb vss vss sg13_lv_nmos w=0.15u l=8.00u ng=1   ; weak, needs no ibias
-XCD d vss cap_cmim w=6.0u l=6.0u                       ; 54 fF, sets the delay with XND
+* d rises slowly once en is low, so a ring stalled with n1 low is still parked after some tens of ns
+XND d en vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1   ; clears d at once when en rises
+XPW d en vdd vdd sg13_lv_pmos w=0.15u l=8.00u ng=1   ; weak, needs no ibias; a pmos, since an nmos gate at vdd leaks
+XCD d vss cap_cmim w=6.0u l=6.0u                      ; 54 fF, sets the delay with XPW
 XNDB db d vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPDB db d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XNDD dd db vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XPDD dd db vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 
-* latch, qb = not(en or q and x and dd)
+* latch, qb = not(en or q and x and db)
 XNS qb en vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XNH1 qb enq ha vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XNH2 ha x hb vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XNH3 hb dd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNH3 hb db vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPS pa en vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 XPH1 qb enq pa vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 XPH2 qb x pa vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XPH3 qb dd pa vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XPH3 qb db pa vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 
 * outputs
 XNQ enq qb vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1

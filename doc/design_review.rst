@@ -41,7 +41,8 @@ unless the row says otherwise.
      - At enable vbp is released before vref has charged, the starved stages stall and the
        serial start-up takes 44 to 47 ns at code 0.
      - high
-     - A charge-sharing start-up aid on vref, 50 fF on each of vbp and vbn.
+     - A charge-sharing start-up aid on vref, 50 fF on each of vbp and vbn, and vbp and vbn
+       parked one threshold from their rails in power-down rather than at the rails.
      - ``startup`` at codes 0 and 15 at every corner, and the start-up plot
    * - R5
      - A trim bench that prints an error for every code fails with one exact code, and the
@@ -86,11 +87,12 @@ unless the row says otherwise.
        opens to read en, so clk stays high and the bias stays on. Removing ibias before en
        stalls the ring the same way.
      - high
-     - A forced reset needs no ibias: node d in brc_enable falls through a weak
-       long-channel nmos into 54 fF once en is low, and resets the latch after some tens
+     - A forced reset needs no ibias: node d in brc_enable rises through a weak
+       long-channel pmos into 54 fF once en is low, and resets the latch after some tens
        of ns, longer than any period at the same corner.
-     - ``lockup_current`` and ``lockup_clk`` (supply ramp with en low, ibias removed 20 ns
-       before en falls)
+     - ``lockup_current`` and ``lockup_clk`` (supply ramp with en low, a start in the
+       locked state, ibias removed 20 ns before en falls); the planted fault
+       ``forced_reset_polarity``
    * - E2
      - A latch transparent while n1 is high can close on a changing en just as the nand
        pulls n1 down, giving a runt, and eight phases 625 ps apart miss a window of tens of

@@ -86,13 +86,15 @@ def test_power_too_few_cycles():
 
 def test_lockup_reads_each_case(capsys):
     time = np.linspace(0, 1e-6, 2001)
-    folder = write_wave("post_lockup", {"time": time, "v(clk_ramp)": np.zeros_like(time), "v(clk_late)": np.full_like(time, 1.2),
+    folder = write_wave("post_lockup", {"time": time, "v(clk_ramp)": np.zeros_like(time), "v(clk_lock)": np.full_like(time, 0.6),
+                                        "v(clk_late)": np.full_like(time, 1.2),
                                         "i(vdd_ramp)": np.full_like(time, -20e-9), "i(vib_ramp)": np.zeros_like(time),
+                                        "i(vdd_lock)": np.full_like(time, -50e-9), "i(vib_lock)": np.full_like(time, 10e-9),
                                         "i(vdd_late)": np.full_like(time, -3e-6), "i(vib_late)": np.zeros_like(time)})
     post.lockup(folder, VDD)
     found = figures(capsys)
-    assert found["ipd_na"] == [pytest.approx(20, rel=1e-3), pytest.approx(3000, rel=1e-3)]
-    assert found["clk_pct"] == [pytest.approx(0, abs=1e-6), pytest.approx(100, rel=1e-6)]
+    assert found["ipd_na"] == [pytest.approx(20, rel=1e-3), pytest.approx(60, rel=1e-3), pytest.approx(3000, rel=1e-3)]
+    assert found["clk_pct"] == [pytest.approx(0, abs=1e-6), pytest.approx(50, rel=1e-6), pytest.approx(100, rel=1e-6)]
 
 
 def test_missing_and_garbled_runs_fail(capsys):
@@ -138,7 +140,7 @@ def test_ties_reject_a_code_out_of_range():
 @pytest.mark.parametrize("deck", ["function.sp", "powerdown.sp"])
 def test_decks_use_the_default_code(deck):
     text = (ROOT / "benches" / deck).read_text()
-    cells = dict(re.findall(r"(?m)^xt(\d) t\d vdd 0 (sg13g2_tie\w+)", text))
+    cells = dict(re.findall(r"(?m)^xt(\d) t\d vhub 0 (sg13g2_tie\w+)", text))
     assert sorted(cells) == ["0", "1", "2", "3"]
     assert sum(1 << int(bit) for bit, cell in cells.items() if cell == "sg13g2_tiehi") == sim.DEFAULT_CODE
 

@@ -1,0 +1,88 @@
+Testbenches
+===========
+
+Every testbench instantiates ``brc_top`` in the same surroundings
+(``benches/surround.inc`` and ``brc/sim.py``):
+
+- ``en`` comes from a kit inverter (``sg13g2_inv_1``) whose input has 100 ps edges.
+- ``ibias`` comes from a wide-swing cascoded pmos mirror on its own supply ``vhub`` at the
+  corner's vdd. Its output resistance is 4.4 Mohm at 0.5 V (tt, 27 C, 1.2 V), 3.1 Mohm
+  (ss, 0 C, 1.08 V) and 5.9 Mohm (ff, 85 C, 1.32 V), from a dc sweep of its output. At ss,
+  0 C, 1.08 V it delivers 1% less at 0.7 V, where its cascode starts to leave saturation.
+  A 0 V source ``vib`` in series measures the current that enters the block.
+- The trim bits come from kit tie cells (``sg13g2_tiehi``, ``sg13g2_tielo``).
+- ``clk`` drives 50 fF.
+
+Waveforms are written with ``wrdata`` and measured in Python (``brc/measure.py``).
+Frequency is the mean over whole cycles at vdd/2 on ``clk`` in a window that opens
+45 ns after ``en`` rises and holds at least 10 cycles. A run with fewer cycles fails.
+Settle time runs from ``en`` at vdd/2 to the rising edge that starts the first period
+after which every period is within 5% of the mean of the last five.
+
+Supply current is the mean current from ``vdd1`` plus the hub reference that enters
+``ibias``, so the 10 uA reference is counted and the bench mirror's own branches are not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 46 30
+
+   * - Bench
+     - Kind
+     - What it runs
+     - Figures
+   * - function
+     - deck, post
+     - default code, 115 ns
+     - ``freq_mhz``, ``duty_pct``, ``idd_ua``
+   * - trim
+     - command
+     - all 16 codes at the corner's supply, 125 ns each
+     - ``error_pct`` once, ``step_pct`` for each adjacent pair, ``duty_pct`` and
+       ``swing_pct`` for each code
+   * - supply
+     - command
+     - binary search for the code nearest 200 MHz at 1.2 V, then 1.08, 1.14, 1.26, 1.32 V
+     - ``deviation_pct`` for each of the four supplies
+   * - startup
+     - deck, post
+     - codes 0 and 15 side by side, 125 ns with en rising at 5 ns
+     - ``settle_ns`` for each code
+   * - power
+     - deck, post
+     - codes 0 and 15 side by side, whole cycles from 45 ns after enable
+     - ``idd_ua`` for each code
+   * - powerdown
+     - deck, post
+     - en low and the hub reference off for 1 us, mean over the last 200 ns
+     - ``ipd_na``
+   * - lockup
+     - deck, post
+     - three blocks side by side for 4 us: a supply ramp of 100 ns with en low and no
+       reference; a block started in the locked state (latch set, n5 high, n1 low) with en
+       low and no reference; a running clock whose reference is removed at 60 ns and whose
+       en falls at 80 ns. Current is the mean over the last 500 ns, because the parked bias
+       lines settle slowly through their followers.
+     - ``ipd_na`` and ``clk_pct`` (clk at the end) for each case
+   * - disable
+     - command
+     - a reference run for the period, then en falling at eight phases of one cycle
+     - ``high_pct`` (shortest clk high pulse over the period) and ``stop_periods``
+       for each phase
+   * - disable_fine
+     - command
+     - en falling in eleven 30 ps steps around the edge of n3 that closes the
+       latch window
+     - as for disable
+   * - drift
+     - command
+     - trims at 27 C, then runs at 0 and 85 C at typical
+     - ``drift_pct``
+
+The trim and disable runs are commands rather than decks because a deck cannot rewire
+tie cells or time ``en`` from a measured edge. Each command builds its decks from
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs them one at a time in its own folder,
+and exits non-zero when ngspice reports an error or a measurement fails.
+
+Outside CI, ``make crossings`` runs the whole oscillator at the corner crossings that
+signoff does not (ff at 1.08 V and 85 C, ss at 1.32 V and 0 C, sf and fs), and
+``python3 -m brc.sweep`` runs any corner, code and supply.

@@ -14,7 +14,7 @@ vib_ramp ibx_ramp ibias_ramp 0
 xen_ramp en_ramp vbench_ramp vbench_ramp 0 sg13g2_inv_1
 xz_ramp z_ramp vbench_ramp 0 sg13g2_tielo
 xo_ramp o_ramp vbench_ramp 0 sg13g2_tiehi
-xd_ramp vdd_ramp 0 en_ramp ibias_ramp z_ramp o_ramp o_ramp z_ramp clk_ramp brc_top
+xd_ramp vdd_ramp 0 en_ramp ibias_ramp o_ramp o_ramp o_ramp z_ramp clk_ramp brc_top
 cl_ramp clk_ramp 0 50f
 
 * powered up into the locked state: latch set, n5 high, n1 low, no reference, en low
@@ -24,7 +24,7 @@ vib_lock ibx_lock ibias_lock 0
 xen_lock en_lock vhub vhub 0 sg13g2_inv_1
 xz_lock z_lock vhub 0 sg13g2_tielo
 xo_lock o_lock vhub 0 sg13g2_tiehi
-xd_lock vdd_lock 0 en_lock ibias_lock z_lock o_lock o_lock z_lock clk_lock brc_top
+xd_lock vdd_lock 0 en_lock ibias_lock o_lock o_lock o_lock z_lock clk_lock brc_top
 cl_lock clk_lock 0 50f
 * a logic high of 1 V holds at every corner supply
 .ic v(xd_lock.xcore.xen.qb)=0 v(xd_lock.xcore.enq)=1 v(xd_lock.n1)=0 v(xd_lock.xcore.xring.n5)=1
@@ -38,7 +38,7 @@ venb_late enb_late 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 80n 0 80.1n {vdd})
 xen_late en_late enb_late vhub 0 sg13g2_inv_1
 xz_late z_late vhub 0 sg13g2_tielo
 xo_late o_late vhub 0 sg13g2_tiehi
-xd_late vdd_late 0 en_late ibias_late z_late o_late o_late z_late clk_late brc_top
+xd_late vdd_late 0 en_late ibias_late o_late o_late o_late z_late clk_late brc_top
 cl_late clk_late 0 50f
 
 .control

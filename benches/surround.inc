@@ -13,6 +13,6 @@ XM2 x2 g vhub vhub sg13_lv_pmos w=4.0u l=1.0u ng=2
 XM4 out vcas x2 vhub sg13_lv_pmos w=4.0u l=1.0u ng=2
 XMB vcas vcas vhub vhub sg13_lv_pmos w=0.5u l=2.0u ng=1
 * keeps the gates defined once the reference is off
-RLG g vhub 1g
-RLC vcas vhub 1g
+RLG g vhub 100meg
+RLC vcas vhub 100meg
 .ends bench_ibias

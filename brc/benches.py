@@ -114,7 +114,7 @@ def _disable_run(setup, tag, fall, period):
     if clk[-1] > setup.supply / 2 or (len(rises) and rises[-1] > falls[-1]):
         raise measure.MeasureError(f"{tag}: clk is still high at the end of the run")
     show("high_pct", shortest / period * 100)
-    show("stop_periods", (falls[-1] - fall) / period)
+    show("stop_periods", max(falls[-1] - fall, 0.0) / period)
 
 
 def disable(setup):

@@ -1,13 +1,14 @@
 * lockup: power-down is reached after a supply ramp with en low, from a latch that powered up set, and after ibias is removed before en
 * uic: the ramp starts from a dead supply, whose operating point does not converge at ss, 0 C
+* the 300 ns ramp and the 0.5 ns step: with 100 ns and 1 ns, ngspice stopped on a timestep too small at ff, 0 C
 .include ../cells/brc_top.sp
 .include surround.inc
 
 vhub vhub 0 {vdd}
 
 * supply ramp with en low and no reference
-vdd_ramp vdd_ramp 0 pwl(0 0 100n {vdd})
-vbench_ramp vbench_ramp 0 pwl(0 0 100n {vdd})
+vdd_ramp vdd_ramp 0 pwl(0 0 300n {vdd})
+vbench_ramp vbench_ramp 0 pwl(0 0 300n {vdd})
 voff off 0 0
 xib_ramp vhub ibx_ramp off bench_ibias
 vib_ramp ibx_ramp ibias_ramp 0
@@ -46,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(clk_ramp) v(clk_lock) v(clk_late) i(vdd_ramp) i(vib_ramp) i(vdd_lock) i(vib_lock) i(vdd_late) i(vib_late)
-tran 1n 4u uic
+tran 0.5n 4u uic
 wrdata wave.txt v(clk_ramp) v(clk_lock) v(clk_late) i(vdd_ramp) i(vib_ramp) i(vdd_lock) i(vib_lock) i(vdd_late) i(vib_late)
 .endc
 .end

@@ -198,3 +198,22 @@ def nearest_error_pct(frequencies, target):
     errors = np.abs(values - target) / target * 100
     code = int(np.argmin(errors))
     return code, float(errors[code])
+
+
+def starved_share(time, n1, n4, vdd, start):
+    """Share of the period from n1 to n4 (the starved stages S2 to S4), both edges, at vdd/2."""
+    half = _number("vdd", vdd) / 2
+
+    def delay(first, second, edge_first, edge_second):
+        begins = crossings(time, first, half, edge_first)
+        ends = crossings(time, second, half, edge_second)
+        if len(ends) == 0:
+            raise MeasureError(f"no {edge_second} edge to time against")
+        begins = begins[(begins >= _number("start", start)) & (begins < ends[-1])]
+        if len(begins) == 0:
+            raise MeasureError(f"no {edge_first} edge after {start * 1e9:.3f} ns")
+        return float(np.mean([ends[ends > begin][0] - begin for begin in begins]))
+
+    starved = delay(n1, n4, "fall", "rise") + delay(n1, n4, "rise", "fall")
+    basic = delay(n4, n1, "rise", "rise") + delay(n4, n1, "fall", "fall")
+    return starved / (starved + basic)

@@ -13,17 +13,22 @@ CROSSINGS = {
 }
 
 
+RING = ("v(xdut.n1)", "v(xdut.xcore.n3)", "v(xdut.xcore.xring.n4)")
+
+
 def one(job):
     """Frequency, duty and current of the whole oscillator at one code and supply, outside signoff."""
-    name, (process, supply, temp, passive), code, folder = job
+    name, (process, supply, temp, passive), code, folder, stages = job
     setup = sim.Setup.for_corner(folder, process, supply, temp, passive)
-    probes = ("v(clk)", "v(en)", "i(vdd1)", "i(vib)")
+    probes = ("v(clk)", "v(en)", "i(vdd1)", "i(vib)") + (RING if stages else ())
     try:
-        data = sim.run(folder, sim.deck(setup, code=code, supply=supply, stop=115e-9, probes=probes))
+        data = sim.run(folder, sim.deck(setup, code=code, supply=supply, stop=125e-9, probes=probes))
         figures = sim.clock(data, supply)
         current = sim.supply_current(data, figures["enable"] + 45e-9, data["time"][-1])
+        share = (f" starved share {measure.starved_share(data['time'], measure.column(data, RING[0]), measure.column(data, RING[2]), supply, figures['enable'] + 45e-9):.2f}"
+                 if stages else "")
         return f"{name:14s} {process} {supply:.2f} V {temp:3.0f} C code {code:2d}: {figures['freq'] / 1e6:7.2f} MHz " \
-               f"duty {figures['duty']:5.2f} % swing {figures['swing']:5.1f} % idd {current * 1e6:6.1f} uA"
+               f"duty {figures['duty']:5.2f} % swing {figures['swing']:5.1f} % idd {current * 1e6:6.1f} uA{share}"
     except (sim.SimError, measure.MeasureError) as error:
         return f"{name:14s} {process} {supply:.2f} V {temp:3.0f} C code {code:2d}: FAILED {error}"
 
@@ -34,6 +39,7 @@ def main(argv=None):
     parser.add_argument("--codes", default=str(sim.DEFAULT_CODE))
     parser.add_argument("--supplies", default="", help="supplies in place of the corner's own, with commas")
     parser.add_argument("--out", default="build/sweep")
+    parser.add_argument("--stages", action="store_true", help="also the share of the period in the starved stages")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
     table = sim.CORNERS | CROSSINGS
@@ -46,7 +52,7 @@ def main(argv=None):
         for supply in [float(value) for value in arguments.supplies.split(",") if value] or [vdd]:
             for code in [int(value) for value in arguments.codes.split(",")]:
                 folder = Path(arguments.out) / f"{name}_{supply:.2f}_{code:02d}"
-                jobs.append((name, (process, supply, temp, passive), code, folder))
+                jobs.append((name, (process, supply, temp, passive), code, folder, arguments.stages))
     with ThreadPoolExecutor(arguments.jobs) as pool:
         lines = list(pool.map(one, jobs))
     print("\n".join(lines))

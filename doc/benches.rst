@@ -57,7 +57,7 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
      - ``ipd_na``
    * - lockup
      - deck, post
-     - three blocks side by side for 4 us: a supply ramp of 100 ns with en low and no
+     - three blocks side by side for 4 us: a supply ramp of 300 ns with en low and no
        reference; a block started in the locked state (latch set, n5 high, n1 low) with en
        low and no reference; a running clock whose reference is removed at 60 ns and whose
        en falls at 80 ns. Current is the mean over the last 500 ns, because the parked bias

@@ -5,7 +5,7 @@ import pytest
 
 from brc.measure import (
     MeasureError, column, duty, enable_time, frequency, high_pulses, largest_step_pct, load,
-    mean_current, nearest_error_pct, periods, settle_time, swing)
+    mean_current, nearest_error_pct, periods, settle_time, starved_share, swing)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -227,3 +227,34 @@ def test_load_rejects(name, text, message):
 def test_load_missing_file():
     with pytest.raises(MeasureError, match="no such file"):
         load(CASES / "missing.txt")
+
+
+# starved share of the ring period
+
+def ring_nodes(starved_edge, basic_edge, cycles=12):
+    period = 2 * (starved_edge + basic_edge)
+    n1_times, n1_levels, n4_times, n4_levels = [0.0], [VDD], [0.0], [0.0]
+    for cycle in range(cycles):
+        fall = 1e-9 + cycle * period
+        n4_rise = fall + starved_edge
+        rise = n4_rise + basic_edge
+        n4_fall = rise + starved_edge
+        n1_times += [fall - EDGE / 2, fall + EDGE / 2, rise - EDGE / 2, rise + EDGE / 2]
+        n1_levels += [VDD, 0.0, 0.0, VDD]
+        n4_times += [n4_rise - EDGE / 2, n4_rise + EDGE / 2, n4_fall - EDGE / 2, n4_fall + EDGE / 2]
+        n4_levels += [0.0, VDD, VDD, 0.0]
+    stop = 1e-9 + cycles * period
+    time = np.linspace(0.0, stop, round(stop / STEP) + 1)
+    return time, np.interp(time, n1_times, n1_levels), np.interp(time, n4_times, n4_levels)
+
+
+@pytest.mark.parametrize("starved_edge, basic_edge, share", [(1.5e-9, 1.0e-9, 0.6), (0.75e-9, 1.75e-9, 0.3)])
+def test_starved_share(starved_edge, basic_edge, share):
+    time, n1, n4 = ring_nodes(starved_edge, basic_edge)
+    assert starved_share(time, n1, n4, VDD, 3e-9) == pytest.approx(share, abs=0.005)
+
+
+def test_starved_share_without_edges():
+    time = np.linspace(0, 50e-9, 1001)
+    with pytest.raises(MeasureError):
+        starved_share(time, np.full_like(time, VDD), np.zeros_like(time), VDD, 0.0)

@@ -36,10 +36,11 @@ tables: venv
 
 # corner crossings that CI does not run, kept in doc/crossings.rst
 crossings: venv
-	$(PYTHON) -m brc.sweep --corners ff_hot_low,ss_cold_high,sf,fs --codes 0,$(shell $(PYTHON) -c 'from brc.sim import DEFAULT_CODE; print(DEFAULT_CODE)'),15 -j 4 --out build/crossings
+	$(PYTHON) -m brc.sweep --corners ff_hot_low,ss_cold_high,sf,fs,ss_cold_bcs,ff_hot_wcs --codes 0,$(shell $(PYTHON) -c 'from brc.sim import DEFAULT_CODE; print(DEFAULT_CODE)'),15 -j 4 --out build/crossings
 
+# codes nearest 200 MHz at 1.2 V, as the supply bench of the signoff run found them
 plots: venv
-	$(PYTHON) -m brc.plots --out doc/figures
+	$(PYTHON) -m brc.plots --out doc/figures --codes tt=7,ss_cold=11,ss_hot=10,ff_cold=6,ff_hot=8
 
 clean:
 	rm -rf build

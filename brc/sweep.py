@@ -10,6 +10,8 @@ CROSSINGS = {
     "ss_cold_high": ("ss", 1.32, 0, "wcs"),
     "sf": ("sf", 1.20, 27, "typ"),
     "fs": ("fs", 1.20, 27, "typ"),
+    "ss_cold_bcs": ("ss", 1.08, 0, "bcs"),
+    "ff_hot_wcs": ("ff", 1.32, 85, "wcs"),
 }
 
 

@@ -43,7 +43,7 @@ unless the row says otherwise.
      - high
      - A charge-sharing start-up aid on vref, 50 fF on each of vbp and vbn, and vbp and vbn
        parked one threshold from their rails in power-down rather than at the rails.
-     - ``startup`` at codes 0 and 15 at every corner, and the start-up plot
+     - ``startup`` at codes 0 and 15 at every corner, and ``doc/figures/startup_bias.png``
    * - R5
      - A trim bench that prints an error for every code fails with one exact code, and the
        model bench had no transistor run at 1.14 and 1.26 V.

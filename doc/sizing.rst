@@ -110,18 +110,144 @@ slope, because the integrator delay depends on the threshold of the stage it dri
 Trim window
 -----------
 
-The dac current is I_unit (N0 + code) with N0 = 40 and I_unit = 10 uA / 16 = 0.63 uA,
+The dac current is I_unit (N0 + code) with N0 = 40 and I_unit nominally 10 uA / 16 = 0.63 uA,
 so the current spans 1.375 to 1 from code 15 to code 0. The corner figures below come
 from the trim bench of the signoff run (schematic, each corner at its own supply and
 temperature).
 
-TRIM_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (MHz)
+     - Code 1
+     - Code 7
+     - Code 14
+     - Code 15
+     - Nearest code
+     - Its error (%)
+     - Step 0 to 1 (%)
+     - Largest step (%)
+   * - tt
+     - 177.1
+     - 180.5
+     - 200.5
+     - 222.3
+     - 225.3
+     - 7
+     - 0.24
+     - 1.94
+     - 1.94
+   * - ss_cold
+     - 159.1
+     - 162.1
+     - 179.3
+     - 197.8
+     - 200.3
+     - 15
+     - 0.15
+     - 1.88
+     - 1.88
+   * - ss_hot
+     - 163.7
+     - 166.6
+     - 183.0
+     - 199.7
+     - 201.9
+     - 14
+     - 0.18
+     - 1.78
+     - 1.78
+   * - ff_cold
+     - 172.6
+     - 176.2
+     - 196.7
+     - 219.0
+     - 222.1
+     - 8
+     - 0.08
+     - 2.06
+     - 2.06
+   * - ff_hot
+     - 167.2
+     - 170.6
+     - 190.1
+     - 211.0
+     - 213.9
+     - 10
+     - 0.45
+     - 2.04
+     - 2.04
 
 The three conditions of the plan, from these runs:
 
-TRIM_CONDITIONS
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Requirement
+     - Result
+   * - reach at ss_hot
+     - a code of 14 or less gives at least 200 MHz
+     - met at the edge: code 14 gives 199.7 MHz (0.18% low, the nearest code), code 15 gives 201.9 MHz
+   * - reach at ff_cold
+     - a code of 1 or more gives at most 200 MHz
+     - met: code 1 gives 176.2 MHz, and the fast corners trim to codes 8 and 10
+   * - step at ff_cold, code 0 to 1
+     - at most 2.2%
+     - met: 2.06%
+
+The fast corners are slower than typical at the same code, because the integrator
+delay grows with the 1.32 V supply, so the trim window is bounded by the slow corners.
+ss_cold needs code 15 (200.3 MHz, and 197.8 MHz at code 14), which leaves no code in
+hand there. The 10 mismatch samples at tt trim to codes 6 to 9 with at most 0.66%
+error and a largest step of 2.19% (rows ``trim_error_mismatch`` and
+``trim_step_mismatch``). N0 = 40 was kept: a smaller base leg would widen the range
+towards the slow corners but raise the code 0 to 1 step at the fast corners above 2.2%.
+
+The default code is 7, the code nearest 200 MHz at tt (200.5 MHz).
 
 Supply slope
 ------------
 
-SLOPE_TABLE
+The supply slope of the loop at tt, from ``python3 -m brc.sweep --corners tt --codes
+0,7,15 --supplies 1.08,1.2,1.32 --stages`` (schematic). The starved share is the part of
+the period from n1 to n4, both edges, at vdd/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 1.08 V (MHz)
+     - 1.20 V (MHz)
+     - 1.32 V (MHz)
+     - Deviation at 1.08 and 1.32 V (%)
+     - Mean slope (%/V)
+     - Starved share at 1.2 V
+   * - 0
+     - 176.9
+     - 177.1
+     - 173.2
+     - -0.1, -2.2
+     - -8.6
+     - 0.81
+   * - 7
+     - 199.2
+     - 200.5
+     - 197.0
+     - -0.6, -1.7
+     - -4.4
+     - 0.80
+   * - 15
+     - 222.3
+     - 225.3
+     - 222.6
+     - -1.3, -1.2
+     - +0.1
+     - 0.78
+
+The curves are concave at every corner, so both ends of the supply range fall below
+nominal. The supply bench of the signoff run gives the worst deviations at the slow
+corners at 1.08 V (4.53% at ss_cold, 4.79% at ss_hot) and at the fast corners at
+1.32 V (3.27% at ff_cold, 4.15% at ff_hot), against 5%. The slopes stay within the
+0.3 per volt of the plan at codes 0 and 15.

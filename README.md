@@ -32,7 +32,52 @@ section 2 (basic and current-starved stages with opposite supply slopes).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/babyringclock.toml` of the
+schematic (brc_core and brc_buffer as SPICE subcircuits with estimated wire loads, no
+extracted layout), at the five corners of the corner table and 10 fixed-seed mismatch
+samples at tt. The verdict of that run is SIGNOFF OPEN: every binding row is met but the
+two model rows, which stand on the open list because the Verilog-A model is not written
+yet.
+
+| Row | Limit | Worst figure | At |
+|---|---|---|---|
+| trim_error | at most 2% | 0.45% | ff_hot (code 10) |
+| trim_step | at most 3% | 2.06% | ff_cold |
+| trim_error_mismatch | at most 2% | 0.66% | tt, sample 2 |
+| trim_step_mismatch | at most 3% | 2.19% | tt, sample 5 |
+| supply_deviation | at most 5% | 4.79% | ss_hot, 1.08 V |
+| startup | at most 40 ns | 18.0 ns | tt, code 0 |
+| supply_current | at most 120 uA | 101.3 uA | tt, code 15 |
+| powerdown_current | at most 100 nA | 91.7 nA | ff_hot |
+| duty | 45 to 55% | 47.7% | ss_cold |
+| duty_mismatch | 45 to 55% | 47.0% | tt, sample 5 |
+| clock_typical | 180 to 220 MHz | 200.5 MHz | tt, code 7 |
+| clock_swing | at least 90% | 103.3% | ff_hot |
+| model_error | at most 2% | not built | open |
+| ripple | at most 1% | not built | open |
+| supply_deviation_typical (stretch) | at most 2% | 1.71% | tt |
+| temperature_drift (stretch) | at most 4% | 0.30% | tt, 0 and 85 C |
+
+Rows of the project's own, from the same run:
+
+| Row | Limit | Worst figure | At |
+|---|---|---|---|
+| disable_pulse | at least 45% of the period | 47.8% | ss_cold |
+| disable_stop | at most 2 periods | 0.86 | ss_hot |
+| disable_fine_pulse | at least 45% | 47.8% | ss_cold |
+| disable_fine_stop | at most 2 periods | 0.84 | ss_hot |
+| lockup_current | at most 100 nA | 93.7 nA | ff_hot |
+| lockup_clk | at most 10% of vdd | 0.0002% | ff_hot |
+
+Swing above 100% is coupling overshoot of the clk edges into 50 fF, measured as the mean
+cycle maximum less the mean cycle minimum. The planted fault `forced_reset_polarity` is
+caught by `lockup_clk`. The corner crossings that CI does not run are in
+`doc/crossings.rst`, and the trim window and supply slope in `doc/sizing.rst`.
+
+The main curves, from `make plots` on the schematic: frequency against trim code at
+each corner (`doc/figures/trim.png`), frequency against supply at each corner's nearest
+code (`doc/figures/supply.png`), and vref, vbp and vbn after enable at code 0
+(`doc/figures/startup_bias.png`).
 
 ## Set-up
 
@@ -62,7 +107,7 @@ failing item is on the open list `signoff/pending`, which CI prints.
 | vss | ground | |
 | en | input | high runs the clock, low powers the block down; asynchronous to clk |
 | ibias | input | 10 uA reference from the hub, sunk to vss inside the block |
-| trim0 .. trim3 | input | static binary trim code, trim0 least significant; default code DEFAULT_CODE |
+| trim0 .. trim3 | input | static binary trim code, trim0 least significant; default code 7 |
 | clk | output | clock into 50 fF, held low in power-down |
 
 ## Files

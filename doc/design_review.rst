@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand
-calculation only. A second reading of the plan added E1 and E2. Each finding is
+The architecture (babyringclock architecture) was reviewed before any circuit was drawn, by reading and hand
+calculation only. A second reading of it added E1 and E2. Each finding is
 listed with the case that fails, its severity, the fix, and the bench or run
 that covers it. The figures quoted for the failing cases are hand estimates
 unless the row says otherwise.

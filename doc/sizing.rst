@@ -88,7 +88,7 @@ The delay tables, made with the stage sizes of the ring (``make tables`` with
      - +0.89
      - 1.05
 
-The basic stage follows the hand estimate of the plan (1.5 times typical at ss_hot,
+The basic stage follows the hand estimate of babyringclock architecture, section Budgets (1.5 times typical at ss_hot,
 0.74 at ff_cold). The starved stage does not. A starved stage that drives another starved
 stage hands over when the next switch reaches its threshold, a fixed voltage from a
 rail, so its delay has almost no supply slope at tt and a negative one at ss. The
@@ -179,7 +179,7 @@ temperature).
      - 2.04
      - 2.04
 
-The three conditions of the plan, from these runs:
+The three conditions of babyringclock architecture, section Budgets, from these runs:
 
 .. list-table::
    :header-rows: 1
@@ -250,4 +250,4 @@ The curves are concave at every corner, so both ends of the supply range fall be
 nominal. The supply bench of the signoff run gives the worst deviations at the slow
 corners at 1.08 V (4.53% at ss_cold, 4.79% at ss_hot) and at the fast corners at
 1.32 V (3.27% at ff_cold, 4.15% at ff_hot), against 5%. The slopes stay within the
-0.3 per volt of the plan at codes 0 and 15.
+0.3 per volt that the same section sets at codes 0 and 15.

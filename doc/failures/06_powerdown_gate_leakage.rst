@@ -5,7 +5,8 @@ The first power-down run at ff, 85 C, 1.32 V drew 267 nA against 100 nA (schemat
 ``powerdown`` bench). Splitting the supplies gave 231 nA in brc_core and 29 nA in
 brc_buffer.
 
-Cause. Two effects of the sg13_lv devices at ff, 85 C that the plan's budget did not
+Cause. Two effects of the sg13_lv devices at ff, 85 C that the leakage budget of the
+architecture (babyringclock architecture, section Budgets) did not
 hold. First, an nmos gate at 1.32 V leaks about 4.8 nA/um2 (0.96 nA/um2 at 0.99 V),
 and vbn was pulled to vdd in power-down across 30 um2 of starving and diode gates,
 about 140 nA. Second, the nmos off current rises with length because of the lower

@@ -2,7 +2,7 @@
 
 .subckt brc_bias vdd vss ibias enq enqb trim0 trim1 trim2 trim3 vbp vbn
 * ibias switch
-* a plain nmos switch cannot pass 10 uA at ss, 1.08 V, 0 C with vref near 0.64 V, so a transmission gate is used
+* a plain nmos switch cannot pass 10 uA at ss, 1.08 V, 0 C with vcn near 0.7 V, so a transmission gate is used
 XSIN ibias enq vcn vss sg13_lv_nmos w=1.00u l=0.13u ng=1
 XSIP ibias enqb vcn vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
 
@@ -22,7 +22,7 @@ XAPP aid enqb vref vdd sg13_lv_pmos w=0.50u l=0.18u ng=1
 XCA aid vss cap_cmim w=5.8u l=5.8u                       ; 50 fF, lands below the lowest final vref
 
 * dac cascode
-* without it the unit drains follow vbp, so the dac current rises 8% from ss, 1.08 V to ff, 1.32 V
+* without it the unit drains follow vbp, and the dac current at one code was 27% apart between ss, 1.08 V and ff, 1.32 V
 XCS dp enq dc vss sg13_lv_nmos w=2.00u l=0.13u ng=1    ; off in power-down, its 0.13 um cuts the cascode leakage
 XCAS dc vcn ds vss sg13_lv_nmos w=10.0u l=0.50u ng=4   ; wide, near weak inversion so that ds stays near 0.2 V at ff, 85 C
 

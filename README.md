@@ -91,10 +91,11 @@ configuration in `signoff/`:
 
     make test
 
-Both create the Python venv in `.venv` from `requirements.txt` on first use. CI runs
+Both create the Python venv in `.venv` from `requirements.txt` (numpy, matplotlib and
+pytest from PyPI) on first use. CI runs
 `.ci/run`, which installs what is missing and then calls `make test`.
 
-The project needs `signoff`, the sign-off command of this workplace, together with
+The project needs `signoff`, its tested sign-off command, together with
 ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the open list `signoff/pending`, which CI prints.

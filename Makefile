@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv typical test unit signoff tables crossings plots clean
+.PHONY: all venv typical test unit signoff tables crossings plots extract dac-check layout layout-plot clean
 
 all: typical
 
@@ -41,6 +41,50 @@ crossings: venv
 # codes nearest 200 MHz at 1.2 V, as the supply bench of the signoff run found them
 plots: venv
 	$(PYTHON) -m brc.plots --out doc/figures --codes tt=7,ss_cold=11,ss_hot=10,ff_cold=6,ff_hot=8
+
+# klayout-pex needs python 3.12, so it has a venv of its own
+PEX_VENV := .venv-pex
+PEX_BASE_PYTHON := /root/.pyenv/versions/3.12.1/bin/python
+PEX := build/pex
+CORE_CELLS := cells/brc_core.sp cells/brc_enable.sp cells/brc_bias.sp cells/brc_nand.sp cells/brc_ring.sp
+
+$(PEX_VENV)/.done: requirements-pex.txt
+	$(PEX_BASE_PYTHON) -m venv $(PEX_VENV)
+	$(PEX_VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements-pex.txt
+	touch $@
+
+# wiring capacitance of the drawn core, every transistor finger kept as a device of its own
+extract: $(PEX)/brc_core.spice
+
+KPEX := PDK=ihp-sg13g2 $(PEX_VENV)/bin/kpex extract --pdk ihp-sg13g2 --2.5D --blackbox y --threads 1 \
+	--gds $(PEX)/brc_core_untapped.gds --cell brc_core --out-dir $(PEX)/kpex
+
+# the taps lose their recognition labels so that they extract as wires, and MIM capacitors stay devices.
+# kpex names the devices after the schematic only where both match, so a first pass finds the shorted
+# dummies of the layout and the second pass gets a schematic that has them too
+$(PEX)/brc_core.spice: build/gds/brc_core.gds $(CORE_CELLS) layout/pex.py $(PEX_VENV)/.done $(VENV)/.done
+	rm -rf $(PEX)/kpex
+	mkdir -p $(PEX)
+	$(PYTHON) layout/pex.py inline cells/brc_core.sp $(PEX)/brc_core_schematic.sp
+	$(PEX_VENV)/bin/python layout/pex.py untap $< $(PEX)/brc_core_untapped.gds
+	$(KPEX) --schematic $(PEX)/brc_core_schematic.sp -o $(PEX)/brc_core_first.spice \
+		> $(PEX)/kpex_first.log 2>&1 || { tail -40 $(PEX)/kpex_first.log; exit 1; }
+	$(PYTHON) layout/pex.py dummies $(PEX)/brc_core_first.spice $(PEX)/brc_core_schematic.sp --cell brc_core \
+		-o $(PEX)/brc_core_dummies.sp
+	$(KPEX) --schematic $(PEX)/brc_core_dummies.sp -o $(PEX)/brc_core_kpex.spice \
+		> $(PEX)/kpex.log 2>&1 || { tail -40 $(PEX)/kpex.log; exit 1; }
+	$(PYTHON) layout/pex.py finish $(PEX)/brc_core_kpex.spice $(PEX)/brc_core_schematic.sp --cell brc_core -o $@
+
+# dac current of the extracted core against the schematic at tt
+dac-check: $(PEX)/brc_core.spice
+	$(PYTHON) -m brc.daccheck --extracted $< --out build/daccheck
+
+# the core's GDS, drawn from the kit's PCells
+layout: venv
+	$(PYTHON) layout/brc_core.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
 
 clean:
 	rm -rf build

@@ -28,7 +28,7 @@ xo_lock o_lock vhub 0 sg13g2_tiehi
 xd_lock vdd_lock 0 en_lock ibias_lock o_lock o_lock o_lock z_lock clk_lock brc_top
 cl_lock clk_lock 0 50f
 * a logic high of 1 V holds at every corner supply
-.ic v(xd_lock.xcore.xen.qb)=0 v(xd_lock.xcore.enq)=1 v(xd_lock.n1)=0 v(xd_lock.xcore.xring.n5)=1
+.ic v(xd_lock.xcore.qb)=0 v(xd_lock.xcore.enq)=1 v(xd_lock.n1)=0 v(xd_lock.xcore.n5)=1
 
 * running clock, reference removed at 60 ns, en falls at 80 ns
 vdd_late vdd_late 0 {vdd}

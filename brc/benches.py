@@ -9,6 +9,13 @@ from brc.sim import DEFAULT_CODE, TARGET_HZ, Setup
 RUN_NS = 125e-9
 SUPPLIES = (1.08, 1.14, 1.20, 1.26, 1.32)
 
+# droop run: 60 mV rail steps with 3 ns edges, down to the bottom of the range, up to the top and back
+STEP_EDGE = 3e-9
+STEP_HOLD = 35e-9
+STEP_LEVELS = (1.14, 1.08, 1.14, 1.20, 1.26, 1.32, 1.26, 1.20)
+STEPS = tuple((60e-9 + index * STEP_HOLD, volts) for index, volts in enumerate(STEP_LEVELS))
+STEP_RUN = 60e-9 + len(STEP_LEVELS) * STEP_HOLD
+
 
 def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
@@ -54,8 +61,17 @@ def trim(setup):
     code, error = measure.nearest_error_pct(frequencies, TARGET_HZ)
     show("nearest_code", code)
     show("error_pct", error)
+    show("code0_mhz", frequencies[0] / 1e6)
+    show("code13_mhz", frequencies[13] / 1e6)
     for step in measure.largest_step_pct(frequencies):
         show("step_pct", step)
+
+
+def reach(setup):
+    """The code nearest the target by bisection, for mismatch samples where a whole trim sweep costs too much."""
+    code, found = nearest_code(setup, setup.supply)
+    show("code", code)
+    show("error_pct", abs(found[code] / TARGET_HZ - 1) * 100)
 
 
 def supply(setup):
@@ -63,12 +79,35 @@ def supply(setup):
     nominal = found[code]
     show("code", code)
     show("nominal_mhz", nominal / 1e6)
+    settled = {1.2: nominal}
     for volts in SUPPLIES:
         if volts == 1.2:
             continue
         value = frequency(setup, code, volts, f"supply_{volts:.2f}")["freq"]
+        settled[volts] = value
         show("freq_mhz", value / 1e6)
         show("deviation_pct", abs(value / nominal - 1) * 100)
+    droop(setup, code, settled)
+
+
+def droop(setup, code, settled):
+    """Rail steps while the clock runs: each cycle against the span between the settled frequencies."""
+    rail, level = [(0.0, 1.2)], 1.2
+    for time, volts in STEPS:
+        rail += [(time, level), (time + STEP_EDGE, volts)]
+        level = volts
+    probes = ("v(clk)", "v(en)", "v(xdut.xcore.vbp)", "v(xdut.xcore.vbn)", "v(xdut.xcore.vref)", "v(vdd)")
+    data = sim.run(setup.folder / "droop", sim.deck(setup, code=code, supply=1.2, stop=STEP_RUN, rail=rail,
+                                                    probes=probes, title=f"rail steps at code {code}"))
+    time = data["time"]
+    enable = measure.enable_time(time, measure.column(data, "v(en)"), 1.2)
+    cycles = measure.periods(time, measure.column(data, "v(clk)"), 1.2, enable + 45e-9)
+    level = 1.2
+    for index, (start, volts) in enumerate(STEPS):
+        stop = STEPS[index + 1][0] if index + 1 < len(STEPS) else STEP_RUN
+        excess = measure.step_excess_pct(cycles, start, stop, settled[level], settled[volts], settled[1.2])
+        show("excess_pct", excess)
+        level = volts
 
 
 def drift(setup):
@@ -135,7 +174,7 @@ def disable_fine(setup):
 
 
 def main(argv=None):
-    benches = {"trim": trim, "supply": supply, "drift": drift, "disable": disable, "disable_fine": disable_fine}
+    benches = {"trim": trim, "reach": reach, "supply": supply, "drift": drift, "disable": disable, "disable_fine": disable_fine}
     parser = argparse.ArgumentParser(prog="python3 -m brc.benches")
     parser.add_argument("bench", choices=sorted(benches))
     arguments = parser.parse_args(argv)

@@ -183,6 +183,23 @@ def mean_current(time, current, start, stop):
     return -float(np.trapezoid(samples, points)) / (stop - start)
 
 
+def step_excess_pct(cycles, start, stop, before, after, nominal, min_cycles=5):
+    """Largest distance of one cycle's frequency from the span between the settled frequencies before and after
+    a supply step, in percent of nominal, over the cycles that end between the step and the next one."""
+    before, after, nominal = _number("before", before), _number("after", after), _number("nominal", nominal)
+    start, stop = _number("start", start), _number("stop", stop)
+    if min(before, after, nominal) <= 0:
+        raise MeasureError("settled frequencies must be positive")
+    low, high = min(before, after), max(before, after)
+    inside = [1 / length for rise, length in cycles if start < rise + length <= stop]
+    if len(inside) < min_cycles:
+        raise MeasureError(f"{len(inside)} cycles end between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                           f"need at least {min_cycles}")
+    values = _array("cycle frequencies", inside)
+    excess = np.maximum(np.maximum(values - high, low - values), 0.0)
+    return float(excess.max() / nominal * 100)
+
+
 def largest_step_pct(frequencies):
     values = _array("frequencies", frequencies)
     if np.any(values <= 0):

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 from brc import measure, sim
 
 STOP = 125e-9
-BIAS = ("v(clk)", "v(en)", "v(xdut.xcore.xbias.vref)", "v(xdut.xcore.vbp)", "v(xdut.xcore.vbn)")
+BIAS = ("v(clk)", "v(en)", "v(xdut.xcore.vref)", "v(xdut.xcore.vbp)", "v(xdut.xcore.vbn)")
 
 
 def startup(folder, out):

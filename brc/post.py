@@ -22,6 +22,16 @@ def function(folder, supply):
     show("idd_ua", sim.supply_current(data, figures["enable"] + 45e-9, data["time"][-1]) * 1e6)
 
 
+def core(folder, supply):
+    data = _wave(folder)
+    time = data["time"]
+    enable = measure.enable_time(time, measure.column(data, "v(en)"), supply)
+    n1 = measure.column(data, "v(n1)")
+    show("freq_mhz", measure.frequency(time, n1, supply, enable) / 1e6)
+    show("duty_pct", measure.duty(time, n1, supply, enable))
+    show("swing_pct", measure.swing(time, n1, supply, enable))
+
+
 def startup(folder, supply):
     data = _wave(folder)
     time = data["time"]
@@ -61,7 +71,7 @@ def lockup(folder, supply):
 
 
 def main(argv=None):
-    posts = {"function": function, "startup": startup, "power": power, "powerdown": powerdown, "lockup": lockup}
+    posts = {"core": core, "function": function, "startup": startup, "power": power, "powerdown": powerdown, "lockup": lockup}
     parser = argparse.ArgumentParser(prog="python3 -m brc.post")
     parser.add_argument("bench", choices=sorted(posts))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))

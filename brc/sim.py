@@ -79,12 +79,14 @@ def ties(code, prefix=""):
             for bit in range(4)]
 
 
-def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None,
+def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None, rail=None,
          probes=("v(clk)", "v(en)", "i(vdd1)", "i(vib)"), output="wave.txt", title="babyringclock run"):
-    """One brc_top in the testbench surroundings, writing its waveforms with wrdata."""
+    """One brc_top in the testbench surroundings, writing its waveforms with wrdata.
+    rail, a list of (time, volts), steps the shared supply of the block, the hub source, en and the trim ties."""
     enable = [f"0 {supply}", f"{EN_RISE:.6g} {supply}", f"{EN_RISE + EDGE:.6g} 0"]
     if en_fall is not None:
         enable += [f"{en_fall:.6g} 0", f"{en_fall + EDGE:.6g} {supply}"]
+    source = f"pwl({' '.join(f'{time:.6g} {volts:.6g}' for time, volts in rail)})" if rail else f"{supply}"
     current = ["0 1"] + ([f"{ibias_off:.6g} 1", f"{ibias_off + EDGE:.6g} 0"] if ibias_off is not None else [])
     lines = [f"* {title}",
              f".include {setup.header}",
@@ -92,8 +94,8 @@ def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None,
              f".include {setup.netlist}",
              f".include {ROOT}/cells/brc_top.sp",
              f".include {ROOT}/benches/surround.inc",
-             f"vdd1 vdd 0 {supply}",
-             f"vhub vhub 0 {supply}",
+             f"vdd1 vdd 0 {source}",
+             f"vhub vhub 0 {source}",
              f"von on 0 pwl({' '.join(current)})",
              "xib vhub ibx on bench_ibias",
              "vib ibx ibias 0",

@@ -15,7 +15,7 @@ CROSSINGS = {
 }
 
 
-RING = ("v(xdut.n1)", "v(xdut.xcore.n3)", "v(xdut.xcore.xring.n4)")
+RING = ("v(xdut.n1)", "v(xdut.xcore.n3)", "v(xdut.xcore.n4)")
 
 
 def one(job):

@@ -1,6 +1,6 @@
 * brc_bias: reference diode, 4-bit binary dac, vbp and vbn diodes, start-up aid, power-down switches
 
-.subckt brc_bias vdd vss ibias enq enqb trim0 trim1 trim2 trim3 vbp vbn
+.subckt brc_bias vdd vss ibias enq enqb trim0 trim1 trim2 trim3 vbp vbn vref
 * ibias switch
 * a plain nmos switch cannot pass 10 uA at ss, 1.08 V, 0 C with vcn near 0.7 V, so a transmission gate is used
 XSIN ibias enq vcn vss sg13_lv_nmos w=1.00u l=0.13u ng=1
@@ -9,6 +9,7 @@ XSIP ibias enqb vcn vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
 * cascode bias
 * ibias lifts vcn 0.15 V above vref, which holds the dac drains near vref whatever the supply
 XRC vcn vref vss rhigh w=0.5e-6 l=5.1e-6              ; 15 kohm, 0.15 V at 10 uA
+XCC vcn vss cap_cmim w=10.0u l=10.0u                    ; 150 fF, holds the cascode gate against the charge that the dac drain couples in on a supply step
 
 * reference diode
 XREF vref vref vss vss sg13_lv_nmos w=2.40u l=2.50u ng=16 ; 16 unit fingers, outside the unit array
@@ -45,7 +46,7 @@ XTPN dp enq vbp vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ; closes the diode while 
 XTPP dp enqb vbp vdd sg13_lv_pmos w=0.30u l=0.18u ng=1
 * vbp parks one threshold above vss in power-down, so the starving pmos stay on with less gate leakage
 XBPD vss enq vbp vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
-XCP vbp vdd cap_cmim w=5.8u l=5.8u                      ; 50 fF, to vdd so that vbp follows supply steps
+XCP vbp vdd cap_cmim w=10.0u l=10.0u                    ; 150 fF, to vdd so that vbp follows supply steps
 
 * vbn mirror and diode
 XPM pm vbp vdd vdd sg13_lv_pmos w=4.00u l=1.00u ng=4    ; 4 pmos units, half the dac current
@@ -56,10 +57,5 @@ XTNP dn enqb vbn vdd sg13_lv_pmos w=0.30u l=0.18u ng=1
 * vbn parks one threshold below vdd in power-down: the starving nmos stay on, and their 30 um2 of gate
 * leak 5 nA/um2 at 1.32 V, 85 C, ff with the gates at vdd
 XBNU vdd enqb vbn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XCN vbn vss cap_cmim w=5.8u l=5.8u                      ; 50 fF
-
-* estimated wire load, bias lines
-CWR vref vss 5f
-CWP vbp vss 10f
-CWN vbn vss 10f
+XCN vbn vss cap_cmim w=10.0u l=10.0u                    ; 150 fF, to vss so that vbn stays put on supply steps
 .ends brc_bias

@@ -1,6 +1,6 @@
 * brc_enable: enable latch, set by en at once, reset only inside the n1 high and n3 low window
 
-.subckt brc_enable vdd vss en n1 n3 enq enqb
+.subckt brc_enable vdd vss en n1 n3 enq enqb qb
 XNEB enb en vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPEB enb en vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 XN3B n3b n3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; smallest, loads n3 with under 1 fF

@@ -1,6 +1,6 @@
 * brc_ring: combined ring, nand S1, starved S2 to S4, basic inverter S5
 
-.subckt brc_ring vdd vss enq vbp vbn n1 n3
+.subckt brc_ring vdd vss enq vbp vbn n1 n3 n4 n5
 XS1 vdd vss n5 enq n1 brc_nand
 
 * S2 starved, ramps n2 into the mid-supply threshold of S3
@@ -26,11 +26,4 @@ XC4 n4 vss cap_cmim w=1.15u l=1.15u                   ; 2 fF ramp capacitor, the
 * S5 basic
 XN5 n5 n4 vss vss sg13_lv_nmos w=0.50u l=0.40u ng=1   ; l=0.4 for a lower vt and less curvature at ss, 1.08 V
 XP5 n5 n4 vdd vdd sg13_lv_pmos w=1.25u l=0.40u ng=1
-
-* estimated wire load, ring nodes
-CW1 n1 vss 1.5f
-CW2 n2 vss 1.5f
-CW3 n3 vss 1.5f
-CW4 n4 vss 1.5f
-CW5 n5 vss 1.5f
 .ends brc_ring

@@ -5,7 +5,7 @@ import pytest
 
 from brc.measure import (
     MeasureError, column, duty, enable_time, frequency, high_pulses, largest_step_pct, load,
-    mean_current, nearest_error_pct, periods, settle_time, starved_share, swing)
+    mean_current, nearest_error_pct, periods, settle_time, starved_share, step_excess_pct, swing)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -258,3 +258,55 @@ def test_starved_share_without_edges():
     time = np.linspace(0, 50e-9, 1001)
     with pytest.raises(MeasureError):
         starved_share(time, np.full_like(time, VDD), np.zeros_like(time), VDD, 0.0)
+
+
+def step_cycles(periods_ns, start_ns=0.0):
+    cycles, rise = [], start_ns * 1e-9
+    for length in periods_ns:
+        cycles.append((rise, length * 1e-9))
+        rise += length * 1e-9
+    return cycles
+
+
+def test_step_excess_of_one_stretched_cycle():
+    # settled 200 MHz before and 196 MHz after, one cycle of 5.3 ns (188.7 MHz), 3.66% below 196 MHz over 200
+    cycles = step_cycles([5.0] * 10 + [5.3] + [5.102] * 10)
+    excess = step_excess_pct(cycles, 50e-9, 200e-9, 200e6, 196e6, 200e6)
+    assert excess == pytest.approx((196e6 - 1 / 5.3e-9) / 200e6 * 100, rel=1e-9)
+    assert 3.5 < excess < 3.8
+
+
+def test_step_excess_inside_span_is_zero():
+    cycles = step_cycles([5.0] * 10 + [5.05, 5.08] + [5.102] * 10)
+    assert step_excess_pct(cycles, 50e-9, 200e-9, 200e6, 196e6, 200e6) == 0.0
+
+
+def test_step_excess_either_direction():
+    # the same overshoot above the span, with the settled values given in both orders
+    cycles = step_cycles([5.102] * 10 + [4.8] + [5.0] * 10)
+    rising = step_excess_pct(cycles, 52e-9, 200e-9, 196e6, 200e6, 200e6)
+    falling = step_excess_pct(cycles, 52e-9, 200e-9, 200e6, 196e6, 200e6)
+    assert rising == falling == pytest.approx((1 / 4.8e-9 - 200e6) / 200e6 * 100, rel=1e-9)
+
+
+def test_step_excess_picks_the_worst_cycle_in_either_order():
+    early = step_excess_pct(step_cycles([5.0] * 10 + [5.6, 5.3] + [5.0] * 10), 50e-9, 200e-9, 200e6, 200e6, 200e6)
+    late = step_excess_pct(step_cycles([5.0] * 10 + [5.3, 5.6] + [5.0] * 10), 50e-9, 200e-9, 200e6, 200e6, 200e6)
+    assert early == late == pytest.approx((200e6 - 1 / 5.6e-9) / 200e6 * 100, rel=1e-9)
+
+
+def test_step_excess_window_counts_cycles_that_end_inside():
+    cycles = step_cycles([5.0] * 10 + [7.0] + [5.0] * 10)
+    # the long cycle ends at 57 ns, inside a window from 52 ns and outside one from 58 ns
+    assert step_excess_pct(cycles, 52e-9, 200e-9, 200e6, 200e6, 200e6) > 25
+    assert step_excess_pct(cycles, 58e-9, 200e-9, 200e6, 200e6, 200e6) == 0.0
+
+
+def test_step_excess_needs_cycles_and_positive_settled_values():
+    cycles = step_cycles([5.0] * 20)
+    with pytest.raises(MeasureError):
+        step_excess_pct(cycles, 90e-9, 100e-9, 200e6, 200e6, 200e6)
+    with pytest.raises(MeasureError):
+        step_excess_pct(cycles, 0.0, 100e-9, 0.0, 200e6, 200e6)
+    with pytest.raises(MeasureError):
+        step_excess_pct(cycles, 0.0, 100e-9, float("nan"), 200e6, 200e6)

@@ -1,0 +1,676 @@
+import math
+import pathlib
+import sys
+
+import gdstk
+
+sys.path.insert(0, str(pathlib.Path(__file__).parent))
+from pcells import generate  # noqa: E402
+
+OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds" / "brc_core.gds"
+
+# device sizes: model, total w, l, fingers (um)
+SIZES = {
+    "XEN.XNEB": ("nmos", 0.30, 0.13, 1),
+    "XEN.XPEB": ("pmos", 0.45, 0.13, 1),
+    "XEN.XN3B": ("nmos", 0.15, 0.13, 1),
+    "XEN.XP3B": ("pmos", 0.22, 0.13, 1),
+    "XEN.XNX1": ("nmos", 0.30, 0.13, 1),
+    "XEN.XNX2": ("nmos", 0.30, 0.13, 1),
+    "XEN.XNX3": ("nmos", 0.30, 0.13, 1),
+    "XEN.XPX1": ("pmos", 0.22, 0.13, 1),
+    "XEN.XPX2": ("pmos", 0.22, 0.13, 1),
+    "XEN.XPX3": ("pmos", 0.22, 0.13, 1),
+    "XEN.XND": ("nmos", 0.30, 0.13, 1),
+    "XEN.XPW": ("pmos", 0.15, 8.00, 1),
+    "XEN.XNDB": ("nmos", 0.30, 0.13, 1),
+    "XEN.XPDB": ("pmos", 0.45, 0.13, 1),
+    "XEN.XNS": ("nmos", 0.30, 0.13, 1),
+    "XEN.XNH1": ("nmos", 0.30, 0.13, 1),
+    "XEN.XNH2": ("nmos", 0.30, 0.13, 1),
+    "XEN.XNH3": ("nmos", 0.30, 0.13, 1),
+    "XEN.XPS": ("pmos", 0.45, 0.13, 1),
+    "XEN.XPH1": ("pmos", 0.45, 0.13, 1),
+    "XEN.XPH2": ("pmos", 0.45, 0.13, 1),
+    "XEN.XPH3": ("pmos", 0.45, 0.13, 1),
+    "XEN.XNQ": ("nmos", 0.50, 0.13, 1),
+    "XEN.XPQ": ("pmos", 0.75, 0.13, 1),
+    "XEN.XNQB": ("nmos", 0.50, 0.13, 1),
+    "XEN.XPQB": ("pmos", 0.75, 0.13, 1),
+    "XBIAS.XSIN": ("nmos", 1.00, 0.13, 1),
+    "XBIAS.XSIP": ("pmos", 2.00, 0.13, 1),
+    "XBIAS.XREF": ("nmos", 2.40, 2.50, 16),
+    "XBIAS.XRPD": ("nmos", 0.30, 0.13, 1),
+    "XBIAS.XAP": ("pmos", 0.30, 0.13, 1),
+    "XBIAS.XAN": ("nmos", 0.50, 0.13, 1),
+    "XBIAS.XAPP": ("pmos", 0.50, 0.18, 1),
+    "XBIAS.XCS": ("nmos", 2.00, 0.13, 1),
+    "XBIAS.XCAS": ("nmos", 10.0, 0.50, 4),
+    "XBIAS.XU0": ("nmos", 6.00, 2.50, 40),
+    "XBIAS.XU1": ("nmos", 0.15, 2.50, 1),
+    "XBIAS.XU2": ("nmos", 0.30, 2.50, 2),
+    "XBIAS.XU3": ("nmos", 0.60, 2.50, 4),
+    "XBIAS.XU4": ("nmos", 1.20, 2.50, 8),
+    "XBIAS.XW0": ("nmos", 1.00, 0.13, 1),
+    "XBIAS.XW1": ("nmos", 0.50, 0.13, 1),
+    "XBIAS.XW2": ("nmos", 0.50, 0.13, 1),
+    "XBIAS.XW3": ("nmos", 0.50, 0.13, 1),
+    "XBIAS.XW4": ("nmos", 0.50, 0.13, 1),
+    "XBIAS.XPD": ("pmos", 8.00, 1.00, 8),
+    "XBIAS.XTPN": ("nmos", 0.30, 0.13, 1),
+    "XBIAS.XTPP": ("pmos", 0.30, 0.18, 1),
+    "XBIAS.XBPD": ("pmos", 0.30, 0.13, 1),
+    "XBIAS.XPM": ("pmos", 4.00, 1.00, 4),
+    "XBIAS.XPMS": ("pmos", 1.00, 0.18, 1),
+    "XBIAS.XND": ("nmos", 4.00, 2.00, 4),
+    "XBIAS.XTNN": ("nmos", 0.30, 0.13, 1),
+    "XBIAS.XTNP": ("pmos", 0.30, 0.18, 1),
+    "XBIAS.XBNU": ("nmos", 0.15, 0.13, 1),
+    "XRING.XS1.XMN5": ("nmos", 0.55, 0.40, 1),
+    "XRING.XS1.XMNE": ("nmos", 1.00, 0.13, 1),
+    "XRING.XS1.XMP5": ("pmos", 1.00, 0.40, 1),
+    "XRING.XS1.XMPE": ("pmos", 0.30, 0.13, 1),
+    "XRING.XP2S": ("pmos", 2.00, 1.00, 2),
+    "XRING.XP2W": ("pmos", 0.60, 0.13, 1),
+    "XRING.XN2W": ("nmos", 0.30, 0.13, 1),
+    "XRING.XN2S": ("nmos", 2.00, 2.00, 2),
+    "XRING.XP3S": ("pmos", 7.00, 1.00, 7),
+    "XRING.XP3W": ("pmos", 1.36, 0.50, 1),
+    "XRING.XN3W": ("nmos", 1.08, 0.50, 1),
+    "XRING.XN3S": ("nmos", 7.00, 2.00, 7),
+    "XRING.XP4S": ("pmos", 2.00, 1.00, 2),
+    "XRING.XP4W": ("pmos", 0.60, 0.13, 1),
+    "XRING.XN4W": ("nmos", 0.30, 0.13, 1),
+    "XRING.XN4S": ("nmos", 2.00, 2.00, 2),
+    "XRING.XN5": ("nmos", 0.50, 0.40, 1),
+    "XRING.XP5": ("pmos", 1.25, 0.40, 1),
+    "XEN.XCD": ("cmim", 6.0, 6.0, 1),
+    "XBIAS.XCA": ("cmim", 5.8, 5.8, 1),
+    "XBIAS.XCP": ("cmim", 5.8, 5.8, 1),
+    "XBIAS.XCN": ("cmim", 5.8, 5.8, 1),
+    "XRING.XC4": ("cmim", 1.15, 1.15, 1),
+    "XBIAS.XRC": ("rhigh", 0.5, 5.1, 1),
+}
+
+# nets of each device: left strip, gate, right strip; the strips of a multi-finger device alternate
+# between the two, and a cap lists its top plate first
+NETS = {
+    "XEN.XP3B": ("vdd", "n3", "n3b"), "XEN.XN3B": ("vss", "n3", "n3b"),
+    "XEN.XPX3": ("vdd", "n3b", "x"), "XEN.XPX2": ("x", "n1", "vdd"), "XEN.XPX1": ("vdd", "enb", "x"),
+    "XEN.XNX3": ("vss", "n3b", "xb"), "XEN.XNX2": ("xb", "n1", "xa"), "XEN.XNX1": ("xa", "enb", "x"),
+    "XEN.XPEB": ("vdd", "en", "enb"), "XEN.XNEB": ("vss", "en", "enb"),
+    "XEN.XPW": ("vdd", "en", "d"), "XEN.XPDB": ("vdd", "d", "db"),
+    "XEN.XND": ("vss", "en", "d"), "XEN.XNDB": ("vss", "d", "db"),
+    "XEN.XPS": ("vdd", "en", "pa"), "XEN.XPH1": ("pa", "enq", "qb"), "XEN.XPH2": ("qb", "x", "pa"),
+    "XEN.XPH3": ("pa", "db", "qb"),
+    "XEN.XNS": ("vss", "en", "qb"), "XEN.XNH1": ("qb", "enq", "ha"), "XEN.XNH2": ("ha", "x", "hb"),
+    "XEN.XNH3": ("hb", "db", "vss"),
+    "XEN.XPQ": ("vdd", "qb", "enq"), "XEN.XPQB": ("vdd", "enq", "enqb"),
+    "XEN.XNQ": ("vss", "qb", "enq"), "XEN.XNQB": ("vss", "enq", "enqb"),
+    "XEN.XCD": ("d", "vss"),
+
+    "XRING.XS1.XMP5": ("vdd", "n5", "n1"), "XRING.XS1.XMPE": ("n1", "enq", "vdd"),
+    "XRING.XS1.XMNE": ("vss", "enq", "nx"), "XRING.XS1.XMN5": ("nx", "n5", "n1"),
+    "XRING.XP5": ("n5", "n4", "vdd"), "XRING.XN5": ("n5", "n4", "vss"),
+    "XRING.XP4S": ("vdd", "vbp", "p4"), "XRING.XP4W": ("p4", "n3", "n4"),
+    "XRING.XN4S": ("vss", "vbn", "s4"), "XRING.XN4W": ("s4", "n3", "n4"),
+    "XRING.XP3S": ("vdd", "vbp", "p3"), "XRING.XP3W": ("p3", "n2", "n3"),
+    "XRING.XN3S": ("vss", "vbn", "s3"), "XRING.XN3W": ("s3", "n2", "n3"),
+    "XRING.XP2S": ("vdd", "vbp", "p2"), "XRING.XP2W": ("p2", "n1", "n2"),
+    "XRING.XN2S": ("vss", "vbn", "s2"), "XRING.XN2W": ("s2", "n1", "n2"),
+    "XRING.XC4": ("n4", "vss"),
+
+    "XBIAS.XSIP": ("ibias", "enqb", "vcn"), "XBIAS.XSIN": ("ibias", "enq", "vcn"),
+    "XBIAS.XRC": ("vref", None, "vcn"),
+    "XBIAS.XAPP": ("vref", "enqb", "aid"), "XBIAS.XAP": ("aid", "enq", "vdd"),
+    "XBIAS.XRPD": ("vss", "enqb", "vref"), "XBIAS.XAN": ("vref", "enq", "aid"),
+    "XBIAS.XW4": ("l4", "trim3", "ds"), "XBIAS.XW3": ("l3", "trim2", "ds"), "XBIAS.XW2": ("l2", "trim1", "ds"),
+    "XBIAS.XW1": ("l1", "trim0", "ds"), "XBIAS.XW0": ("l0", "enq", "ds"),
+    "XBIAS.XCAS": ("ds", "vcn", "dc"),
+    "XBIAS.XCS": ("dc", "enq", "dp"), "XBIAS.XTPN": ("dp", "enq", "vbp"),
+    "XBIAS.XPD": ("vdd", "vbp", "dp"), "XBIAS.XTPP": ("dp", "enqb", "vbp"), "XBIAS.XBPD": ("vbp", "enq", "vss"),
+    "XBIAS.XBNU": ("vdd", "enqb", "vbn"), "XBIAS.XTNN": ("vbn", "enq", "dn"), "XBIAS.XND": ("dn", "vbn", "vss"),
+    "XBIAS.XTNP": ("vbn", "enqb", "dn"), "XBIAS.XPMS": ("dn", "enqb", "pm"), "XBIAS.XPM": ("pm", "vbp", "vdd"),
+    "XBIAS.XREF": ("vss", "vref", "vref"),
+    "XBIAS.XCA": ("aid", "vss"), "XBIAS.XCP": ("vbp", "vdd"), "XBIAS.XCN": ("vbn", "vss"),
+}
+
+# dac unit array: the digit is the leg (XU0 to XU4) of each unit, D a dummy on vss
+DAC = [
+    "D00400300400D",
+    "D04000200040D",
+    "D30000100003D",
+    "D04000200040D",
+    "D00400300400D",
+]
+
+# stacks from the bottom up: columns of (pmos row, nmos row), left to right
+STACKS = [
+    ("enable", [
+        (["XEN.XP3B"], ["XEN.XN3B"]),
+        (["XEN.XPX3", "XEN.XPX2", "XEN.XPX1"], ["XEN.XNX3", "XEN.XNX2", "XEN.XNX1"]),
+        (["XEN.XPEB"], ["XEN.XNEB"]),
+        (["XEN.XPW", "XEN.XPDB"], ["XEN.XND", "XEN.XNDB"]),
+        (["XEN.XPS", "XEN.XPH1", "XEN.XPH2", "XEN.XPH3"], ["XEN.XNS", "XEN.XNH1", "XEN.XNH2", "XEN.XNH3"]),
+        (["XEN.XPQ", "XEN.XPQB"], ["XEN.XNQ", "XEN.XNQB"]),
+    ]),
+    ("ring", [
+        (["XRING.XS1.XMP5", "XRING.XS1.XMPE"], ["XRING.XS1.XMNE", "XRING.XS1.XMN5"]),
+        (["XRING.XP5"], ["XRING.XN5"]),
+        (["XRING.XP4S", "XRING.XP4W"], ["XRING.XN4S", "XRING.XN4W"]),
+        (["XRING.XP3S", "XRING.XP3W"], ["XRING.XN3S", "XRING.XN3W"]),
+        (["XRING.XP2S", "XRING.XP2W"], ["XRING.XN2S", "XRING.XN2W"]),
+    ]),
+    ("bias", [
+        (["XBIAS.XSIP"], ["XBIAS.XSIN"]),
+        ([], ["XBIAS.XRC"]),
+        (["XBIAS.XAPP", "XBIAS.XAP"], ["XBIAS.XRPD", "XBIAS.XAN"]),
+        ([], ["XBIAS.XW4", "XBIAS.XW3", "XBIAS.XW2", "XBIAS.XW1", "XBIAS.XW0"]),
+        ([], ["XBIAS.XCAS"]),
+        (["XBIAS.XPD", "XBIAS.XTPP", "XBIAS.XBPD"], ["XBIAS.XCS", "XBIAS.XTPN"]),
+        (["XBIAS.XTNP", "XBIAS.XPMS", "XBIAS.XPM"], ["XBIAS.XBNU", "XBIAS.XTNN", "XBIAS.XND"]),
+    ]),
+    ("reference", [([], ["XBIAS.XREF"])]),
+] + [(f"dac{row}", [([], [f"dac{row}.{column}" for column in range(len(units))])]) for row, units in enumerate(DAC)]
+
+# caps: stack, rail that takes the bottom plate, left edge of the MIM, and which side of the rail
+CAPS = {
+    "XEN.XCD": ("enable", "vss", 30.0, "up"),
+    "XRING.XC4": ("ring", "vss", 13.15, "down"),
+    "XBIAS.XCA": ("bias", "vss", 14.0, "up"),
+    "XBIAS.XCN": ("bias", "vss", 44.0, "up"),
+    "XBIAS.XCP": ("bias", "vdd", 30.0, "down"),
+}
+
+# nets that run between tracks on a metal4 riser, placed at this terminal (or a cap's top plate)
+# unless another riser is in the way; nets not listed get one at their first terminal
+RISERS = {
+    "n1": "XRING.XS1.XMN5.b", "n2": "XRING.XN2W.b", "n3": "XRING.XN3W.b", "n4": "XRING.XC4",
+    "n5": "XRING.XN5.a", "vbp": "XBIAS.XCP", "vbn": "XBIAS.XCN", "d": "XEN.XCD", "aid": "XBIAS.XCA",
+}
+SHIELDS = {"vbp": "vdd", "vbn": "vss"}
+
+PORTS = ["vdd", "vss", "en", "ibias", "trim0", "trim1", "trim2", "trim3", "n1"]
+NAMED = ["n3", "n4", "n5", "enq", "enqb", "qb", "vref", "vbp", "vbn"]
+
+# layers
+ACTIV, POLY, NWELL = (1, 0), (5, 0), (31, 0)
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+V1, V2, V3, V4 = (19, 0), (29, 0), (49, 0), (66, 0)
+PIN, TEXT = 2, 25
+
+# spacing rules of thumb, relaxed from the deck's minimum
+GRID = 0.005
+PITCH = 0.5          # track pitch on metal3
+TRACK = 0.24         # track width
+STUB = 0.22          # metal2 stub and metal4 riser width
+CUT = 0.19           # via1 to via3
+CLEAR = 0.8          # from a row or rail to the nearest track
+DEVICE_GAP = 1.0
+COLUMN_GAP = 1.5
+RAIL = 0.8
+WELL_RAIL = 1.2
+SHIELD_STEP = 0.5    # riser to its shield risers
+RISER_STEP = 0.6
+LEFT = -3.0          # left edge of the rails, with the supply spines at -2 and -1
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def box(self, layer, x, y, width, height):
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def via(self, cut, x, y):
+        self.box(cut, x, y, CUT, CUT)
+
+    def label(self, layer, text, x, y, pin=False):
+        if pin:
+            self.box((layer[0], PIN), x, y, 0.3, 0.2)
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
+
+
+def pcell_specs():
+    """{cell name: (pcell, parameters)} for every device size and for the vias."""
+    specs = {
+        "gate_contact": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}),
+        "top_plate_via": ("via_stack", {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1}),
+    }
+    for model, w, l, ng in set(SIZES.values()) | {unit_size()}:
+        specs[cell_name(model, w, l, ng)] = (model, {"w": f"{w:g}u", "l": f"{l:g}u", **({"ng": str(ng)} if model.endswith("mos") else {})})
+    return specs
+
+
+def cell_name(model, w, l, ng):
+    return f"{model}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+
+
+def unit_size():
+    model, w, l, ng = SIZES["XBIAS.XU0"]
+    return model, round(w / ng, 3), l, 1
+
+
+def dac_devices():
+    """The unit array as devices of its own: {name: (size, nets)}."""
+    devices, counts = {}, {}
+    for row, units in enumerate(DAC):
+        for column, leg in enumerate(units):
+            nets = ("vss", "vss", "vss") if leg == "D" else ("vss", "vref", f"l{leg}")
+            devices[f"dac{row}.{column}"] = (unit_size(), nets)
+            counts[leg] = counts.get(leg, 0) + 1
+    for leg in range(5):
+        model, w, l, ng = SIZES[f"XBIAS.XU{leg}"]
+        if counts.get(str(leg), 0) != ng or not math.isclose(w / ng, unit_size()[1]):
+            sys.exit(f"the unit array holds {counts.get(str(leg), 0)} units of XU{leg}, which has {ng} fingers of {w / ng:g} um")
+    return devices
+
+
+class Device:
+    """A placed PCell with its metal1 strips and gate fingers, in the top cell's coordinates."""
+
+    def __init__(self, name, cell, nets, x, y, row, rotation=0):
+        self.name, self.nets, self.row = name, nets, row
+        self.reference = gdstk.Reference(cell, (0, 0), rotation=rotation)
+        (bx0, by0), _ = self.reference.bounding_box()
+        if rotation:
+            self.reference.origin = (snap(x - bx0), snap(y - by0 - 0.2))
+        else:
+            self.reference.origin = (snap(x), snap(y))
+        self.strips = self._boxes(M1)
+        self.gates = self._boxes(POLY) if cell.name.startswith(("nmos", "pmos")) else []
+        (self.x0, self.y0), (self.x1, self.y1) = self.reference.bounding_box()
+
+    def _boxes(self, layer):
+        polygons = gdstk.boolean(self.reference.get_polygons(layer=layer[0], datatype=layer[1]), [], "or")
+        return sorted((polygon.bounding_box() for polygon in polygons), key=lambda box: box[0][0])
+
+    def strip_nets(self):
+        """(net, x, y0, y1) of each strip; strips alternate between the left and right nets."""
+        left, _, right = self.nets
+        return [((left, right)[n % 2], (x0 + x1) / 2, y0, y1) for n, ((x0, y0), (x1, y1)) in enumerate(self.strips)]
+
+
+class Layout:
+    def __init__(self):
+        self.cells = generate(pcell_specs())
+        self.top = gdstk.Cell("brc_core")
+        self.canvas = Canvas(self.top)
+        self.devices = {}
+        self.stacks = []
+        self.tracks = {}       # (stack, channel) -> [net, ...] from the bottom up
+        self.track_y = {}      # (stack, channel) -> y of the first track
+        self.stubs = []        # (stack, channel, net, x, y)
+        self.landings = []     # (net, x, y) of each via2
+        self.straps = []       # (stack, rail, x0, x1, y)
+        self.rails = []        # (net, y0, y1)
+        self.risers = []       # (net, x, y0, y1)
+        self.sizes = {name: (SIZES[name], NETS[name]) for name in NETS} | dac_devices()
+
+    # placement
+
+    def place(self):
+        y = 0.0
+        for name, columns in STACKS:
+            y = self.place_stack(name, columns, y) + 1.0
+        self.right = max(device.x1 for device in self.devices.values()) + 1.5
+
+    def row_devices(self, names, x, row):
+        devices = []
+        for name in names:
+            size, nets = self.sizes[name]
+            cell = self.cells[cell_name(*size)]
+            device = Device(name, cell, nets, x, 0.0, row, rotation=math.pi / 2 if size[0] == "rhigh" else 0)
+            devices.append(device)
+            x = device.x1 + DEVICE_GAP + (0.31 if size[0] == "pmos" else 0)
+        return devices, x
+
+    def place_stack(self, name, columns, base):
+        pmos, nmos, x = [], [], 0.0
+        for p_names, n_names in columns:
+            placed_p, end_p = self.row_devices(p_names, x, "p")
+            placed_n, end_n = self.row_devices(n_names, x, "n")
+            pmos += placed_p
+            nmos += placed_n
+            x = max(end_p, end_n) + COLUMN_GAP - DEVICE_GAP
+        channels = self.channel_nets(nmos, pmos)
+
+        # nmos part: vss rail, channel a, nmos row, channel b
+        stack = {"name": name, "base": base, "vss": (base, base + RAIL)}
+        self.tracks[name, "a"], self.tracks[name, "b"] = channels["a"], channels["b"]
+        self.track_y[name, "a"] = base + RAIL + CLEAR
+        row_n = self.track_y[name, "a"] + PITCH * max(len(channels["a"]) - 1, 0) + CLEAR + 0.2
+        for device in nmos:
+            self.shift(device, row_n)
+        gate_top = max((self.gate_y(device) + 0.2 for device in nmos), default=row_n)
+        self.track_y[name, "b"] = gate_top + CLEAR
+        top_b = self.track_y[name, "b"] + PITCH * max(len(channels["b"]) - 1, 0)
+        top = top_b + CLEAR
+        if pmos:
+            lowest = min(self.gate_y(device) - 0.2 - device.reference.origin[1] for device in pmos)
+            row_p = top_b + CLEAR - lowest
+            for device in pmos:
+                self.shift(device, row_p)
+            self.tracks[name, "c"] = channels["c"]
+            self.track_y[name, "c"] = max(device.y1 for device in pmos) - 0.31 + CLEAR
+            rail = self.track_y[name, "c"] + PITCH * max(len(channels["c"]) - 1, 0) + CLEAR
+            stack["vdd"] = (rail, rail + WELL_RAIL)
+            stack["well"] = (row_p + lowest - 0.3, rail + WELL_RAIL + 0.4)
+            top = stack["well"][1]
+        for device in nmos + pmos:
+            self.devices[device.name] = device
+            device.stack = name
+        stack["top"] = top
+        self.stacks.append(stack)
+        return top
+
+    def shift(self, device, y):
+        device.reference.origin = (device.reference.origin[0], snap(device.reference.origin[1] + y))
+        device.strips = [((x0, y0 + y), (x1, y1 + y)) for (x0, y0), (x1, y1) in device.strips]
+        device.gates = [((x0, y0 + y), (x1, y1 + y)) for (x0, y0), (x1, y1) in device.gates]
+        device.y0, device.y1 = device.y0 + y, device.y1 + y
+
+    def gate_y(self, device):
+        """Centre of the gate contact: above an nmos, below a pmos."""
+        if not device.gates:
+            return device.y1
+        if device.row == "n":
+            return max(box[1][1] for box in device.gates) + 0.3
+        return min(box[0][1] for box in device.gates) - 0.3
+
+    def channel_nets(self, nmos, pmos):
+        """Track order in each channel: by first use from the left, gates used by nmos only lowest."""
+        found = {"a": {}, "b": {}, "c": {}}
+        for device in nmos + pmos:
+            strip_channel = "a" if device.row == "n" else "c"
+            rail = "vss" if device.row == "n" else "vdd"
+            for net, x, _, _ in device.strip_nets():
+                if net != rail:
+                    found[strip_channel].setdefault(net, x)
+            if device.gates:
+                side = found["b"].setdefault(device.nets[1], [device.gates[0][0][0], set()])
+                side[1].add(device.row)
+        channels = {key: sorted(found[key], key=found[key].get) for key in "ac"}
+        order = {frozenset("n"): 0, frozenset("np"): 1, frozenset("p"): 2}
+        channels["b"] = sorted(found["b"], key=lambda net: (order[frozenset(found["b"][net][1])], found["b"][net][0]))
+        for key, nets in channels.items():
+            for net, shield in SHIELDS.items():
+                if net in nets:
+                    at = nets.index(net)
+                    nets[at:at + 1] = [shield, net, shield]
+        return channels
+
+    # wiring
+
+    def line_y(self, stack, channel, net, near=None):
+        nets = self.tracks[stack, channel]
+        indices = [n for n, each in enumerate(nets) if each == net]
+        if not indices:
+            sys.exit(f"{net} has no track in channel {channel} of {stack}")
+        index = indices[0] if near is None else min(indices, key=lambda n: abs(n - near))
+        return self.track_y[stack, channel] + PITCH * index
+
+    def wire_devices(self):
+        draw = self.canvas
+        for device in self.devices.values():
+            stack = next(each for each in self.stacks if each["name"] == device.stack)
+            for net, x, y0, y1 in device.strip_nets():
+                if device.row == "n" and net == "vss":
+                    draw.rect(M1, x - 0.08, stack["vss"][1] - 0.2, x + 0.08, y0 + 0.1)
+                    continue
+                if device.row == "p" and net == "vdd":
+                    draw.rect(M1, x - 0.08, y1 - 0.1, x + 0.08, stack["vdd"][0] + 0.2)
+                    continue
+                channel = "a" if device.row == "n" else "c"
+                via_y = y0 + 0.155 if device.row == "n" else y1 - 0.155
+                self.stub(draw, stack["name"], channel, net, x, via_y)
+            if device.gates:
+                self.gate(draw, stack["name"], device)
+
+    def stub(self, draw, stack, channel, net, x, via_y):
+        track = self.line_y(stack, channel, net)
+        # the pad reaches past the strip towards the track, since a narrow device's strip and pad
+        # alone are under the metal1 minimum area
+        if track < via_y:
+            draw.rect(M1, x - 0.105, via_y - 0.305, x + 0.105, via_y + 0.155)
+        else:
+            draw.rect(M1, x - 0.105, via_y - 0.155, x + 0.105, via_y + 0.305)
+        draw.via(V1, x, via_y)
+        draw.rect(M2, x - STUB / 2, min(via_y, track) - 0.145, x + STUB / 2, max(via_y, track) + 0.145)
+        self.land(stack, channel, net, x, track)
+
+    def gate(self, draw, stack, device):
+        gates = device.gates
+        y = self.gate_y(device)
+        x0, x1 = gates[0][0][0], gates[-1][1][0]
+        if device.row == "n":
+            edge = max(box[1][1] for box in gates)
+            draw.rect(POLY, x0, edge - 0.01, x1, y + 0.15)
+            for (gx0, _), (gx1, gy1) in gates:
+                draw.rect(POLY, gx0, gy1 - 0.01, gx1, edge)
+        else:
+            edge = min(box[0][1] for box in gates)
+            draw.rect(POLY, x0, y - 0.15, x1, edge + 0.01)
+            for (gx0, gy0), (gx1, _) in gates:
+                draw.rect(POLY, gx0, edge, gx1, gy0 + 0.01)
+        middle = gates[len(gates) // 2]
+        x = (middle[0][0] + middle[1][0]) / 2
+        self.top.add(gdstk.Reference(self.cells["gate_contact"], (snap(x), snap(y))))
+        draw.box(M1, x, y, 0.29, 0.34)
+        net = device.nets[1]
+        track = self.line_y(stack, "b", net)
+        if track > y:
+            draw.rect(M2, x - STUB / 2, y - 0.1, x + STUB / 2, track + 0.145)
+        else:
+            draw.rect(M2, x - STUB / 2, track - 0.145, x + STUB / 2, y + 0.1)
+        self.land(stack, "b", net, x, track)
+
+    def land(self, stack, channel, net, x, track):
+        """Via2 onto the track, or a metal2 bridge to a via of the same net that is too close for another."""
+        near = [other for each, other, y in self.landings if each == net and y == track and abs(other - x) < 0.45]
+        if near:
+            self.canvas.rect(M2, min(x, near[0]) - STUB / 2, track - 0.145, max(x, near[0]) + STUB / 2, track + 0.145)
+        else:
+            self.canvas.via(V2, x, track)
+            self.landings.append((net, x, track))
+        self.stubs.append((stack, channel, net, x, track))
+
+    def draw_rails(self):
+        draw = self.canvas
+        for stack in self.stacks:
+            y0, y1 = stack["vss"]
+            draw.rect(M1, LEFT, y0, self.right, y1)
+            tap = gdstk.Reference(self.tap("ptap1", self.right - LEFT - 0.4, 0.6), (LEFT + 0.2, y0 + 0.1))
+            self.top.add(tap)
+            self.rails.append(("vss", y0, y1))
+            if "vdd" in stack:
+                y0, y1 = stack["vdd"]
+                draw.rect(M1, LEFT, y0, self.right, y1)
+                self.top.add(gdstk.Reference(self.tap("ntap1", self.right - LEFT - 0.4, 1.0), (LEFT + 0.2, y0 + 0.1)))
+                draw.rect(NWELL, LEFT - 0.5, stack["well"][0], self.right + 0.5, stack["well"][1])
+                self.rails.append(("vdd", y0, y1))
+
+    def tap(self, kind, length, width):
+        name = f"{kind}_{length:.3f}"
+        if name not in self.cells:
+            self.cells.update(generate({name: (kind, {"w": f"{snap(length):.3f}u", "l": f"{width:g}u"})}))
+        return self.cells[name]
+
+    # caps and risers
+
+    def draw_caps(self):
+        self.cap_pads = {}
+        for name, (stack_name, rail, x, side) in CAPS.items():
+            stack = next(each for each in self.stacks if each["name"] == stack_name)
+            _, w, l, _ = SIZES[name]
+            rail_y = sum(stack[rail]) / 2
+            y = rail_y + 0.3 if side == "up" else rail_y - 0.3 - l
+            self.top.add(gdstk.Reference(self.cells[cell_name(*SIZES[name])], (snap(x), snap(y))))
+            corner_y = rail_y
+            corner_x = x - 0.3
+            self.via_stack(corner_x, corner_y, upto=M5)
+            self.risers.append((rail, corner_x, corner_y - 0.2, corner_y + 0.2))
+            pad_x, pad_y = x + w + 1.25, y + l / 2
+            self.top.add(gdstk.Reference(self.cells["top_plate_via"], (snap(pad_x), snap(pad_y))))
+            self.canvas.rect(TM1, min(x + w / 2, x - 0.055), pad_y - 0.82, pad_x, pad_y + 0.82)
+            self.cap_pads[name] = (NETS[name][0], pad_x, pad_y)
+
+    def via_stack(self, x, y, upto=M4):
+        draw = self.canvas
+        draw.via(V1, x, y)
+        draw.box(M2, x, y, 0.4, 0.4)
+        draw.via(V2, x, y)
+        draw.box(M3, x, y, 0.4, 0.4)
+        draw.via(V3, x, y)
+        if upto == M5:
+            draw.box(M4, x, y, 0.4, 0.4)
+            draw.via(V4, x, y)
+
+    def terminal_x(self, anchor):
+        if anchor in CAPS:
+            return self.cap_pads[anchor][1]
+        name, terminal = anchor.rsplit(".", 1)
+        device = self.devices[name]
+        if terminal == "g":
+            middle = device.gates[len(device.gates) // 2]
+            return (middle[0][0] + middle[1][0]) / 2
+        net = device.nets[0 if terminal == "a" else 2]
+        return next(x for each, x, _, _ in device.strip_nets() if each == net)
+
+    def free_x(self, x, y0, y1, width=0.0):
+        """The nearest x to the one wanted, in steps either way, that no other riser comes near."""
+        for step in range(200):
+            for candidate in (x + step * RISER_STEP, x - step * RISER_STEP):
+                if all(abs(candidate - rx) >= width + 0.5 or ry1 + 0.3 < y0 or ry0 - 0.3 > y1
+                       for _, rx, ry0, ry1 in self.risers):
+                    return candidate
+        sys.exit(f"no room for a riser near x={x:.2f}")
+
+    def plan_risers(self):
+        lines = {}
+        for stack, channel, net, x, y in self.stubs:
+            lines.setdefault(net, set()).add((stack, channel, y))
+        for name, (net, x, y) in self.cap_pads.items():
+            lines.setdefault(net, set()).add(("cap", name, y))
+        self.signal_risers = []
+        order = sorted(lines, key=lambda net: (net not in SHIELDS, net not in RISERS, net))
+        for net in order:
+            if net in ("vdd", "vss") or len(lines[net]) < 2:
+                continue
+            ys = [y for _, _, y in lines[net]]
+            y0, y1 = min(ys) - 0.3, max(ys) + 0.3
+            if net in RISERS:
+                wanted = self.terminal_x(RISERS[net])
+            else:
+                wanted = min((x for _, _, each, x, _ in self.stubs if each == net))
+            shield = SHIELDS.get(net)
+            x = self.free_x(wanted, y0, y1, SHIELD_STEP if shield else 0.0)
+            if RISERS.get(net) in CAPS and x != wanted:
+                sys.exit(f"the riser of {net} cannot reach the top plate of {RISERS[net]}: move the cap")
+            self.risers.append((net, x, y0, y1))
+            self.signal_risers.append((net, x, y0, y1))
+            if shield:
+                for side in (-SHIELD_STEP, SHIELD_STEP):
+                    self.risers.append((shield, x + side, *self.to_rail(shield, y0, y1)))
+
+        # supply tracks with a stub reach their own rail on a riser of their own
+        for stack, channel, net, x, y in self.stubs:
+            if net in ("vdd", "vss") and not any(each == net and abs(rx - x) < 3 and ry0 <= y <= ry1 for each, rx, ry0, ry1 in self.risers):
+                y0, y1 = self.to_rail(net, y, y, stack)
+                self.risers.append((net, self.free_x(x, y0, y1), y0, y1))
+        top = max(y1 for _, _, y1 in self.rails)
+        self.risers.append(("vss", LEFT + 1.0, 0.0, top))
+        self.risers.append(("vdd", LEFT + 2.0, 0.0, top))
+
+    def to_rail(self, net, y0, y1, stack=None):
+        rails = [(ry0, ry1) for each, ry0, ry1 in self.rails if each == net]
+        if stack:
+            own = next(each for each in self.stacks if each["name"] == stack)
+            rails = [own[net]]
+        if any(y0 <= (ry0 + ry1) / 2 <= y1 for ry0, ry1 in rails):
+            return y0, y1
+        ry0, ry1 = min(rails, key=lambda rail: min(abs(rail[0] - y0), abs(rail[1] - y1)))
+        middle = (ry0 + ry1) / 2
+        return min(y0, middle - 0.3), max(y1, middle + 0.3)
+
+    def draw_tracks(self):
+        draw = self.canvas
+        extents = {}
+        for stack, channel, net, x, y in self.stubs:
+            extents.setdefault((stack, channel, net, y), []).append(x)
+        for net, x, y0, y1 in self.signal_risers:
+            for key in list(extents):
+                if key[2] == net and y0 <= key[3] <= y1:
+                    extents[key].append(x)
+        # shield tracks run alongside their net and a little past it
+        for (stack, channel), nets in self.tracks.items():
+            for index, net in enumerate(nets):
+                if net in SHIELDS:
+                    y = self.line_y(stack, channel, net)
+                    xs = extents[stack, channel, net, y]
+                    for side in (-1, 1):
+                        shield_y = y + side * PITCH
+                        extents.setdefault((stack, channel, SHIELDS[net], shield_y), []).extend([min(xs) - 0.6, max(xs) + 0.6])
+        self.extents = {}
+        for (stack, channel, net, y), xs in extents.items():
+            x0, x1 = min(xs) - 0.15, max(xs) + 0.15
+            if x1 - x0 < 0.8:
+                x0, x1 = (x0 + x1) / 2 - 0.4, (x0 + x1) / 2 + 0.4
+            draw.rect(M3, x0, y - TRACK / 2, x1, y + TRACK / 2)
+            self.extents.setdefault(net, []).append((x0, x1, y))
+
+    def draw_risers(self):
+        draw = self.canvas
+        for net, x, y0, y1 in self.risers:
+            stops = [y for x0, x1, y in self.extents.get(net, []) if x0 + 0.1 <= x <= x1 - 0.1 and y0 <= y <= y1]
+            for y in stops:
+                draw.via(V3, x, y)
+            stops += [y for each, pad_x, y in self.cap_pads.values() if each == net and abs(pad_x - x) < 0.01]
+            if net in ("vdd", "vss"):
+                for each, ry0, ry1 in self.rails:
+                    middle = (ry0 + ry1) / 2
+                    if each == net and y0 <= middle <= y1:
+                        self.via_stack(x, middle)
+                        stops.append(middle)
+            if stops:
+                draw.rect(M4, x - STUB / 2, min(stops) - 0.145, x + STUB / 2, max(stops) + 0.145)
+
+    def draw_labels(self):
+        draw = self.canvas
+        for net in PORTS + NAMED:
+            if net in ("vdd", "vss"):
+                y0, y1 = next((ry0, ry1) for each, ry0, ry1 in self.rails if each == net)
+                draw.label(M1, net, LEFT + 0.5, (y0 + y1) / 2, pin=True)
+                continue
+            x0, x1, y = min(self.extents[net], key=lambda extent: (extent[2], extent[0]))
+            draw.label(M3, net, (x0 + x1) / 2, y, pin=net in PORTS)
+
+    def build(self):
+        self.place()
+        for device in self.devices.values():
+            self.top.add(device.reference)
+        self.wire_devices()
+        self.draw_rails()
+        self.draw_caps()
+        self.plan_risers()
+        self.draw_tracks()
+        self.draw_risers()
+        self.draw_labels()
+        library = gdstk.Library("brc_core", unit=1e-6, precision=1e-9)
+        library.add(self.top, *self.top.dependencies(True))
+        OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(OUTPUT)
+        (x0, y0), (x1, y1) = self.top.bounding_box()
+        print(f"{OUTPUT}: {x1 - x0:.1f} um x {y1 - y0:.1f} um, {len(self.devices)} devices")
+
+
+if __name__ == "__main__":
+    Layout().build()

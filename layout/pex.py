@@ -1,0 +1,280 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+TEXT = (63, 0)
+TAP_LABELS = ("sub!", "well")
+TAPS = ("ptap1", "ntap1")
+MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)", re.I)
+UNNAMED_NET = re.compile(r"^\\?\$(\d+)$")
+
+
+class ExtractError(Exception):
+    pass
+
+
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ExtractError("continuation line before any statement")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def inline(path, parents=()):
+    """The deck with every .include replaced by the file it names, as kpex reads no .include."""
+    path = Path(path).resolve()
+    if path in parents:
+        raise ExtractError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ExtractError(f"{path}: no such file") from None
+    out = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            out.append(f"* {line.strip()}")
+            out.append(inline(path.parent / match.group(1).strip("'\""), parents + (path,)))
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def subckt(lines, cell):
+    """Ports and body lines of one subcircuit."""
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
+              and line.split()[1].lower() == cell.lower()]
+    if len(starts) != 1:
+        raise ExtractError(f"{len(starts)} definitions of subcircuit {cell}, need exactly one")
+    header = lines[starts[0]].split()
+    ports = [token for token in header[2:] if "=" not in token]
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.split()[0].lower() == ".ends":
+            return ports, body
+        body.append(line)
+    raise ExtractError(f"subcircuit {cell} has no .ends")
+
+
+def instance_nodes(tokens):
+    """Nodes and model of an X line, which ends in its model and then its parameters."""
+    positional = [token for token in tokens[1:] if "=" not in token]
+    if len(positional) < 2:
+        raise ExtractError(f"instance {tokens[0]} has no nodes")
+    return positional[:-1], positional[-1]
+
+
+def nets_of(body):
+    nets = set()
+    for line in body:
+        tokens = line.split()
+        kind = tokens[0][0].lower()
+        if kind == "x":
+            nodes, _ = instance_nodes(tokens)
+        elif kind in "crlmdq":
+            nodes = tokens[1:3]
+        else:
+            continue
+        nets.update(node.lower() for node in nodes)
+    return nets
+
+
+def untap(source, target):
+    """Copy of the layout without the ptap1 and ntap1 recognition texts, so that taps extract as wires."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(source))
+    layer = layout.find_layer(*TEXT)
+    removed = 0
+    if layer is not None:
+        for cell in layout.each_cell():
+            shapes = cell.shapes(layer)
+            found = [shape for shape in shapes.each()
+                     if shape.is_text() and shape.text_string.lower() in TAP_LABELS]
+            for shape in found:
+                shapes.erase(shape)
+            removed += len(found)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(target), options)
+    return removed
+
+
+def shorted(nodes):
+    return len({node.lower() for node in nodes}) == 1
+
+
+def with_dummies(raw, schematic, cell):
+    """The schematic with the layout's shorted dummies added to the top cell, so that kpex can name the devices."""
+    _, body = subckt(logical_lines(raw), cell)
+    dummies = []
+    for line in body:
+        tokens = line.split()
+        if tokens[0][0].lower() != "x":
+            continue
+        nodes, model = instance_nodes(tokens)
+        if MOS.fullmatch(model) and shorted(nodes):
+            size = [token for token in tokens if token.lower().startswith(("w=", "l="))]
+            dummies.append(f"XDUMMY{len(dummies)} {' '.join(nodes)} {model} {' '.join(size)}")
+    lines = schematic.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)
+    if start is None:
+        raise ExtractError(f"the schematic has no subcircuit {cell}")
+    end = next((index for index in range(start, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise ExtractError(f"subcircuit {cell} has no .ends")
+    return "\n".join(lines[:end] + dummies + lines[end:]) + "\n", len(dummies)
+
+
+def finish(raw, schematic, cell):
+    """The kpex netlist with the schematic's port order, the fingers marked ng=1 and plain net names."""
+    wanted, schematic_body = subckt(logical_lines(schematic), cell)
+    found, body = subckt(logical_lines(raw), cell)
+    present = {port.lower() for port in found}
+    missing = [port for port in wanted if port.lower() not in present]
+    if missing:
+        raise ExtractError(f"ports missing from the extracted {cell}: {' '.join(missing)}")
+
+    # spell ports as the schematic does, and give kpex's numbered nets a name that ngspice can probe
+    spelling = {port.lower(): port for port in wanted}
+    names = nets_of(body) | present
+    rename = {}
+    for net in names:
+        match = UNNAMED_NET.match(net)
+        if match:
+            rename[net] = f"net_{match.group(1)}"
+        elif net in spelling:
+            rename[net] = spelling[net]
+    clashes = sorted(set(rename.values()) & (names - set(rename)))
+    if clashes:
+        raise ExtractError(f"renamed nets clash with layout labels: {' '.join(clashes)}")
+
+    def net(name):
+        return rename.get(name.lower(), name)
+
+    devices, capacitors, unmatched, taps, fingers, dummies = [], [], [], [], 0, 0
+    wiring = 0.0
+    for line in body:
+        tokens = line.split()
+        kind = tokens[0][0].lower()
+        if kind == "c":
+            if len(tokens) < 4:
+                raise ExtractError(f"capacitor line without a value: {line}")
+            first, second = net(tokens[1]), net(tokens[2])
+            if first.lower() == second.lower():
+                continue
+            value = spice_number(tokens[3])
+            wiring += value
+            capacitors.append(f"{tokens[0]} {first} {second} {tokens[3]}")
+        elif kind == "x":
+            nodes, model = instance_nodes(tokens)
+            parameters = [token for token in tokens[1:] if "=" in token]
+            if model.lower() in TAPS:
+                taps.append(tokens[0])
+            if MOS.fullmatch(model) and shorted([net(node) for node in nodes]):
+                dummies += 1
+                continue
+            if "$" in tokens[0]:
+                unmatched.append(tokens[0])
+            if MOS.fullmatch(model):
+                fingers += 1
+                if not any(token.lower().startswith("ng=") for token in parameters):
+                    parameters.append("ng=1")
+            devices.append(" ".join([tokens[0], *(net(node) for node in nodes), model, *parameters]))
+        elif kind == "r":
+            devices.append(" ".join([tokens[0], net(tokens[1]), net(tokens[2]), *tokens[3:]]))
+        else:
+            raise ExtractError(f"unexpected element in the extracted netlist: {line}")
+    if taps:
+        raise ExtractError(f"tap devices left in the extracted netlist ({' '.join(taps)}), "
+                           "the layout was not passed through untap")
+    if unmatched:
+        raise ExtractError(f"{len(unmatched)} devices kept their layout names ({' '.join(unmatched[:5])}), "
+                           "see the kpex log for why the schematic names were not given")
+
+    internal = nets_of(schematic_body) - {port.lower() for port in wanted}
+    extracted = {net(name).lower() for name in names}
+    unlabelled = sorted(internal - extracted)
+
+    lines = [f"* {cell}, extracted by klayout-pex 2.5D, each finger a device of its own",
+             f".subckt {cell} {' '.join(wanted)}", *devices, *capacitors, f".ends {cell}"]
+    summary = {"devices": len(devices), "fingers": fingers, "dummies": dummies, "capacitors": len(capacitors),
+               "wiring_ff": wiring * 1e15, "unlabelled": unlabelled}
+    return "\n".join(lines) + "\n", summary
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise ExtractError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="steps around the klayout-pex extraction")
+    steps = parser.add_subparsers(dest="step", required=True)
+    step = steps.add_parser("inline", help="one schematic file for kpex")
+    step.add_argument("source")
+    step.add_argument("target")
+    step = steps.add_parser("untap", help="layout copy whose taps extract as wires")
+    step.add_argument("source")
+    step.add_argument("target")
+    step = steps.add_parser("dummies", help="schematic copy with the shorted dummies of a first extraction")
+    step.add_argument("raw")
+    step.add_argument("schematic")
+    step.add_argument("--cell", required=True)
+    step.add_argument("-o", "--out", required=True)
+    step = steps.add_parser("finish", help="the kpex netlist as the project simulates it")
+    step.add_argument("raw")
+    step.add_argument("schematic")
+    step.add_argument("--cell", required=True)
+    step.add_argument("-o", "--out", required=True)
+    arguments = parser.parse_args()
+
+    try:
+        if arguments.step == "inline":
+            Path(arguments.target).write_text(inline(arguments.source))
+        elif arguments.step == "untap":
+            removed = untap(arguments.source, arguments.target)
+            print(f"{arguments.target}: {removed} tap labels removed")
+        else:
+            try:
+                raw = Path(arguments.raw).read_text()
+                schematic = Path(arguments.schematic).read_text()
+            except FileNotFoundError as error:
+                raise ExtractError(f"{error.filename}: no such file") from None
+            if arguments.step == "dummies":
+                text, count = with_dummies(raw, schematic, arguments.cell)
+                Path(arguments.out).write_text(text)
+                print(f"{arguments.out}: {count} shorted dummies added")
+                return
+            text, summary = finish(raw, schematic, arguments.cell)
+            Path(arguments.out).write_text(text)
+            print(f"{arguments.out}: {summary['devices']} devices ({summary['fingers']} MOS fingers, "
+                  f"{summary['dummies']} shorted dummies left out), "
+                  f"{summary['capacitors']} wiring capacitors, {summary['wiring_ff']:.1f} fF")
+            if summary["unlabelled"]:
+                print(f"note: no layout label for {' '.join(summary['unlabelled'])}")
+    except ExtractError as error:
+        sys.exit(f"pex: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,96 @@
+import pytest
+
+from layout import pex
+
+SCHEMATIC = """* cell
+.subckt cell vdd vss a y
+XN y mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ; two fingers
+XP y mid vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XI mid a vdd vss inverter
+.ends cell
+"""
+
+RAW = """* kpex
+.SUBCKT cell a mid vdd vss y
+XN_0 y mid vss vss sg13_lv_nmos w=1.5e-07 l=1.3e-07 as=5e-14 ad=5e-14
++ ps=1e-06 pd=1e-06
+XN_1 vss mid y vss sg13_lv_nmos w=1.5e-07 l=1.3e-07
+XP y mid VDD vdd sg13_lv_pmos w=4.5e-07 l=1.3e-07
+XI.XC \\$7 vss cap_cmim w=6e-06 l=6e-06 m=1
+XI.XR a \\$7 vss rhigh w=5e-07 l=5.1e-06 ps=0 b=0 m=1
+Cext_1 a \\$7 0.25f
+Cext_2 vss VSS 1f
+Cext_3 y vdd 1.5f
+.ENDS cell
+"""
+
+
+def test_finish_known_answer():
+    text, summary = pex.finish(RAW, SCHEMATIC, "cell")
+    lines = text.splitlines()
+    assert lines[1] == ".subckt cell vdd vss a y"
+    assert lines[2] == ("XN_0 y mid vss vss sg13_lv_nmos w=1.5e-07 l=1.3e-07 as=5e-14 ad=5e-14 "
+                        "ps=1e-06 pd=1e-06 ng=1")
+    assert "XP y mid vdd vdd sg13_lv_pmos w=4.5e-07 l=1.3e-07 ng=1" in lines
+    assert "XI.XC net_7 vss cap_cmim w=6e-06 l=6e-06 m=1" in lines
+    assert "Cext_1 a net_7 0.25f" in lines
+    assert not any(line.startswith("Cext_2") for line in lines)
+    assert lines[-1] == ".ends cell"
+    assert summary["fingers"] == 3
+    assert summary["capacitors"] == 2
+    assert summary["wiring_ff"] == pytest.approx(1.75)
+    assert summary["unlabelled"] == []
+
+
+def test_unlabelled_internal_net_noted():
+    raw = RAW.replace(" mid", " \\$9").replace("a \\$9 vdd", "a vdd")
+    _, summary = pex.finish(raw, SCHEMATIC, "cell")
+    assert summary["unlabelled"] == ["mid"]
+
+
+def test_missing_port_fails():
+    with pytest.raises(pex.ExtractError, match="ports missing .*: y"):
+        pex.finish(RAW.replace(".SUBCKT cell a mid vdd vss y", ".SUBCKT cell a mid vdd vss"), SCHEMATIC, "cell")
+
+
+def test_layout_device_names_fail():
+    with pytest.raises(pex.ExtractError, match="layout names"):
+        pex.finish(RAW.replace("XP y", "X$12 y"), SCHEMATIC, "cell")
+
+
+def test_tap_device_fails():
+    with pytest.raises(pex.ExtractError, match="untap"):
+        pex.finish(RAW.replace(".ENDS", "X$20 vss sub! ptap1\n.ENDS"), SCHEMATIC, "cell")
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(pex.ExtractError, match="no .ends"):
+        pex.finish(RAW.replace(".ENDS cell", ""), SCHEMATIC, "cell")
+    with pytest.raises(pex.ExtractError, match="not a number"):
+        pex.finish(RAW.replace("0.25f", "0.2x5f"), SCHEMATIC, "cell")
+    with pytest.raises(pex.ExtractError, match="0 definitions"):
+        pex.finish(RAW, SCHEMATIC, "other")
+
+
+def test_spice_numbers():
+    assert pex.spice_number("0.25f") == pytest.approx(0.25e-15)
+    assert pex.spice_number("1.5e-15") == pytest.approx(1.5e-15)
+    assert pex.spice_number("2meg") == pytest.approx(2e6)
+    assert pex.spice_number("3pF") == pytest.approx(3e-12)
+
+
+def test_inline_resolves_includes(tmp_path):
+    (tmp_path / "part.sp").write_text(".subckt part a b\nR1 a b 1k\n.ends part\n")
+    (tmp_path / "top.sp").write_text("* top\n.include part.sp\n.subckt top a\nX1 a 0 part\n.ends top\n")
+    text = pex.inline(tmp_path / "top.sp")
+    assert ".subckt part a b" in text
+    assert not any(line.startswith(".include") for line in text.splitlines())
+
+
+def test_inline_missing_or_circular_fails(tmp_path):
+    (tmp_path / "top.sp").write_text(".include gone.sp\n")
+    with pytest.raises(pex.ExtractError, match="no such file"):
+        pex.inline(tmp_path / "top.sp")
+    (tmp_path / "loop.sp").write_text(".include loop.sp\n")
+    with pytest.raises(pex.ExtractError, match="includes itself"):
+        pex.inline(tmp_path / "loop.sp")

@@ -51,7 +51,7 @@ def deck(header, netlist, fingers):
                   *(f"vt{code}_{bit} t{code}_{bit} 0 {SUPPLY if (code >> bit) & 1 else 0}" for bit in range(4)),
                   f"xc{code} vdd 0 en ib{code} {' '.join(f't{code}_{bit}' for bit in range(4))} n{code} brc_core"]
     probes = [probe(code, finger) for code in CODES for finger in fingers]
-    # the first point of the transient is the operating point, and wrdata wants a time scale
+    # sim.run reads waveforms against time, so a short transient stands in for op, whose result is its first point
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               f"save {' '.join(probes)}", "tran 10p 100p", f"wrdata dac.txt {' '.join(probes)}",
               ".endc", ".end"]

@@ -9,7 +9,6 @@ XSIP ibias enqb vcn vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
 * cascode bias
 * ibias lifts vcn 0.15 V above vref, which holds the dac drains near vref whatever the supply
 XRC vcn vref vss rhigh w=0.5e-6 l=5.1e-6              ; 15 kohm, 0.15 V at 10 uA
-XCC vcn vss cap_cmim w=10.0u l=10.0u                    ; 150 fF, holds the cascode gate against the charge that the dac drain couples in on a supply step
 
 * reference diode
 XREF vref vref vss vss sg13_lv_nmos w=2.40u l=2.50u ng=16 ; 16 unit fingers, outside the unit array

@@ -86,8 +86,8 @@ SIZES = {
     "XRING.XP5": ("pmos", 1.25, 0.40, 1),
     "XEN.XCD": ("cmim", 6.0, 6.0, 1),
     "XBIAS.XCA": ("cmim", 5.8, 5.8, 1),
-    "XBIAS.XCP": ("cmim", 5.8, 5.8, 1),
-    "XBIAS.XCN": ("cmim", 5.8, 5.8, 1),
+    "XBIAS.XCP": ("cmim", 10.0, 10.0, 1),
+    "XBIAS.XCN": ("cmim", 10.0, 10.0, 1),
     "XRING.XC4": ("cmim", 1.15, 1.15, 1),
     "XBIAS.XRC": ("rhigh", 0.5, 5.1, 1),
 }
@@ -144,24 +144,29 @@ DAC = [
     "D00400300400D",
 ]
 
-# stacks from the bottom up: columns of (pmos row, nmos row), left to right
+# stacks from the bottom up, each with its left edge and its columns of (pmos row, nmos row). The ring
+# stack holds S1, S5, the switches of S2 to S4 and the enable devices on n1 and n3, so that the ring
+# nodes stay within a few um. The starving devices sit in rows of their own just below and above it
 STACKS = [
-    ("enable", [
-        (["XEN.XP3B"], ["XEN.XN3B"]),
-        (["XEN.XPX3", "XEN.XPX2", "XEN.XPX1"], ["XEN.XNX3", "XEN.XNX2", "XEN.XNX1"]),
+    ("enable", 0.0, [
+        (["XEN.XPX3", "XEN.XPX1"], ["XEN.XNX3", "XEN.XNX1"]),
         (["XEN.XPEB"], ["XEN.XNEB"]),
         (["XEN.XPW", "XEN.XPDB"], ["XEN.XND", "XEN.XNDB"]),
         (["XEN.XPS", "XEN.XPH1", "XEN.XPH2", "XEN.XPH3"], ["XEN.XNS", "XEN.XNH1", "XEN.XNH2", "XEN.XNH3"]),
         (["XEN.XPQ", "XEN.XPQB"], ["XEN.XNQ", "XEN.XNQB"]),
     ]),
-    ("ring", [
+    ("starve_n", 0.0, [([], ["XRING.XN4S"]), ([], ["XRING.XN3S"]), ([], ["XRING.XN2S"])]),
+    ("ring", 5.0, [
+        (["XEN.XPX2"], ["XEN.XNX2"]),
         (["XRING.XS1.XMP5", "XRING.XS1.XMPE"], ["XRING.XS1.XMNE", "XRING.XS1.XMN5"]),
         (["XRING.XP5"], ["XRING.XN5"]),
-        (["XRING.XP4S", "XRING.XP4W"], ["XRING.XN4S", "XRING.XN4W"]),
-        (["XRING.XP3S", "XRING.XP3W"], ["XRING.XN3S", "XRING.XN3W"]),
-        (["XRING.XP2S", "XRING.XP2W"], ["XRING.XN2S", "XRING.XN2W"]),
+        (["XRING.XP4W"], ["XRING.XN4W"]),
+        (["XRING.XP3W"], ["XRING.XN3W"]),
+        (["XRING.XP2W"], ["XRING.XN2W"]),
+        (["XEN.XP3B"], ["XEN.XN3B"]),
     ]),
-    ("bias", [
+    ("starve_p", 4.0, [(["XRING.XP4S"], []), (["XRING.XP3S"], []), (["XRING.XP2S"], [])]),
+    ("bias", 0.0, [
         (["XBIAS.XSIP"], ["XBIAS.XSIN"]),
         ([], ["XBIAS.XRC"]),
         (["XBIAS.XAPP", "XBIAS.XAP"], ["XBIAS.XRPD", "XBIAS.XAN"]),
@@ -170,16 +175,21 @@ STACKS = [
         (["XBIAS.XPD", "XBIAS.XTPP", "XBIAS.XBPD"], ["XBIAS.XCS", "XBIAS.XTPN"]),
         (["XBIAS.XTNP", "XBIAS.XPMS", "XBIAS.XPM"], ["XBIAS.XBNU", "XBIAS.XTNN", "XBIAS.XND"]),
     ]),
-    ("reference", [([], ["XBIAS.XREF"])]),
-] + [(f"dac{row}", [([], [f"dac{row}.{column}" for column in range(len(units))])]) for row, units in enumerate(DAC)]
+    ("reference", 0.0, [([], ["XBIAS.XREF"])]),
+] + [(f"dac{row}", 0.0, [([], [f"dac{row}.{column}" for column in range(len(units))])]) for row, units in enumerate(DAC)]
 
-# caps: stack, rail that takes the bottom plate, left edge of the MIM, and which side of the rail
+# the ring nodes take the tracks next to their rows, and the wider pitch where they run side by side
+RING_NODES = ["n1", "n2", "n3", "n4", "n5"]
+PITCHES = {("ring", "b"): 0.8}
+
+# caps: stack, rail that takes the bottom plate, which side of the rail, and the terminal whose riser
+# takes the top plate
 CAPS = {
-    "XEN.XCD": ("enable", "vss", 30.0, "up"),
-    "XRING.XC4": ("ring", "vss", 13.15, "down"),
-    "XBIAS.XCA": ("bias", "vss", 14.0, "up"),
-    "XBIAS.XCN": ("bias", "vss", 44.0, "up"),
-    "XBIAS.XCP": ("bias", "vdd", 30.0, "down"),
+    "XEN.XCD": ("enable", "vss", "up", "XEN.XND.b"),
+    "XRING.XC4": ("ring", "vss", "down", "XRING.XN4W.b"),
+    "XBIAS.XCA": ("bias", "vss", "up", "XBIAS.XAN.b"),
+    "XBIAS.XCN": ("bias", "vss", "up", "XBIAS.XTNN.a"),
+    "XBIAS.XCP": ("bias", "vdd", "down", "XBIAS.XBPD.a"),
 }
 
 # nets that run between tracks on a metal4 riser, placed at this terminal (or a cap's top plate)
@@ -187,14 +197,14 @@ CAPS = {
 RISERS = {
     "n1": "XRING.XS1.XMN5.b", "n2": "XRING.XN2W.b", "n3": "XRING.XN3W.b", "n4": "XRING.XC4",
     "n5": "XRING.XN5.a", "vbp": "XBIAS.XCP", "vbn": "XBIAS.XCN", "d": "XEN.XCD", "aid": "XBIAS.XCA",
+    "xa": "XEN.XNX2.b", "xb": "XEN.XNX2.a", "n3b": "XEN.XN3B.b", "x": "XEN.XPX2.a",
 }
 SHIELDS = {"vbp": "vdd", "vbn": "vss"}
 
 PORTS = ["vdd", "vss", "en", "ibias", "trim0", "trim1", "trim2", "trim3", "n1"]
-NAMED = ["n3", "n4", "n5", "enq", "enqb", "qb", "vref", "vbp", "vbn"]
 
 # layers
-ACTIV, POLY, NWELL = (1, 0), (5, 0), (31, 0)
+POLY, NWELL = (5, 0), (31, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 V1, V2, V3, V4 = (19, 0), (29, 0), (49, 0), (66, 0)
 PIN, TEXT = 2, 25
@@ -233,9 +243,8 @@ class Canvas:
     def via(self, cut, x, y):
         self.box(cut, x, y, CUT, CUT)
 
-    def label(self, layer, text, x, y, pin=False):
-        if pin:
-            self.box((layer[0], PIN), x, y, 0.3, 0.2)
+    def pin(self, layer, text, x, y):
+        self.box((layer[0], PIN), x, y, 0.3, 0.2)
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
 
 
@@ -281,6 +290,7 @@ class Device:
         self.name, self.nets, self.row = name, nets, row
         self.reference = gdstk.Reference(cell, (0, 0), rotation=rotation)
         (bx0, by0), _ = self.reference.bounding_box()
+        # an rhigh lies on its side in an nmos row, its two contacts taken as strips
         if rotation:
             self.reference.origin = (snap(x - bx0), snap(y - by0 - 0.2))
         else:
@@ -310,17 +320,18 @@ class Layout:
         self.track_y = {}      # (stack, channel) -> y of the first track
         self.stubs = []        # (stack, channel, net, x, y)
         self.landings = []     # (net, x, y) of each via2
-        self.straps = []       # (stack, rail, x0, x1, y)
         self.rails = []        # (net, y0, y1)
         self.risers = []       # (net, x, y0, y1)
         self.sizes = {name: (SIZES[name], NETS[name]) for name in NETS} | dac_devices()
+        self.pitch = {}
 
     # placement
 
     def place(self):
         y = 0.0
-        for name, columns in STACKS:
-            y = self.place_stack(name, columns, y) + 1.0
+        for name, left, columns in STACKS:
+            self.pitch.update({(name, channel): PITCHES.get((name, channel), PITCH) for channel in "abc"})
+            y = self.place_stack(name, left, columns, y) + 1.0
         self.right = max(device.x1 for device in self.devices.values()) + 1.5
 
     def row_devices(self, names, x, row):
@@ -333,8 +344,9 @@ class Layout:
             x = device.x1 + DEVICE_GAP + (0.31 if size[0] == "pmos" else 0)
         return devices, x
 
-    def place_stack(self, name, columns, base):
-        pmos, nmos, x = [], [], 0.0
+    def place_stack(self, name, left, columns, base):
+        pmos, nmos, x = [], [], left
+        pitch = {channel: self.pitch[name, channel] for channel in "abc"}
         for p_names, n_names in columns:
             placed_p, end_p = self.row_devices(p_names, x, "p")
             placed_n, end_n = self.row_devices(n_names, x, "n")
@@ -344,15 +356,19 @@ class Layout:
         channels = self.channel_nets(nmos, pmos)
 
         # nmos part: vss rail, channel a, nmos row, channel b
-        stack = {"name": name, "base": base, "vss": (base, base + RAIL)}
+        stack = {"name": name, "base": base}
         self.tracks[name, "a"], self.tracks[name, "b"] = channels["a"], channels["b"]
-        self.track_y[name, "a"] = base + RAIL + CLEAR
-        row_n = self.track_y[name, "a"] + PITCH * max(len(channels["a"]) - 1, 0) + CLEAR + 0.2
-        for device in nmos:
-            self.shift(device, row_n)
-        gate_top = max((self.gate_y(device) + 0.2 for device in nmos), default=row_n)
+        if nmos:
+            stack["vss"] = (base, base + RAIL)
+            self.track_y[name, "a"] = base + RAIL + CLEAR
+            row_n = self.track_y[name, "a"] + pitch["a"] * max(len(channels["a"]) - 1, 0) + CLEAR + 0.2
+            for device in nmos:
+                self.shift(device, row_n)
+            gate_top = max(self.gate_y(device) + 0.2 for device in nmos)
+        else:
+            gate_top = base
         self.track_y[name, "b"] = gate_top + CLEAR
-        top_b = self.track_y[name, "b"] + PITCH * max(len(channels["b"]) - 1, 0)
+        top_b = self.track_y[name, "b"] + pitch["b"] * max(len(channels["b"]) - 1, 0)
         top = top_b + CLEAR
         if pmos:
             lowest = min(self.gate_y(device) - 0.2 - device.reference.origin[1] for device in pmos)
@@ -361,7 +377,7 @@ class Layout:
                 self.shift(device, row_p)
             self.tracks[name, "c"] = channels["c"]
             self.track_y[name, "c"] = max(device.y1 for device in pmos) - 0.31 + CLEAR
-            rail = self.track_y[name, "c"] + PITCH * max(len(channels["c"]) - 1, 0) + CLEAR
+            rail = self.track_y[name, "c"] + pitch["c"] * max(len(channels["c"]) - 1, 0) + CLEAR
             stack["vdd"] = (rail, rail + WELL_RAIL)
             stack["well"] = (row_p + lowest - 0.3, rail + WELL_RAIL + 0.4)
             top = stack["well"][1]
@@ -387,7 +403,8 @@ class Layout:
         return min(box[0][1] for box in device.gates) - 0.3
 
     def channel_nets(self, nmos, pmos):
-        """Track order in each channel: by first use from the left, gates used by nmos only lowest."""
+        """Track order in each channel: by first use from the left, gates used by nmos only lowest,
+        ring nodes next to their rows."""
         found = {"a": {}, "b": {}, "c": {}}
         for device in nmos + pmos:
             strip_channel = "a" if device.row == "n" else "c"
@@ -398,7 +415,8 @@ class Layout:
             if device.gates:
                 side = found["b"].setdefault(device.nets[1], [device.gates[0][0][0], set()])
                 side[1].add(device.row)
-        channels = {key: sorted(found[key], key=found[key].get) for key in "ac"}
+        channels = {"a": sorted(found["a"], key=lambda net: (net in RING_NODES, found["a"][net])),
+                    "c": sorted(found["c"], key=lambda net: (net not in RING_NODES, found["c"][net]))}
         order = {frozenset("n"): 0, frozenset("np"): 1, frozenset("p"): 2}
         channels["b"] = sorted(found["b"], key=lambda net: (order[frozenset(found["b"][net][1])], found["b"][net][0]))
         for key, nets in channels.items():
@@ -410,13 +428,11 @@ class Layout:
 
     # wiring
 
-    def line_y(self, stack, channel, net, near=None):
-        nets = self.tracks[stack, channel]
-        indices = [n for n, each in enumerate(nets) if each == net]
-        if not indices:
+    def line_y(self, stack, channel, net):
+        nets = self.tracks.get((stack, channel), [])
+        if net not in nets:
             sys.exit(f"{net} has no track in channel {channel} of {stack}")
-        index = indices[0] if near is None else min(indices, key=lambda n: abs(n - near))
-        return self.track_y[stack, channel] + PITCH * index
+        return self.track_y[stack, channel] + self.pitch[stack, channel] * nets.index(net)
 
     def wire_devices(self):
         draw = self.canvas
@@ -486,11 +502,11 @@ class Layout:
     def draw_rails(self):
         draw = self.canvas
         for stack in self.stacks:
-            y0, y1 = stack["vss"]
-            draw.rect(M1, LEFT, y0, self.right, y1)
-            tap = gdstk.Reference(self.tap("ptap1", self.right - LEFT - 0.4, 0.6), (LEFT + 0.2, y0 + 0.1))
-            self.top.add(tap)
-            self.rails.append(("vss", y0, y1))
+            if "vss" in stack:
+                y0, y1 = stack["vss"]
+                draw.rect(M1, LEFT, y0, self.right, y1)
+                self.top.add(gdstk.Reference(self.tap("ptap1", self.right - LEFT - 0.4, 0.6), (LEFT + 0.2, y0 + 0.1)))
+                self.rails.append(("vss", y0, y1))
             if "vdd" in stack:
                 y0, y1 = stack["vdd"]
                 draw.rect(M1, LEFT, y0, self.right, y1)
@@ -508,9 +524,10 @@ class Layout:
 
     def draw_caps(self):
         self.cap_pads = {}
-        for name, (stack_name, rail, x, side) in CAPS.items():
+        for name, (stack_name, rail, side, anchor) in CAPS.items():
             stack = next(each for each in self.stacks if each["name"] == stack_name)
             _, w, l, _ = SIZES[name]
+            x = snap(self.terminal_x(anchor) - w - 1.25)
             rail_y = sum(stack[rail]) / 2
             y = rail_y + 0.3 if side == "up" else rail_y - 0.3 - l
             self.top.add(gdstk.Reference(self.cells[cell_name(*SIZES[name])], (snap(x), snap(y))))
@@ -560,7 +577,7 @@ class Layout:
             lines.setdefault(net, set()).add((stack, channel, y))
         for name, (net, x, y) in self.cap_pads.items():
             lines.setdefault(net, set()).add(("cap", name, y))
-        self.signal_risers = []
+        self.track_risers = []
         order = sorted(lines, key=lambda net: (net not in SHIELDS, net not in RISERS, net))
         for net in order:
             if net in ("vdd", "vss") or len(lines[net]) < 2:
@@ -576,24 +593,26 @@ class Layout:
             if RISERS.get(net) in CAPS and x != wanted:
                 sys.exit(f"the riser of {net} cannot reach the top plate of {RISERS[net]}: move the cap")
             self.risers.append((net, x, y0, y1))
-            self.signal_risers.append((net, x, y0, y1))
+            self.track_risers.append((net, x, y0, y1))
             if shield:
                 for side in (-SHIELD_STEP, SHIELD_STEP):
-                    self.risers.append((shield, x + side, *self.to_rail(shield, y0, y1)))
+                    self.risers.append((shield, x + side, *self.to_rail(shield, y0 - 0.9, y1 + 0.9)))
 
         # supply tracks with a stub reach their own rail on a riser of their own
         for stack, channel, net, x, y in self.stubs:
             if net in ("vdd", "vss") and not any(each == net and abs(rx - x) < 3 and ry0 <= y <= ry1 for each, rx, ry0, ry1 in self.risers):
                 y0, y1 = self.to_rail(net, y, y, stack)
-                self.risers.append((net, self.free_x(x, y0, y1), y0, y1))
+                riser = (net, self.free_x(x, y0, y1), y0, y1)
+                self.risers.append(riser)
+                self.track_risers.append(riser)
         top = max(y1 for _, _, y1 in self.rails)
         self.risers.append(("vss", LEFT + 1.0, 0.0, top))
         self.risers.append(("vdd", LEFT + 2.0, 0.0, top))
 
     def to_rail(self, net, y0, y1, stack=None):
         rails = [(ry0, ry1) for each, ry0, ry1 in self.rails if each == net]
-        if stack:
-            own = next(each for each in self.stacks if each["name"] == stack)
+        own = next((each for each in self.stacks if each["name"] == stack), {})
+        if net in own:
             rails = [own[net]]
         if any(y0 <= (ry0 + ry1) / 2 <= y1 for ry0, ry1 in rails):
             return y0, y1
@@ -606,7 +625,7 @@ class Layout:
         extents = {}
         for stack, channel, net, x, y in self.stubs:
             extents.setdefault((stack, channel, net, y), []).append(x)
-        for net, x, y0, y1 in self.signal_risers:
+        for net, x, y0, y1 in self.track_risers:
             for key in list(extents):
                 if key[2] == net and y0 <= key[3] <= y1:
                     extents[key].append(x)
@@ -617,7 +636,7 @@ class Layout:
                     y = self.line_y(stack, channel, net)
                     xs = extents[stack, channel, net, y]
                     for side in (-1, 1):
-                        shield_y = y + side * PITCH
+                        shield_y = y + side * self.pitch[stack, channel]
                         extents.setdefault((stack, channel, SHIELDS[net], shield_y), []).extend([min(xs) - 0.6, max(xs) + 0.6])
         self.extents = {}
         for (stack, channel, net, y), xs in extents.items():
@@ -643,15 +662,16 @@ class Layout:
             if stops:
                 draw.rect(M4, x - STUB / 2, min(stops) - 0.145, x + STUB / 2, max(stops) + 0.145)
 
-    def draw_labels(self):
+    def draw_pins(self):
         draw = self.canvas
-        for net in PORTS + NAMED:
+        # internal nets stay unlabelled: klayout-pex makes a port of every named net in the top cell
+        for net in PORTS:
             if net in ("vdd", "vss"):
                 y0, y1 = next((ry0, ry1) for each, ry0, ry1 in self.rails if each == net)
-                draw.label(M1, net, LEFT + 0.5, (y0 + y1) / 2, pin=True)
+                draw.pin(M1, net, LEFT + 0.5, (y0 + y1) / 2)
                 continue
             x0, x1, y = min(self.extents[net], key=lambda extent: (extent[2], extent[0]))
-            draw.label(M3, net, (x0 + x1) / 2, y, pin=net in PORTS)
+            draw.pin(M3, net, (x0 + x1) / 2, y)
 
     def build(self):
         self.place()
@@ -663,7 +683,7 @@ class Layout:
         self.plan_risers()
         self.draw_tracks()
         self.draw_risers()
-        self.draw_labels()
+        self.draw_pins()
         library = gdstk.Library("brc_core", unit=1e-6, precision=1e-9)
         library.add(self.top, *self.top.dependencies(True))
         OUTPUT.parent.mkdir(parents=True, exist_ok=True)

@@ -3,10 +3,13 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 TEXT = (63, 0)
 TAP_LABELS = ("sub!", "well")
 TAPS = ("ptap1", "ntap1")
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)", re.I)
+RESISTORS = ("rhigh", "rppd", "rsil")
 UNNAMED_NET = re.compile(r"^\\?\$(\d+)$")
 
 
@@ -95,7 +98,10 @@ def untap(source, target):
     import klayout.db as db
 
     layout = db.Layout()
-    layout.read(str(source))
+    try:
+        layout.read(str(source))
+    except RuntimeError as error:
+        raise ExtractError(f"{source}: unreadable ({error})") from None
     layer = layout.find_layer(*TEXT)
     removed = 0
     if layer is not None:
@@ -110,6 +116,63 @@ def untap(source, target):
     options.write_context_info = False
     layout.write(str(target), options)
     return removed
+
+
+def leaves(lines, cell, prefix="", nets=None):
+    """{instance path: (model, nets)} of every device under the cell, nets below the top named by their path."""
+    ports, body = subckt(lines, cell)
+    nets = nets or {port.lower(): port.lower() for port in ports}
+    defined = {line.split()[1].lower() for line in lines if line.split()[0].lower() == ".subckt"}
+    found = {}
+    for line in body:
+        tokens = line.split()
+        if tokens[0][0].lower() not in "xcr":
+            continue
+        nodes, model = instance_nodes(tokens) if tokens[0][0].lower() == "x" else (tokens[1:3], tokens[0][0])
+        mapped = [nets.get(node.lower(), f"{prefix}{node.lower()}") for node in nodes]
+        path = f"{prefix}{tokens[0].lower()}"
+        if model.lower() in defined:
+            inner, _ = subckt(lines, model)
+            if len(inner) != len(mapped):
+                raise ExtractError(f"{path} has {len(mapped)} nodes, {model} has {len(inner)} ports")
+            found.update(leaves(lines, model, f"{path}.", dict(zip((port.lower() for port in inner), mapped))))
+        else:
+            found[path] = (model.lower(), mapped)
+    return found
+
+
+def schematic_nets(devices, reference):
+    """{extracted net: schematic net}, read off the terminals of the devices that kpex named after the schematic.
+
+    Drain and source (and the ends of a resistor) may be exchanged, so they are settled by the other end.
+    """
+    evidence, pairs = {}, []
+    for name, nodes, model in devices:
+        leaf = reference.get(name.lower()) or reference.get(re.sub(r"_\d+$", "", name.lower()))
+        if leaf is None or len(leaf[1]) != len(nodes):
+            continue
+        swap = (0, 2) if MOS.fullmatch(model) else (0, 1) if model.lower() in RESISTORS else ()
+        for number, (node, schematic) in enumerate(zip(nodes, leaf[1])):
+            if number not in swap:
+                evidence.setdefault(node.lower(), set()).add(schematic)
+        if swap:
+            pairs.append(([nodes[swap[0]].lower(), nodes[swap[1]].lower()], [leaf[1][swap[0]], leaf[1][swap[1]]]))
+    changed = True
+    while changed:
+        changed = False
+        for extracted, schematic in pairs:
+            for side in (0, 1):
+                known = evidence.get(extracted[side], set())
+                if schematic[0] == schematic[1] or known == {schematic[side]}:
+                    other = schematic[1 - side]
+                elif known == {schematic[1 - side]}:
+                    other = schematic[side]
+                else:
+                    continue
+                if other not in evidence.setdefault(extracted[1 - side], set()):
+                    evidence[extracted[1 - side]].add(other)
+                    changed = True
+    return {net: names.pop() for net, names in evidence.items() if len(names) == 1}
 
 
 def shorted(nodes):
@@ -140,24 +203,40 @@ def with_dummies(raw, schematic, cell):
 
 
 def finish(raw, schematic, cell):
-    """The kpex netlist with the schematic's port order, the fingers marked ng=1 and plain net names."""
-    wanted, schematic_body = subckt(logical_lines(schematic), cell)
+    """The kpex netlist with the schematic's port order, post-layout fingers of ng=1 and plain net names."""
+    schematic_lines = logical_lines(schematic)
+    wanted, schematic_body = subckt(schematic_lines, cell)
     found, body = subckt(logical_lines(raw), cell)
     present = {port.lower() for port in found}
     missing = [port for port in wanted if port.lower() not in present]
     if missing:
         raise ExtractError(f"ports missing from the extracted {cell}: {' '.join(missing)}")
 
-    # spell ports as the schematic does, and give kpex's numbered nets a name that ngspice can probe
+    instances = []
+    for line in body:
+        tokens = line.split()
+        if tokens[0][0].lower() == "x":
+            instances.append((tokens[0], *instance_nodes(tokens)))
+
+    # ports take the schematic's spelling, and a numbered kpex net takes the name of the top-level
+    # schematic net it belongs to (where the layout has no label), otherwise one that ngspice can probe
     spelling = {port.lower(): port for port in wanted}
     names = nets_of(body) | present
-    rename = {}
-    for net in names:
-        match = UNNAMED_NET.match(net)
-        if match:
-            rename[net] = f"net_{match.group(1)}"
-        elif net in spelling:
-            rename[net] = spelling[net]
+    internal = nets_of(schematic_body) - set(spelling)
+    known = schematic_nets(instances, leaves(schematic_lines, cell))
+    labelled = {name for name in names if not UNNAMED_NET.match(name)}
+    candidates = {}
+    for name in names - labelled:
+        if known.get(name) in internal - labelled:
+            candidates.setdefault(known[name], []).append(name)
+    rename = {pieces[0]: net for net, pieces in candidates.items() if len(pieces) == 1}
+    split = sorted(net for net, pieces in candidates.items() if len(pieces) > 1)
+    for name in names:
+        match = UNNAMED_NET.match(name)
+        if match and name not in rename:
+            rename[name] = f"net_{match.group(1)}"
+        elif name in spelling:
+            rename[name] = spelling[name]
     clashes = sorted(set(rename.values()) & (names - set(rename)))
     if clashes:
         raise ExtractError(f"renamed nets clash with layout labels: {' '.join(clashes)}")
@@ -166,7 +245,7 @@ def finish(raw, schematic, cell):
         return rename.get(name.lower(), name)
 
     devices, capacitors, unmatched, taps, fingers, dummies = [], [], [], [], 0, 0
-    wiring = 0.0
+    driven = {port.lower() for port in wanted}
     for line in body:
         tokens = line.split()
         kind = tokens[0][0].lower()
@@ -176,9 +255,7 @@ def finish(raw, schematic, cell):
             first, second = net(tokens[1]), net(tokens[2])
             if first.lower() == second.lower():
                 continue
-            value = spice_number(tokens[3])
-            wiring += value
-            capacitors.append(f"{tokens[0]} {first} {second} {tokens[3]}")
+            capacitors.append((tokens[0], first, second, spice_number(tokens[3])))
         elif kind == "x":
             nodes, model = instance_nodes(tokens)
             parameters = [token for token in tokens[1:] if "=" in token]
@@ -191,11 +268,14 @@ def finish(raw, schematic, cell):
                 unmatched.append(tokens[0])
             if MOS.fullmatch(model):
                 fingers += 1
-                if not any(token.lower().startswith("ng=") for token in parameters):
-                    parameters.append("ng=1")
+                given = {token.split("=", 1)[0].lower() for token in parameters}
+                # pre_layout=0 takes out the overlap capacitance that the kit's models add ahead of extraction
+                parameters += [extra for extra in ("ng=1", "pre_layout=0") if extra.split("=")[0] not in given]
             devices.append(" ".join([tokens[0], *(net(node) for node in nodes), model, *parameters]))
+            driven.update(net(node).lower() for node in nodes)
         elif kind == "r":
             devices.append(" ".join([tokens[0], net(tokens[1]), net(tokens[2]), *tokens[3:]]))
+            driven.update(net(node).lower() for node in tokens[1:3])
         else:
             raise ExtractError(f"unexpected element in the extracted netlist: {line}")
     if taps:
@@ -205,15 +285,52 @@ def finish(raw, schematic, cell):
         raise ExtractError(f"{len(unmatched)} devices kept their layout names ({' '.join(unmatched[:5])}), "
                            "see the kpex log for why the schematic names were not given")
 
-    internal = nets_of(schematic_body) - {port.lower() for port in wanted}
-    extracted = {net(name).lower() for name in names}
-    unlabelled = sorted(internal - extracted)
-
+    capacitors, floating = fold_floating(capacitors, driven)
+    named = {net(name).lower() for name in names}
     lines = [f"* {cell}, extracted by klayout-pex 2.5D, each finger a device of its own",
-             f".subckt {cell} {' '.join(wanted)}", *devices, *capacitors, f".ends {cell}"]
+             f".subckt {cell} {' '.join(wanted)}", *devices,
+             *(f"{name} {first} {second} {value * 1e15:.6g}f" for name, first, second, value in capacitors),
+             f".ends {cell}"]
     summary = {"devices": len(devices), "fingers": fingers, "dummies": dummies, "capacitors": len(capacitors),
-               "wiring_ff": wiring * 1e15, "unlabelled": unlabelled}
+               "wiring_ff": sum(value for *_, value in capacitors) * 1e15, "floating": floating,
+               "labelled": sorted(internal & labelled), "unnamed": sorted(internal - named), "split": split}
     return "\n".join(lines) + "\n", summary
+
+
+def fold_floating(capacitors, driven):
+    """Capacitors with the conductors that touch no device and no port eliminated exactly.
+
+    Such a conductor (an unconnected wire or fill) has no DC path, which stops ngspice's operating point,
+    so its charge is kept by the series capacitance it adds between the nets around it.
+    """
+    floating = sorted({net.lower() for _, first, second, _ in capacitors for net in (first, second)} - driven)
+    if not floating:
+        return capacitors, []
+    kept, touched = [], []
+    for item in capacitors:
+        (kept if item[1].lower() in driven and item[2].lower() in driven else touched).append(item)
+    spelling = {net.lower(): net for _, first, second, _ in touched for net in (first, second)}
+    order = floating + sorted(set(spelling) - set(floating))
+    index = {net: number for number, net in enumerate(order)}
+    matrix = np.zeros((len(order), len(order)))
+    for _, first, second, value in touched:
+        a, b = index[first.lower()], index[second.lower()]
+        matrix[a, a] += value
+        matrix[b, b] += value
+        matrix[a, b] -= value
+        matrix[b, a] -= value
+    inner = len(floating)
+    # an island of floating conductors with no neighbour is singular, and the pseudo-inverse drops it
+    coupling = matrix[inner:, :inner]
+    folded = matrix[inner:, inner:] - coupling @ np.linalg.pinv(matrix[:inner, :inner]) @ coupling.T
+    nets = order[inner:]
+    added = []
+    for a in range(len(nets)):
+        for b in range(a + 1, len(nets)):
+            value = -folded[a, b]
+            if value > 1e-21:
+                added.append((f"Cfloat_{len(added) + 1}", spelling[nets[a]], spelling[nets[b]], value))
+    return kept + added, floating
 
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -270,8 +387,13 @@ def main():
             print(f"{arguments.out}: {summary['devices']} devices ({summary['fingers']} MOS fingers, "
                   f"{summary['dummies']} shorted dummies left out), "
                   f"{summary['capacitors']} wiring capacitors, {summary['wiring_ff']:.1f} fF")
-            if summary["unlabelled"]:
-                print(f"note: no layout label for {' '.join(summary['unlabelled'])}")
+            if summary["floating"]:
+                print(f"note: conductors without a device or port, folded into their neighbours: "
+                      f"{' '.join(summary['floating'])}")
+            if summary["split"]:
+                print(f"note: left unnamed, as several layout nets belong to each: {' '.join(summary['split'])}")
+            if summary["unnamed"]:
+                print(f"note: no net named {' '.join(summary['unnamed'])}")
     except ExtractError as error:
         sys.exit(f"pex: {error}")
 

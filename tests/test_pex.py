@@ -24,14 +24,24 @@ Cext_3 y vdd 1.5f
 .ENDS cell
 """
 
+HIERARCHY = """* top
+.subckt part a b vss
+XN x a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+XR x b vss rhigh w=0.5e-6 l=5e-6
+.ends part
+.subckt top in out vss
+XA in out vss part
+.ends top
+"""
+
 
 def test_finish_known_answer():
     text, summary = pex.finish(RAW, SCHEMATIC, "cell")
     lines = text.splitlines()
     assert lines[1] == ".subckt cell vdd vss a y"
     assert lines[2] == ("XN_0 y mid vss vss sg13_lv_nmos w=1.5e-07 l=1.3e-07 as=5e-14 ad=5e-14 "
-                        "ps=1e-06 pd=1e-06 ng=1")
-    assert "XP y mid vdd vdd sg13_lv_pmos w=4.5e-07 l=1.3e-07 ng=1" in lines
+                        "ps=1e-06 pd=1e-06 ng=1 pre_layout=0")
+    assert "XP y mid vdd vdd sg13_lv_pmos w=4.5e-07 l=1.3e-07 ng=1 pre_layout=0" in lines
     assert "XI.XC net_7 vss cap_cmim w=6e-06 l=6e-06 m=1" in lines
     assert "Cext_1 a net_7 0.25f" in lines
     assert not any(line.startswith("Cext_2") for line in lines)
@@ -39,13 +49,33 @@ def test_finish_known_answer():
     assert summary["fingers"] == 3
     assert summary["capacitors"] == 2
     assert summary["wiring_ff"] == pytest.approx(1.75)
-    assert summary["unlabelled"] == []
+    assert summary["unnamed"] == []
+    assert summary["labelled"] == ["mid"]
 
 
-def test_unlabelled_internal_net_noted():
+def test_unlabelled_internal_net_named_after_the_schematic():
     raw = RAW.replace(" mid", " \\$9").replace("a \\$9 vdd", "a vdd")
-    _, summary = pex.finish(raw, SCHEMATIC, "cell")
-    assert summary["unlabelled"] == ["mid"]
+    text, summary = pex.finish(raw, SCHEMATIC, "cell")
+    assert "XN_1 vss mid y vss sg13_lv_nmos w=1.5e-07 l=1.3e-07 ng=1 pre_layout=0" in text.splitlines()
+    assert summary["unnamed"] == [] and summary["labelled"] == []
+
+
+def test_internal_net_in_two_layout_pieces_left_unnamed():
+    raw = RAW.replace(" mid", " \\$9").replace("a \\$9 vdd", "a vdd").replace("XN_1 vss \\$9", "XN_1 vss \\$10")
+    text, summary = pex.finish(raw, SCHEMATIC, "cell")
+    assert summary["split"] == ["mid"] and summary["unnamed"] == ["mid"]
+    assert "XN_0 y net_9 vss vss" in text
+
+
+def test_schematic_leaves_and_nets():
+    lines = pex.logical_lines(HIERARCHY)
+    reference = pex.leaves(lines, "top")
+    assert reference["xa.xn"] == ("sg13_lv_nmos", ["xa.x", "in", "vss", "vss"])
+    assert reference["xa.xr"] == ("rhigh", ["xa.x", "out", "vss"])
+    devices = [("XA.XN_0", ["vss", "in", "$3", "vss"], "sg13_lv_nmos"),
+               ("XA.XN_1", ["$3", "in", "vss", "vss"], "sg13_lv_nmos"),
+               ("XA.XR", ["$7", "$3", "vss"], "rhigh")]
+    assert pex.schematic_nets(devices, reference) == {"vss": "vss", "in": "in", "$3": "xa.x", "$7": "out"}
 
 
 def test_missing_port_fails():
@@ -94,3 +124,26 @@ def test_inline_missing_or_circular_fails(tmp_path):
     (tmp_path / "loop.sp").write_text(".include loop.sp\n")
     with pytest.raises(pex.ExtractError, match="includes itself"):
         pex.inline(tmp_path / "loop.sp")
+
+
+def test_floating_conductor_folded_known_answer():
+    capacitors = [("C1", "a", "f", 1e-15), ("C2", "f", "b", 1e-15), ("C3", "f", "vss", 2e-15),
+                  ("C4", "a", "b", 0.5e-15), ("C5", "g", "h", 1e-15)]
+    folded, floating = pex.fold_floating(capacitors, {"a", "b", "vss"})
+    assert floating == ["f", "g", "h"]
+
+    def between(first, second):
+        return sum(value for _, one, other, value in folded if {one, other} == {first, second})
+
+    assert len(folded) == 4
+    assert between("a", "b") == pytest.approx(0.75e-15)
+    assert between("a", "vss") == pytest.approx(0.5e-15)
+    assert between("b", "vss") == pytest.approx(0.5e-15)
+
+
+def test_floating_net_in_extracted_netlist_folded():
+    raw = RAW.replace("Cext_3 y vdd 1.5f", "Cext_3 y \\$40 1f\nCext_4 \\$40 vdd 1f")
+    text, summary = pex.finish(raw, SCHEMATIC, "cell")
+    assert summary["floating"] == ["net_40"]
+    assert "net_40" not in text
+    assert "Cfloat_1 vdd y 0.5f" in text

@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv typical test unit signoff tables crossings plots extract dac-check layout layout-plot clean
+.PHONY: all venv pex-venv typical test unit signoff tables crossings plots extract dac-check layout layout-plot clean
 
 all: typical
 
@@ -18,17 +18,17 @@ $(VENV)/.done: requirements.txt
 
 venv: $(VENV)/.done
 
-# whole oscillator at typical, default trim code
-typical: venv
+# whole oscillator at typical, default trim code, on the extracted core
+typical: venv extract
 	signoff sim signoff/babyringclock.toml function --corner tt
 
-# the test command: measurement tests, then every configuration whole
-test: unit signoff
+# the test command: the core drawn and extracted, measurement tests, then every configuration whole
+test: extract unit signoff
 
 unit: venv
 	$(PYTHON) -m pytest -q
 
-signoff: venv
+signoff: venv extract
 	@set -e; for config in $(SIGNED); do signoff run $$config; done
 
 tables: venv
@@ -52,6 +52,8 @@ $(PEX_VENV)/.done: requirements-pex.txt
 	$(PEX_BASE_PYTHON) -m venv $(PEX_VENV)
 	$(PEX_VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements-pex.txt
 	touch $@
+
+pex-venv: $(PEX_VENV)/.done
 
 # wiring capacitance of the drawn core, every transistor finger kept as a device of its own
 extract: $(PEX)/brc_core.spice
@@ -80,7 +82,9 @@ dac-check: $(PEX)/brc_core.spice
 	$(PYTHON) -m brc.daccheck --extracted $< --out build/daccheck
 
 # the core's GDS, drawn from the kit's PCells
-layout: venv
+layout: build/gds/brc_core.gds
+
+build/gds/brc_core.gds: $(wildcard layout/*.py) $(wildcard cells/*.sp) $(VENV)/.done
 	$(PYTHON) layout/brc_core.py
 
 layout-plot: layout

@@ -11,7 +11,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-DEFAULT_CODE = 7
+DEFAULT_CODE = 12
 TARGET_HZ = 200e6
 EN_RISE = 5e-9
 EDGE = 100e-12

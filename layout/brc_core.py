@@ -37,21 +37,21 @@ SIZES = {
     "XEN.XPQ": ("pmos", 0.75, 0.13, 1),
     "XEN.XNQB": ("nmos", 0.50, 0.13, 1),
     "XEN.XPQB": ("pmos", 0.75, 0.13, 1),
-    "XBIAS.XSIN": ("nmos", 1.00, 0.13, 1),
-    "XBIAS.XSIP": ("pmos", 2.00, 0.13, 1),
-    "XBIAS.XREF": ("nmos", 2.40, 2.50, 16),
+    "XBIAS.XSIN": ("nmos", 3.00, 0.13, 1),
+    "XBIAS.XSIP": ("pmos", 6.00, 0.13, 2),
+    "XBIAS.XREF": ("nmos", 2.25, 2.50, 15),
     "XBIAS.XRPD": ("nmos", 0.30, 0.13, 1),
     "XBIAS.XAP": ("pmos", 0.30, 0.13, 1),
     "XBIAS.XAN": ("nmos", 0.50, 0.13, 1),
     "XBIAS.XAPP": ("pmos", 0.50, 0.18, 1),
-    "XBIAS.XCS": ("nmos", 2.00, 0.13, 1),
+    "XBIAS.XCS": ("nmos", 6.00, 0.13, 2),
     "XBIAS.XCAS": ("nmos", 10.0, 0.50, 4),
-    "XBIAS.XU0": ("nmos", 6.00, 2.50, 40),
+    "XBIAS.XU0": ("nmos", 5.40, 2.50, 36),
     "XBIAS.XU1": ("nmos", 0.15, 2.50, 1),
     "XBIAS.XU2": ("nmos", 0.30, 2.50, 2),
     "XBIAS.XU3": ("nmos", 0.60, 2.50, 4),
     "XBIAS.XU4": ("nmos", 1.20, 2.50, 8),
-    "XBIAS.XW0": ("nmos", 1.00, 0.13, 1),
+    "XBIAS.XW0": ("nmos", 3.00, 0.13, 1),
     "XBIAS.XW1": ("nmos", 0.50, 0.13, 1),
     "XBIAS.XW2": ("nmos", 0.50, 0.13, 1),
     "XBIAS.XW3": ("nmos", 0.50, 0.13, 1),
@@ -137,11 +137,11 @@ NETS = {
 
 # dac unit array: the digit is the leg (XU0 to XU4) of each unit, D a dummy on vss
 DAC = [
-    "D00400300400D",
+    "DD040030040DD",
     "D04000200040D",
     "D30000100003D",
     "D04000200040D",
-    "D00400300400D",
+    "DD040030040DD",
 ]
 
 # stacks from the bottom up, each with its left edge and its columns of (pmos row, nmos row). The ring

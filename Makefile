@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv pex-venv typical test unit signoff tables crossings plots extract dac-check layout layout-plot clean
+.PHONY: all venv pex-venv typical test unit rules signoff tables crossings mismatch plots extract dac-check layout layout-plot clean
 
 all: typical
 
@@ -23,7 +23,16 @@ typical: venv extract
 	signoff sim signoff/babyringclock.toml function --corner tt
 
 # the test command: the core drawn and extracted, measurement tests, then every configuration whole
-test: extract unit signoff
+test: extract unit rules signoff
+
+# the project's own rule figures on the GDS, judged here because signoff takes no command that reads
+# no netlist: LU.b at most 20 um, and no wide-metal space violation
+rules: venv build/gds/brc_core.gds
+	$(PYTHON) -m layout.rules build/gds/brc_core.gds --cell brc_core | tee build/rules.txt
+	@awk '$$1 == "lub_um" { lub = $$3; seen++ } $$1 == "wide_space_violations" { wide = $$3; seen++ } \
+	END { if (seen != 2) { print "rules: figures missing"; exit 1 } \
+	      if (lub > 20 || wide != 0) { print "rules: LU.b " lub " um, " wide " wide-metal violations"; exit 1 } \
+	      print "rules: LU.b " lub " um, no wide-metal violation" }' build/rules.txt
 
 unit: venv
 	$(PYTHON) -m pytest -q
@@ -34,9 +43,16 @@ signoff: venv extract
 tables: venv
 	$(PYTHON) -m brc.tables --out build/tables --jobs 4
 
-# corner crossings that CI does not run, kept in doc/crossings.rst
-crossings: venv
-	$(PYTHON) -m brc.sweep --corners ff_hot_low,ss_cold_high,sf,fs,ss_cold_bcs,ff_hot_wcs --codes 0,$(shell $(PYTHON) -c 'from brc.sim import DEFAULT_CODE; print(DEFAULT_CODE)'),15 -j 4 --out build/crossings
+# runs that CI does not make, on the extracted core: the corner crossings of every bench that the
+# specification names for them, and mismatch on the benches whose figures rest on matching
+SWEEPS := sweeps/babyringclock_sweeps.toml
+CROSSINGS := ff_hot_low,ss_cold_high,sf,fs,ss_cold_bcs,ff_hot_wcs
+
+crossings: venv extract
+	signoff sim $(SWEEPS) function supply startup disable lockup --corner $(CROSSINGS) --out build/crossings
+
+mismatch: venv extract
+	signoff sim $(SWEEPS) startup disable_fine --corner tt --samples 10 --out build/mismatch
 
 # codes nearest 200 MHz at 1.2 V, as the supply bench of the signoff run found them
 plots: venv

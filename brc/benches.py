@@ -7,6 +7,7 @@ from brc import measure, sim
 from brc.sim import DEFAULT_CODE, TARGET_HZ, Setup
 
 RUN_NS = 125e-9
+REACH_NS = 160e-9
 SUPPLIES = (1.08, 1.14, 1.20, 1.26, 1.32)
 
 # droop run: 60 mV rail steps with 3 ns edges, down to the bottom of the range, up to the top and back
@@ -21,18 +22,18 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def frequency(setup, code, supply, tag, temp=None):
-    data = sim.run(setup.folder / tag, sim.deck(setup, code=code, supply=supply, stop=RUN_NS, temp=temp, title=f"{tag} code {code}"))
+def frequency(setup, code, supply, tag, temp=None, stop=RUN_NS):
+    data = sim.run(setup.folder / tag, sim.deck(setup, code=code, supply=supply, stop=stop, temp=temp, title=f"{tag} code {code}"))
     return sim.clock(data, supply)
 
 
-def nearest_code(setup, supply, temp=None):
+def nearest_code(setup, supply, temp=None, stop=RUN_NS):
     """Binary search for the code whose frequency is nearest the target; frequency rises with the code."""
     found = {}
 
     def at(code):
         if code not in found:
-            found[code] = frequency(setup, code, supply, f"search_{code:02d}", temp)["freq"]
+            found[code] = frequency(setup, code, supply, f"search_{code:02d}", temp, stop)["freq"]
         return found[code]
 
     low, high = 0, 15
@@ -69,7 +70,8 @@ def trim(setup):
 
 def reach(setup):
     """The code nearest the target by bisection, for mismatch samples where a whole trim sweep costs too much."""
-    code, found = nearest_code(setup, setup.supply)
+    # samples at ss_cold run near 130 MHz at code 0, where 125 ns leaves fewer than ten whole cycles
+    code, found = nearest_code(setup, setup.supply, stop=REACH_NS)
     show("code", code)
     show("error_pct", abs(found[code] / TARGET_HZ - 1) * 100)
 

@@ -2,7 +2,9 @@ Testbenches
 ===========
 
 Every testbench instantiates ``brc_top`` in the same surroundings
-(``benches/surround.inc`` and ``brc/sim.py``):
+(``benches/surround.inc`` and ``brc/sim.py``). In ``signoff/babyringclock.toml`` brc_core
+is the netlist extracted from its layout (see the layout note) and the buffer is its
+schematic with its estimated clk wire load.
 
 - ``en`` comes from a kit inverter (``sg13g2_inv_1``) whose input has 100 ps edges.
 - ``ibias`` comes from a wide-swing cascoded pmos mirror on its own supply ``vhub`` at the
@@ -41,8 +43,14 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
        ``swing_pct`` for each code
    * - supply
      - command
-     - binary search for the code nearest 200 MHz at 1.2 V, then 1.08, 1.14, 1.26, 1.32 V
-     - ``deviation_pct`` for each of the four supplies
+     - binary search for the code nearest 200 MHz at 1.2 V, then 1.08, 1.14, 1.26, 1.32 V,
+       then the droop run at that code (below)
+     - ``deviation_pct`` for each of the four supplies, ``excess_pct`` for each rail step
+   * - reach
+     - command
+     - binary search for the code nearest 200 MHz at the corner's own supply, about five
+       runs; used for the mismatch samples at ss_cold, where a whole trim sweep costs too much
+     - ``error_pct`` of that code
    * - startup
      - deck, post
      - codes 0 and 15 side by side, 125 ns with en rising at 5 ns
@@ -77,12 +85,46 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
      - command
      - trims at 27 C, then runs at 0 and 85 C at typical
      - ``drift_pct``
+   * - core (``signoff/brc_core.toml``)
+     - deck, post
+     - the extracted core alone at the default code, n1 loaded by the first two buffer stages
+     - ``freq_mhz``, ``duty_pct`` and ``swing_pct`` of n1
+   * - rules (``signoff/brc_core.toml``)
+     - command, no corners
+     - ``layout/rules.py`` on the GDS (see the layout note)
+     - ``lub_um``, ``wide_space_violations``
 
 The trim and disable runs are commands rather than decks because a deck cannot rewire
 tie cells or time ``en`` from a measured edge. Each command builds its decks from
 ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs them one at a time in its own folder,
 and exits non-zero when ngspice reports an error or a measurement fails.
 
-Outside CI, ``make crossings`` runs the whole oscillator at the corner crossings that
-signoff does not (ff at 1.08 V and 85 C, ss at 1.32 V and 0 C, sf and fs), and
-``python3 -m brc.sweep`` runs any corner, code and supply.
+Rail steps
+----------
+
+A radio or DSP burst on the shared rail pulls it down by some tens of mV within a few ns,
+and it recovers as fast. The droop run therefore steps the rail (block, hub source, en
+driver and trim ties together) in 60 mV steps with 3 ns edges from 1.2 V down to 1.08 V,
+up to 1.32 V and back to 1.2 V (1.14, 1.08, 1.14, 1.20, 1.26, 1.32, 1.26, 1.20 V), each held
+for 35 ns, from 60 ns after the start. 60 mV is half the distance from nominal to either
+end of the supply range, so each step stays within it.
+
+The figure is taken cycle by cycle. Each period whose end falls between one step and the
+next is compared with the span between the settled frequencies before and after that
+step, which are the supply bench's own static runs at those supplies. Its distance from
+that span, over the nominal frequency at 1.2 V, is ``excess_pct``. A cycle between the two
+settled values counts as zero, so the static change is left to ``supply_deviation``, and
+only the transient (bias lines that lag the rail, ramps that started at the old supply)
+is judged, against 1% (project row ``droop``).
+
+Runs outside CI
+---------------
+
+``sweeps/babyringclock_sweeps.toml`` includes the signoff configuration and adds the
+crossings of the specification's ranges as corners (ff at 1.08 V and 85 C, ss at 1.32 V
+and 0 C, sf and fs at 1.2 V and 27 C, and ss and ff with the opposite passive corners),
+and mismatch rows for start-up and the fine disable bench. ``make crossings`` runs the
+function, supply, startup, disable and lockup benches at every crossing, and ``make
+mismatch`` runs startup and disable_fine with 10 fixed-seed samples at tt, both through
+``signoff sim`` on the extracted core. ``python3 -m brc.sweep`` runs any corner, code and
+supply on the schematic.

@@ -2,7 +2,8 @@ Design review
 =============
 
 The architecture (babyringclock architecture) was reviewed before any circuit was drawn, by reading and hand
-calculation only. A second reading of it added E1 and E2. Each finding is
+calculation only. A second reading of it added E1 and E2. The design as built and the
+plan for its layout were read once more before drawing, which gave F1 to F7. Each finding is
 listed with the case that fails, its severity, the fix, and the bench or run
 that covers it. The figures quoted for the failing cases are hand estimates
 unless the row says otherwise.
@@ -79,8 +80,10 @@ unless the row says otherwise.
    * - R10
      - Kind models runs no DRC, LVS or extraction, so rows would stay on the schematic.
      - medium
-     - Once drawn, brc_core gets its layout key and a configuration of kind analog.
-     - pending until the core is drawn
+     - Once drawn, brc_core gets its layout and extracted keys and a configuration of kind
+       analog.
+     - ``signoff run`` of both configurations: brc_core is simulated as extracted, and
+       ``signoff/brc_core.toml`` runs DRC, LVS and the ``core_clock`` row
    * - E1
      - Power-up with en low and no ibias: the ring nodes start at 0, n1 is held low by a
        latch that powered up set, the starved stages have no current, and the latch never
@@ -102,3 +105,58 @@ unless the row says otherwise.
        settled two stage delays before n5 rises. A rising en sets it at once.
      - ``disable_fine_pulse`` and ``disable_fine_stop``: en steps of 30 ps around the edge
        of n3 that closes the window
+   * - F1
+     - A fast droop of the rail while the clock runs leaves vbp and vbn some mV off for
+       about 15 ns, so single periods stretch by several times the static change.
+     - high
+     - vbp and vbn carry 150 fF MIMs (vbp to vdd, vbn to vss) in place of 50 fF, their
+       estimated wire loads to vss are gone, and the drawn lines are shielded by vdd and
+       vss. A rail-step run in the supply bench judges every cycle against the span of
+       the settled frequencies. The row is not met; see the sizing note.
+     - project row ``droop`` at every corner (pending)
+   * - F2
+     - The trim window sits low, and drawing adds capacitance: ss_cold reached 200 MHz
+       only at code 15 on the schematic.
+     - high
+     - Re-centred on the extracted core: reference of 15 units, base leg of 36 units,
+       default code 12. The slow corners still fall short; see the sizing note.
+     - ``trim_error``, project rows ``trim_window_low`` and ``trim_window_high``, and
+       ``trim_reach_mismatch`` (10 samples at ss_cold, code found by bisection)
+   * - F3
+     - The planted circuit fault patched only cells/brc_enable.sp, which is no longer
+       simulated once brc_core is extracted.
+     - high
+     - The patch changes both the cell and the net of XPW's gate in layout/brc_core.py,
+       and its build remakes the GDS and the extracted netlist. The model fault comes with
+       the model.
+     - the faults check of ``signoff run signoff/babyringclock.toml``
+   * - F4
+     - The kit's LVS deck and klayout-pex merge parallel fingers, so the 0.15 um dac
+       fingers would simulate as one wide device with other narrow-width terms.
+     - high
+     - klayout-pex keeps every finger as a device (its copy of the deck does not combine
+       devices), and the finishing step writes ``ng=1`` on each.
+     - ``make dac-check``: dac current at codes 0, 7, 8 and 15, extracted without wiring
+       against the schematic, 0.000% apart (layout note)
+   * - F5
+     - The crossings runner always took the schematic and ran only the function case.
+     - medium
+     - ``make crossings`` runs the function, supply, startup, disable and lockup benches
+       through ``signoff sim`` on the extracted core, from a configuration outside
+       signoff/ that adds the crossings as corners.
+     - ``make crossings``, doc/crossings.rst
+   * - F6
+     - A droop row judged against nominal would carry the static deviation and the
+       buffer's own delay change, and fail before any bias lag.
+     - medium
+     - The droop figure is each cycle's distance from the span between the settled
+       frequencies before and after the step; the static part stays with
+       ``supply_deviation``.
+     - ``tests/test_measure.py`` (step excess cases) and the ``droop`` row
+   * - F7
+     - The plot codes in the Makefile were the supply bench's codes, not the trim bench's.
+     - low
+     - Not changed yet: the figures in doc/figures other than the layout still come from the
+       schematic run of the earlier design, and the datasheet's plotting script that takes
+       its codes from the run replaces them.
+     - open, with the datasheet

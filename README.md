@@ -81,22 +81,25 @@ code (`doc/figures/supply.png`), and vref, vbp and vbn after enable at code 0
 
 ## Set-up
 
-Two commands on a fresh machine. The first runs the whole oscillator at typical, at its
-default trim code, and prints frequency, duty and supply current:
+Two commands on a fresh machine. The first draws and extracts the core, then runs the
+whole oscillator at typical, at its default trim code, and prints frequency, duty and
+supply current:
 
     make typical
 
-The second runs the tests: the measurement tests, then `signoff run` on every
-configuration in `signoff/`:
+The second draws and extracts the core, runs the tests of the project's own
+measurements, then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-Both create the Python venv in `.venv` from `requirements.txt` (numpy, matplotlib and
-pytest from PyPI) on first use. CI runs
-`.ci/run`, which installs what is missing and then calls `make test`.
+Both create two Python venvs on first use: `.venv` from `requirements.txt` (numpy,
+matplotlib, pytest, gdstk and klayout from PyPI) and `.venv-pex` from
+`requirements-pex.txt` (klayout-pex, which needs Python 3.12, taken from pyenv's 3.12.1).
+CI runs `.ci/run`, which installs what is missing and then calls `make test`.
 
-The project needs `signoff`, its tested sign-off command, together with
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run`
+The project needs `signoff`, its tested sign-off command, together with ngspice 45,
+KLayout (its Python module in `$PYTHON_EXE` draws the kit's PCells), Magic and netgen
+(used by signoff's LVS) and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the open list `signoff/pending`, which CI prints.
 
@@ -108,7 +111,7 @@ failing item is on the open list `signoff/pending`, which CI prints.
 | vss | ground | |
 | en | input | high runs the clock, low powers the block down; asynchronous to clk |
 | ibias | input | 10 uA reference from the hub, sunk to vss inside the block |
-| trim0 .. trim3 | input | static binary trim code, trim0 least significant; default code 7 |
+| trim0 .. trim3 | input | static binary trim code, trim0 least significant; default code 12 |
 | clk | output | clock into 50 fF, held low in power-down |
 
 ## Files
@@ -119,9 +122,15 @@ failing item is on the open list `signoff/pending`, which CI prints.
 | `benches/` | ngspice decks and the testbench surroundings |
 | `brc/measure.py` | frequency, duty, swing, settle time and current from ngspice waveforms |
 | `brc/benches.py`, `brc/post.py` | the command benches and the post-processing of the decks |
-| `brc/sim.py`, `brc/sweep.py` | deck generation and runs outside signoff (crossings) |
+| `brc/sim.py`, `brc/sweep.py` | deck generation, and schematic runs at any corner, code and supply |
+| `brc/daccheck.py` | dac currents of the extracted core against the schematic (`make dac-check`) |
+| `layout/brc_core.py`, `layout/pcells.py` | the drawn core from the kit's PCells (`make layout`) |
+| `layout/pex.py` | the klayout-pex run made ready for simulation (`make extract`) |
+| `layout/rules.py` | the project's own measurement of the kit rules LU.b and wide-metal spacing |
+| `layout/plot.py` | the layout picture in `doc/figures` (`make layout-plot`) |
+| `sweeps/` | the configuration of the runs outside CI (`make crossings`, `make mismatch`) |
 | `brc/tables.py` | gm/ID and stage delay tables (`make tables`) |
 | `brc/plots.py` | the figures in `doc/figures` (`make plots`) |
-| `signoff/` | the configuration, the locked limits and the open list |
+| `signoff/` | the two configurations, the locked limits and the open list |
 | `tests/` | pytest tests of the measurements, and the planted faults |
-| `doc/` | sizing, testbenches, design review, crossings and design failures |
+| `doc/` | sizing, layout, testbenches, design review, crossings and design failures |

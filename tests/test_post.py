@@ -157,7 +157,7 @@ def test_nearest_code_search(monkeypatch, tmp_path, rising):
         table = [190e6 + 0.4e6 * code for code in range(16)]
     calls = []
 
-    def fake(setup, code, supply, tag, temp=None):
+    def fake(setup, code, supply, tag, temp=None, stop=None):
         calls.append(code)
         return {"freq": table[code]}
 
@@ -170,5 +170,5 @@ def test_nearest_code_search(monkeypatch, tmp_path, rising):
 
 def test_nearest_code_at_either_end(monkeypatch):
     for table, expected in (([210e6 + code * 1e6 for code in range(16)], 0), ([150e6 + code * 1e6 for code in range(16)], 15)):
-        monkeypatch.setattr(benches, "frequency", lambda setup, code, supply, tag, temp=None, table=table: {"freq": table[code]})
+        monkeypatch.setattr(benches, "frequency", lambda setup, code, supply, tag, temp=None, stop=None, table=table: {"freq": table[code]})
         assert benches.nearest_code(None, 1.2)[0] == expected

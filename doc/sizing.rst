@@ -107,147 +107,200 @@ tt, ss_cold and ff_hot at 1.08, 1.2 and 1.32 V, by stepping one size at a time a
 keeping the step that lowered the worst deviation. Step tables do not predict the ring
 slope, because the integrator delay depends on the threshold of the stage it drives.
 
+Drawn loads
+-----------
+
+The schematic carried an estimated 1.5 fF on each ring node, and the sizes above were
+set against it. The drawn core carries 3 to 5.5 fF of wiring on each ring node (see the
+layout note), most of it on n1, n3 and n5, the outputs of the nand, of the
+switch-limited S3 and of S5. All figures from here on come from the extracted core
+(klayout-pex netlist of brc_core, buffer as schematic) unless a row says otherwise.
+What the extra load did, and what was tried against it, is in the failure notes 08 and
+09. The bias was changed for headroom at ss, 1.08 V (XCS 6 um, XW0 3 um, ibias
+transmission gate 3 um and 6 um), the reference diode went from 16 to 15 units to raise
+the dac current by 7%, and the base leg from 40 to 36 units to widen the trim range.
+vbp and vbn carry 150 fF each, for the rail steps.
+
 Trim window
 -----------
 
-The dac current is I_unit (N0 + code) with N0 = 40 and I_unit nominally 10 uA / 16 = 0.63 uA,
-so the current spans 1.375 to 1 from code 15 to code 0. The corner figures below come
-from the trim bench of the signoff run (schematic, each corner at its own supply and
-temperature).
+The dac current is I_unit (N0 + code) with N0 = 36 and I_unit nominally 10 uA / 15 =
+0.67 uA, so the current spans 1.42 to 1 from code 15 to code 0. The figures come from
+the trim bench of ``signoff run signoff/babyringclock.toml`` (extracted core, each corner
+at its own supply and temperature).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code 0 (MHz)
-     - Code 1
-     - Code 7
-     - Code 14
+     - Code 12
+     - Code 13
      - Code 15
      - Nearest code
      - Its error (%)
-     - Step 0 to 1 (%)
      - Largest step (%)
    * - tt
-     - 177.1
-     - 180.5
-     - 200.5
-     - 222.3
-     - 225.3
-     - 7
-     - 0.24
-     - 1.94
-     - 1.94
-   * - ss_cold
-     - 159.1
-     - 162.1
-     - 179.3
-     - 197.8
-     - 200.3
-     - 15
-     - 0.15
-     - 1.88
-     - 1.88
-   * - ss_hot
-     - 163.7
      - 166.6
-     - 183.0
-     - 199.7
-     - 201.9
-     - 14
-     - 0.18
-     - 1.78
-     - 1.78
+     - 200.9
+     - 203.6
+     - 209.0
+     - 12
+     - 0.46
+     - 1.81
+   * - ss_cold
+     - 139.1
+     - 168.7
+     - 170.9
+     - 175.3
+     - 15
+     - 12.36
+     - 1.91
+   * - ss_hot
+     - 144.9
+     - 172.2
+     - 174.2
+     - 178.0
+     - 15
+     - 10.99
+     - 1.76
    * - ff_cold
-     - 172.6
-     - 176.2
-     - 196.7
-     - 219.0
-     - 222.1
-     - 8
-     - 0.08
-     - 2.06
-     - 2.06
+     - 189.3
+     - 220.9
+     - 223.5
+     - 228.7
+     - 4
+     - 0.10
+     - 1.38
    * - ff_hot
-     - 167.2
-     - 170.6
-     - 190.1
-     - 211.0
-     - 213.9
-     - 10
-     - 0.45
-     - 2.04
-     - 2.04
+     - 185.4
+     - 214.7
+     - 217.1
+     - 221.9
+     - 6
+     - 0.11
+     - 1.32
 
-The three conditions of babyringclock architecture, section Budgets, from these runs:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Condition
-     - Requirement
-     - Result
-   * - reach at ss_hot
-     - a code of 14 or less gives at least 200 MHz
-     - met at the edge: code 14 gives 199.7 MHz (0.18% low, the nearest code), code 15 gives 201.9 MHz
-   * - reach at ff_cold
-     - a code of 1 or more gives at most 200 MHz
-     - met: code 1 gives 176.2 MHz, and the fast corners trim to codes 8 and 10
-   * - step at ff_cold, code 0 to 1
-     - at most 2.2%
-     - met: 2.06%
-
-The fast corners are slower than typical at the same code, because the integrator
-delay grows with the 1.32 V supply, so the trim window is bounded by the slow corners.
-ss_cold needs code 15 (200.3 MHz, and 197.8 MHz at code 14), which leaves no code in
-hand there. The 10 mismatch samples at tt trim to codes 6 to 9 with at most 0.66%
-error and a largest step of 2.19% (rows ``trim_error_mismatch`` and
-``trim_step_mismatch``). N0 = 40 was kept: a smaller base leg would widen the range
-towards the slow corners but raise the code 0 to 1 step at the fast corners above 2.2%.
-
-The default code is 7, the code nearest 200 MHz at tt (200.5 MHz).
+The window is centred on tt (code 12 gives 200.9 MHz, the default code) and the fast
+corners (code 0 stays below 200 MHz, at 189.3 MHz at ff_cold). The slow corners do not
+reach 200 MHz at any code. At the same code, ff_cold at 1.32 V runs 1.30 to 1.36 times
+faster than ss_cold at 1.08 V, while the trim range is 1.26 at a corner. On the schematic the
+fast corners were slower than tt at the same code, because the ramps of S2 and S4 grow
+with the supply; with the drawn load the basic stages dominate the supply curve, and the
+corner supplies widen the spread instead of narrowing it. The rows ``trim_error``,
+``trim_window_low`` and ``trim_reach_mismatch`` stay open (section Open rows). The
+steps stay within 1.91% at every corner and 2.23% over the 10 mismatch samples at tt,
+and the samples trim to within 0.54% of 200 MHz.
 
 Supply slope
 ------------
 
-The supply slope of the loop at tt, from ``python3 -m brc.sweep --corners tt --codes
-0,7,15 --supplies 1.08,1.2,1.32 --stages`` (schematic). The starved share is the part of
-the period from n1 to n4, both edges, at vdd/2.
+The supply bench trims each corner at 1.2 V and then runs 1.08, 1.14, 1.26 and 1.32 V
+at that code (same run, extracted core):
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
-     - 1.08 V (MHz)
-     - 1.20 V (MHz)
-     - 1.32 V (MHz)
-     - Deviation at 1.08 and 1.32 V (%)
-     - Mean slope (%/V)
-     - Starved share at 1.2 V
-   * - 0
-     - 176.9
-     - 177.1
-     - 173.2
-     - -0.1, -2.2
-     - -8.6
-     - 0.81
-   * - 7
-     - 199.2
-     - 200.5
-     - 197.0
-     - -0.6, -1.7
-     - -4.4
-     - 0.80
-   * - 15
-     - 222.3
-     - 225.3
-     - 222.6
-     - -1.3, -1.2
-     - +0.1
-     - 0.78
+   * - Corner
+     - Code
+     - Nominal (MHz)
+     - 1.08 V (%)
+     - 1.14 V (%)
+     - 1.26 V (%)
+     - 1.32 V (%)
+   * - tt
+     - 12
+     - 200.9
+     - -4.05
+     - -1.76
+     - +1.41
+     - +2.62
+   * - ss_cold
+     - 15
+     - 188.5
+     - -7.02
+     - -2.86
+     - +2.19
+     - +4.00
+   * - ss_hot
+     - 15
+     - 191.6
+     - -7.08
+     - -2.77
+     - +1.93
+     - +3.37
+   * - ff_cold
+     - 6
+     - 198.9
+     - -3.25
+     - -1.54
+     - +1.51
+     - +3.14
+   * - ff_hot
+     - 7
+     - 199.5
+     - -1.96
+     - -0.86
+     - +0.78
+     - +1.62
 
-The curves are concave at every corner, so both ends of the supply range fall below
-nominal. The supply bench of the signoff run gives the worst deviations at the slow
-corners at 1.08 V (4.53% at ss_cold, 4.79% at ss_hot) and at the fast corners at
-1.32 V (3.27% at ff_cold, 4.15% at ff_hot), against 5%. The slopes stay within the
-0.3 per volt that the same section sets at codes 0 and 15.
+At every corner the frequency now rises with the supply. At ss the cause is twofold.
+The basic stages and the S3 pull-up near their threshold at 1.08 V slow the loop (per
+stage, the nmos-discharge paths of S2 into S3 and of S4 into S5 each lose about 135 ps
+between 1.2 and 1.08 V at ss_hot), and the bias loses current at 1.08 V: the hub
+source leaves saturation with the ibias pin at 0.75 to 0.80 V, and the dac cascode had
+only 0.09 V across it before the switches were widened. With an ideal 10 uA source in
+place of the hub source, the landed sizes gave 5.9% at ss_hot in place of 7.4%. At ff
+the curve is milder (3.25% at ff_cold, 1.32 V side 3.14%), and its rise at 1.32 V comes
+from the basic stages and from the channel-length modulation of the starving devices,
+whose drain voltages follow the supply. The ``supply_deviation`` row (5%) is missed at
+both slow corners, and the aim of 1% in hand is met only at ff_hot.
+
+The stretch row at tt gives 4.05% against 2%, and the temperature drift at tt 0.36%
+against 4%.
+
+Open rows
+---------
+
+Two rows of the specification and three of the project's own are missed on the
+extracted core and stand in signoff/pending with the figures below. The attempts were
+drawn, extracted with the same flow and run at code 7 at 1.08, 1.2 and 1.32 V (ss_hot,
+ss_cold, ff_hot, ff_cold, tt) with the testbench of ``brc/sim.py`` from a script outside
+the project; the last row of each table is the signoff run.
+
+Supply deviation (limit 5%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst (%)
+     - Where
+   * - 1. landed sizes, drawn and extracted, vbp and vbn at 150 fF
+     - 7.4
+     - ss_hot, 1.08 V
+   * - 2. stronger S1, S3 and S5 pull-ups, starving units 1.71 times, reference of 15
+     - 7.9
+     - ff_cold, 1.32 V
+   * - 3. as 2, with ramp MIMs of 6 and 8 fF on n2 and n4 and 1.39 times more current
+     - 8.2
+     - ss_hot, 1.08 V
+   * - 4. landed ring with bias headroom, base leg of 36 (signoff run)
+     - 7.08
+     - ss_hot, 1.08 V
+
+Trim error (limit 2%) and the reach rows follow from the spread above: in every attempt
+the fast corner at code 0 and the slow corner at code 15 could not both lie within 2% of
+200 MHz (attempt 1, N0 = 40: ss_cold 170.1 MHz at code 13 against ff_hot 186.0 MHz at
+code 0; attempt 2: ff_cold 250.0 MHz against ss_cold 182.5 MHz, both at code 7; attempt
+4, the signoff run: ss_cold 175.3 MHz at code 15, 12.36%).
+
+Droop (project row, limit 1%): on the schematic at ss_hot, code 0, with 60 mV steps and
+3 ns edges, the landed bias gave 2.21%, 150 fF on vbp and vbn and on the cascode gate
+1.63% (start-up then 41.6 ns at ss_cold, taken back), 150 fF on vbp and vbn alone 1.79%,
+and ideal bias lines that follow the rail exactly 1.83%. The rest is the ring itself: a
+ramp that started at the old supply runs to a threshold at the new one, so one cycle
+carries a share of the step. The signoff run gives 2.24% at ff_cold, 2.15% at ff_hot,
+1.73% at tt, 1.49% at ss_cold and 1.22% at ss_hot on the extracted core.
+
+These rows need the ring rebalanced for the drawn loads, which was not done here.

@@ -10,12 +10,8 @@ from layout import rules
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
-ACTIV = (1, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL1 = (8, 0)
-METAL4 = (50, 0)
-TOPMETAL2 = (134, 0)
+ACTIV, PSD, NWELL = rules.ACTIV, rules.PSD, rules.NWELL
+METAL1, METAL4, TOPMETAL2 = rules.METAL1, rules.METAL4, rules.TOPMETAL2
 
 # one small N+ area beside a tie, for cases about metal only
 SMALL_TIE = [(ACTIV, (0, 0, 1, 1)), (PSD, (-0.2, -0.2, 1.2, 1.2)), (ACTIV, (2, 0, 3, 1))]

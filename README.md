@@ -32,52 +32,66 @@ section 2 (basic and current-starved stages with opposite supply slopes).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/babyringclock.toml` of the
-schematic (brc_core and brc_buffer as SPICE subcircuits with estimated wire loads, no
-extracted layout), at the five corners of the corner table and 10 fixed-seed mismatch
-samples at tt. The verdict of that run is SIGNOFF OPEN: every binding row is met but the
-two model rows, which stand on the open list because the Verilog-A model is not written
-yet.
+The core brc_core (enable latch, bias and ring) is drawn (`doc/layout.rst`) and every
+figure below is simulated on its netlist extracted by klayout-pex, with the buffer as its
+schematic and the estimated clk wire load. The figures come from the whole `signoff run`
+of both configurations that `.ci/run` made in a clean clone with an empty HOME (38
+minutes on 8 cores), at the five corners of the corner table, with 10 fixed-seed mismatch
+samples at tt (and at ss_cold for the reach row). Several rows are missed on the extracted core and stand in `signoff/pending`;
+`doc/sizing.rst` gives the figures by corner, the causes and the attempts. The
+Verilog-A model is not written yet, so the two model rows are open too.
 
-| Row | Limit | Worst figure | At |
-|---|---|---|---|
-| trim_error | at most 2% | 0.45% | ff_hot (code 10) |
-| trim_step | at most 3% | 2.06% | ff_cold |
-| trim_error_mismatch | at most 2% | 0.66% | tt, sample 2 |
-| trim_step_mismatch | at most 3% | 2.19% | tt, sample 5 |
-| supply_deviation | at most 5% | 4.79% | ss_hot, 1.08 V |
-| startup | at most 40 ns | 18.0 ns | tt, code 0 |
-| supply_current | at most 120 uA | 101.3 uA | tt, code 15 |
-| powerdown_current | at most 100 nA | 91.7 nA | ff_hot |
-| duty | 45 to 55% | 47.7% | ss_cold |
-| duty_mismatch | 45 to 55% | 47.0% | tt, sample 5 |
-| clock_typical | 180 to 220 MHz | 200.5 MHz | tt, code 7 |
-| clock_swing | at least 90% | 103.3% | ff_hot |
-| model_error | at most 2% | not built | open |
-| ripple | at most 1% | not built | open |
-| supply_deviation_typical (stretch) | at most 2% | 1.71% | tt |
-| temperature_drift (stretch) | at most 4% | 0.30% | tt, 0 and 85 C |
+| Row | Limit | Worst figure | At | Status |
+|---|---|---|---|---|
+| trim_error | at most 2% | 12.36% | ss_cold (code 15) | open; tt and ff met |
+| trim_step | at most 3% | 1.91% | ss_cold | met |
+| trim_error_mismatch | at most 2% | 0.54% | tt, sample 8 | met |
+| trim_step_mismatch | at most 3% | 2.23% | tt | met |
+| supply_deviation | at most 5% | 7.08% | ss_hot, 1.08 V | open; tt 4.05, ff 3.25 |
+| startup | at most 40 ns | 34.8 ns | ss_hot | met |
+| supply_current | at most 120 uA | 103.3 uA | tt, code 15 | met |
+| powerdown_current | at most 100 nA | 97.0 nA | ff_hot | met |
+| duty | 45 to 55% | 47.19% | ss_hot | met |
+| duty_mismatch | 45 to 55% | 46.29% | tt | met |
+| clock_typical | 180 to 220 MHz | 200.9 MHz | tt, code 12 | met |
+| clock_swing | at least 90% | 103.1% | ff_hot | met |
+| model_error | at most 2% | not built | | open |
+| ripple | at most 1% | not built | | open |
+| supply_deviation_typical (stretch) | at most 2% | 4.05% | tt | printed |
+| temperature_drift (stretch) | at most 4% | 0.36% | tt | printed |
 
 Rows of the project's own, from the same run:
 
-| Row | Limit | Worst figure | At |
-|---|---|---|---|
-| disable_pulse | at least 45% of the period | 47.8% | ss_cold |
-| disable_stop | at most 2 periods | 0.86 | ss_hot |
-| disable_fine_pulse | at least 45% | 47.8% | ss_cold |
-| disable_fine_stop | at most 2 periods | 0.84 | ss_hot |
-| lockup_current | at most 100 nA | 93.7 nA | ff_hot |
-| lockup_clk | at most 10% of vdd | 0.0002% | ff_hot |
+| Row | Limit | Worst figure | At | Status |
+|---|---|---|---|---|
+| trim_window_low | code 13 at least 200 MHz | 170.9 MHz | ss_cold | open |
+| trim_window_high | code 0 at most 200 MHz | 189.3 MHz | ff_cold | met |
+| trim_reach_mismatch | at most 2% | 14.22% | ss_cold, sample 6 | open |
+| droop | at most 1% | 2.24% | ff_cold | open |
+| disable_pulse | at least 45% of the period | 47.12% | ss_hot | met |
+| disable_stop | at most 2 periods | 1.04 | ss_hot | met |
+| disable_fine_pulse | at least 45% | 47.16% | ss_hot | met |
+| disable_fine_stop | at most 2 periods | 0.84 | ss_hot | met |
+| lockup_current | at most 100 nA | 99.6 nA | ff_hot | met |
+| lockup_clk | at most 10% of vdd | 0.0002% | ff_hot | met |
+
+`signoff run signoff/brc_core.toml` (kind analog) gives zero DRC errors in the kit's
+deck, an LVS match (Magic and netgen against `cells/brc_core.sp`), and its row
+`core_clock` (n1 at the default code, 171.1 to 227.9 MHz over the corners, within 150 to
+250 MHz). The project's own rule figures (`make rules`) are LU.b 14.4 um against 20 um
+and no wide-metal violation; signoff does not run them (a `tool:` row in
+`signoff/pending`). The planted faults are `forced_reset_polarity` (the forced-reset
+pull-up on the wrong enable phase, in the cell and in the drawn core, caught by
+`lockup_clk`) and `sparse_substrate_ties` (substrate ties under every second vss rail,
+caught by the kit's LU.b in `drc`).
 
 Swing above 100% is coupling overshoot of the clk edges into 50 fF, measured as the mean
-cycle maximum less the mean cycle minimum. The planted fault `forced_reset_polarity` is
-caught by `lockup_clk`. The corner crossings that CI does not run are in
-`doc/crossings.rst`, and the trim window and supply slope in `doc/sizing.rst`.
+cycle maximum less the mean cycle minimum. The power-down and lock-up currents at
+ff_hot are within 3% and 0.4% of their limits.
 
-The main curves, from `make plots` on the schematic: frequency against trim code at
-each corner (`doc/figures/trim.png`), frequency against supply at each corner's nearest
-code (`doc/figures/supply.png`), and vref, vbp and vbn after enable at code 0
-(`doc/figures/startup_bias.png`).
+The curves in `doc/figures` other than the layout (`trim.png`, `supply.png`,
+`startup_bias.png`) still come from `make plots` on the schematic of the earlier sizing,
+before the core was drawn; they are not figures of the extracted core.
 
 ## Set-up
 

@@ -1,72 +1,105 @@
-Corner crossings
-================
+Corner crossings and mismatch
+=============================
 
 signoff runs the five corners of the corner table. The crossings that the
-specification's ranges allow but CI does not run were run once with
-``make crossings`` (``brc/sweep.py``), on the schematic, the whole oscillator at
-codes 0, 7 and 15, each at its own supply and temperature, in 125 ns runs
-with en rising at 5 ns. Each run's frequency, duty and swing come from the same
-measurement as the signoff benches.
+specification's ranges allow but CI does not run were run once with ``make crossings``,
+through ``signoff sim`` with ``sweeps/babyringclock_sweeps.toml`` on the extracted core
+(buffer as schematic), with the same benches and netlists as the signoff run. The
+function bench runs the default code 12 at the crossing's own supply and temperature.
+The supply bench trims at 1.2 V and sweeps the supply itself, so its figures depend on
+process, passives and temperature only, and ss_cold_high repeats ss_cold.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - MOS, vdd, temp, passives
-     - Code 0 (MHz)
-     - Code 7 (MHz)
-     - Code 15 (MHz)
+     - Code 12 (MHz)
      - Duty (%)
-     - Supply current at code 15 (uA)
+     - Supply current (uA)
+     - Supply deviation (%)
+     - Droop excess (%)
+     - Start-up (ns)
+     - Shortest disable pulse (%)
+     - Lock-up current (nA)
    * - ff_hot_low
      - ff, 1.08 V, 85 C, bcs
-     - 181.3
-     - 203.4
-     - 225.9
-     - 47.7 to 48.2
-     - 94.1
+     - 207.6
+     - 46.8
+     - 94.7
+     - 1.96
+     - 2.15
+     - 26.2
+     - 46.7
+     - 73.4
    * - ss_cold_high
      - ss, 1.32 V, 0 C, wcs
-     - 164.7
-     - 187.3
-     - 211.9
-     - 48.6 to 49.0
-     - 101.6
+     - 188.1
+     - 48.1
+     - 99.4
+     - 7.02
+     - 1.49
+     - 25.5
+     - 48.0
+     - 8.6
    * - sf
      - sf, 1.20 V, 27 C, typ
-     - 174.8
-     - 198.1
-     - 223.1
-     - 49.0 to 49.3
-     - 101.3
+     - 199.2
+     - 48.3
+     - 98.9
+     - 4.01
+     - 1.99
+     - 26.7
+     - 48.2
+     - 11.5
    * - fs
      - fs, 1.20 V, 27 C, typ
-     - 179.0
-     - 202.2
-     - 226.8
-     - 47.2 to 47.7
-     - 101.3
+     - 201.7
+     - 46.5
+     - 99.0
+     - 4.20
+     - 2.12
+     - 26.2
+     - 46.4
+     - 13.3
    * - ss_cold_bcs
      - ss, 1.08 V, 0 C, bcs
-     - 159.6
-     - 179.5
-     - 199.9
-     - 47.8 to 48.0
-     - 86.2
+     - 169.7
+     - 47.3
+     - 83.6
+     - 6.40
+     - 1.74
+     - 32.2
+     - 47.2
+     - 7.5
    * - ff_hot_wcs
      - ff, 1.32 V, 85 C, wcs
-     - 176.4
-     - 201.7
-     - 228.5
-     - 48.5 to 49.2
-     - 117.9
+     - 222.1
+     - 48.1
+     - 119.5
+     - 1.50
+     - 2.04
+     - 12.9
+     - 47.9
+     - 99.97
 
-Every crossing oscillates with full swing and a duty between 47 and 50%, and every
-one reaches 200 MHz within the trim range. The slow cold crossings need the top of the
-range: ss, 0 C, 1.08 V with fast passives gives 199.9 MHz at code 15, because the
-lower rhigh sheet resistance lowers the cascode lift of the dac (XRC). The code 15
-current of 117.9 uA at ff, 85 C, 1.32 V with slow passives is close to the 120 uA that
-the specification states at typical only.
+Every crossing oscillates, starts within 32.2 ns, stops cleanly when en falls, and parks
+clk low after the three lock-up cases. What misses a row is what misses it at the
+corners too: the supply deviation at ss (7.02% and 6.40%) and the droop excess
+(2.15% at worst), both on the open list. The lock-up current at ff_hot_wcs is 99.97 nA
+against 100 nA, with almost nothing in hand, and the current at code 12 there is
+119.5 uA, where the supply-current row (at tt) does not apply. The default code is not
+meant for 200 MHz away from tt, so the code 12 frequencies only show where each crossing
+sits in the trim window.
 
-The supply sweep and the start-up, disable and lock-up benches were not run at the
-crossings.
+The crossings run also ran the start-up bench with 10 fixed-seed samples at each
+crossing (the mismatch row of the same configuration): 32.9 ns at worst (ss_cold_bcs,
+sample 3).
+
+Mismatch
+--------
+
+``make mismatch`` ran the startup and disable_fine benches with 10 fixed-seed samples at
+tt on the extracted core. Start-up settled within 26.8 ns (sample 2), the shortest clk
+high pulse with en falling in 30 ps steps around the closing edge of the latch window
+was 46.3% of the period (sample 6), and clk stopped within 0.83 periods.

@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv pex-venv typical test unit rules signoff tables crossings mismatch plots extract dac-check layout layout-plot clean
+.PHONY: all venv pex-venv typical test unit model rules signoff tables crossings mismatch ripple drift jitter plots extract dac-check layout layout-plot clean
 
 all: typical
 
@@ -19,11 +19,11 @@ $(VENV)/.done: requirements.txt
 venv: $(VENV)/.done
 
 # whole oscillator at typical, default trim code, on the extracted core
-typical: venv extract
+typical: venv extract model
 	signoff sim signoff/babyringclock.toml function --corner tt
 
 # the test command: the core drawn and extracted, measurement tests, then every configuration whole
-test: extract unit rules signoff
+test: extract model unit rules signoff
 
 # the project's own rule figures on the GDS, judged here because signoff takes no command that reads
 # no netlist: LU.b at most 20 um, and no wide-metal space violation
@@ -37,7 +37,7 @@ rules: venv build/gds/brc_core.gds
 unit: venv
 	$(PYTHON) -m pytest -q
 
-signoff: venv extract
+signoff: venv extract model
 	@set -e; for config in $(SIGNED); do signoff run $$config; done
 
 tables: venv
@@ -54,9 +54,21 @@ crossings: venv extract
 mismatch: venv extract
 	signoff sim $(SWEEPS) startup disable_fine --corner tt --samples 10 --out build/mismatch
 
-# codes nearest 200 MHz at 1.2 V, as the supply bench of the signoff run found them
+# the 20 mV, 1 MHz ripple of the model's row on the transistors, at tt and the slow cold corner
+ripple: venv extract model
+	signoff sim $(SWEEPS) ripple --corner tt,ss_cold --out build/ripple
+
+# temperature drift at every process corner; only tt is a row
+drift: venv extract model
+	signoff sim $(SWEEPS) drift --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/drift
+
+# period jitter estimate from .noise on the extracted core, at three corners
+jitter: venv extract
+	@set -e; for corner in tt ss_cold ff_hot; do $(PYTHON) -m brc.jitter --corner $$corner --out build/jitter; done
+
+# the datasheet's curves and tables, from the output of the last whole signoff run
 plots: venv
-	$(PYTHON) -m brc.plots --out doc/figures --codes tt=7,ss_cold=11,ss_hot=10,ff_cold=6,ff_hot=8
+	$(PYTHON) -m brc.figures --run build/signoff/babyringclock --out doc/figures --tables doc/generated
 
 # klayout-pex needs python 3.12, so it has a venv of its own
 PEX_VENV := .venv-pex
@@ -105,6 +117,15 @@ build/gds/brc_core.gds: $(wildcard layout/*.py) $(wildcard cells/*.sp) $(VENV)/.
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py
+
+# the Verilog-A model, which signoff loads in every simulation
+MODEL_OSDI := build/model/brc_osc.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/brc_osc.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 clean:
 	rm -rf build

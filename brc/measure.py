@@ -166,8 +166,8 @@ def high_pulses(time, clk, vdd, start, stop):
             for rise, index in zip(rises, after) if index < len(falls)]
 
 
-def mean_current(time, current, start, stop):
-    time, current = _signal(time, current)
+def mean_value(time, values, start, stop):
+    time, values = _signal(time, values)
     start, stop = _number("start", start), _number("stop", stop)
     if start < time[0] or stop > time[-1] or start >= stop:
         raise MeasureError(
@@ -178,9 +178,14 @@ def mean_current(time, current, start, stop):
         raise MeasureError(f"{np.count_nonzero(inside)} points in the window, need at least 2")
 
     points = np.concatenate(([start], time[inside], [stop]))
-    samples = np.concatenate(([np.interp(start, time, current)], current[inside],
-                              [np.interp(stop, time, current)]))
-    return -float(np.trapezoid(samples, points)) / (stop - start)
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside],
+                              [np.interp(stop, time, values)]))
+    return float(np.trapezoid(samples, points)) / (stop - start)
+
+
+def mean_current(time, current, start, stop):
+    """Mean current out of a source, whose branch current ngspice gives as flowing into it."""
+    return -mean_value(time, current, start, stop)
 
 
 def step_excess_pct(cycles, start, stop, before, after, nominal, min_cycles=5):
@@ -198,6 +203,19 @@ def step_excess_pct(cycles, start, stop, before, after, nominal, min_cycles=5):
     values = _array("cycle frequencies", inside)
     excess = np.maximum(np.maximum(values - high, low - values), 0.0)
     return float(excess.max() / nominal * 100)
+
+
+def cycle_change_pct(cycles, nominal, min_cycles=10):
+    """Largest distance of one cycle's frequency from nominal, in percent of nominal."""
+    nominal = _number("nominal", nominal)
+    if nominal <= 0:
+        raise MeasureError("nominal frequency must be positive")
+    if len(cycles) < min_cycles:
+        raise MeasureError(f"{len(cycles)} cycles, need at least {min_cycles}")
+    lengths = _array("periods", [length for _, length in cycles])
+    if np.any(lengths <= 0):
+        raise MeasureError("periods must be positive")
+    return float(np.abs(1 / lengths / nominal - 1).max() * 100)
 
 
 def largest_step_pct(frequencies):

@@ -11,6 +11,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+MODEL_OSDI = ROOT / "build/model/brc_osc.osdi"
+
 DEFAULT_CODE = 12
 TARGET_HZ = 200e6
 EN_RISE = 5e-9
@@ -79,15 +81,29 @@ def ties(code, prefix=""):
             for bit in range(4)]
 
 
-def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None, rail=None,
-         probes=("v(clk)", "v(en)", "i(vdd1)", "i(vib)"), output="wave.txt", title="babyringclock run"):
-    """One brc_top in the testbench surroundings, writing its waveforms with wrdata.
-    rail, a list of (time, volts), steps the shared supply of the block, the hub source, en and the trim ties."""
+TOP = "xdut vdd 0 en ibias t0 t1 t2 t3 clk brc_top"
+
+
+def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None, rail=None, ripple=None,
+         ibias_scale=1.0, dut=(TOP,), probes=("v(clk)", "v(en)", "i(vdd1)", "i(vib)"),
+         output="wave.txt", title="babyringclock run"):
+    """One brc_top (or the lines of dut in its place) in the testbench surroundings, writing its waveforms with wrdata.
+    rail, a list of (time, volts), steps the shared supply of the block, the hub source, en and the trim ties;
+    ripple, (peak volts, hertz), puts a sine on that supply instead."""
     enable = [f"0 {supply}", f"{EN_RISE:.6g} {supply}", f"{EN_RISE + EDGE:.6g} 0"]
     if en_fall is not None:
         enable += [f"{en_fall:.6g} 0", f"{en_fall + EDGE:.6g} {supply}"]
-    source = f"pwl({' '.join(f'{time:.6g} {volts:.6g}' for time, volts in rail)})" if rail else f"{supply}"
-    current = ["0 1"] + ([f"{ibias_off:.6g} 1", f"{ibias_off + EDGE:.6g} 0"] if ibias_off is not None else [])
+    if rail and ripple:
+        raise SimError("a run takes rail steps or ripple, not both")
+    source = f"{supply}"
+    if rail:
+        source = f"pwl({' '.join(f'{time:.6g} {volts:.6g}' for time, volts in rail)})"
+    if ripple:
+        source = f"sin({supply} {ripple[0]:.6g} {ripple[1]:.6g})"
+    # the bench mirror's reference is 10 uA per volt on the node on
+    current = [f"0 {ibias_scale:.6g}"]
+    if ibias_off is not None:
+        current += [f"{ibias_off:.6g} {ibias_scale:.6g}", f"{ibias_off + EDGE:.6g} 0"]
     lines = [f"* {title}",
              f".include {setup.header}",
              *([f".temp {temp}"] if temp is not None else []),
@@ -102,7 +118,7 @@ def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None, 
              f"venb enb_in 0 pwl({' '.join(enable)})",
              "xen en enb_in vhub 0 sg13g2_inv_1",
              *ties(code),
-             "xdut vdd 0 en ibias t0 t1 t2 t3 clk brc_top",
+             *dut,
              "cl clk 0 50f",
              ".control",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
@@ -113,31 +129,41 @@ def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None, 
     return "\n".join(lines) + "\n"
 
 
-def run(folder, text, output="wave.txt"):
-    """Runs ngspice on the deck in its own folder and returns the waveforms; any ngspice error raises SimError."""
+def ngspice(folder, text, outputs=("wave.txt",), timeout=1800, trouble=None):
+    """Runs ngspice on the deck in its own folder and returns its log; any ngspice error, or a log line that
+    trouble matches, raises SimError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    (folder / output).unlink(missing_ok=True)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
         init += [f"osdi {path}" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))]
+        if MODEL_OSDI.exists():
+            init.append(f"osdi {MODEL_OSDI}")
         (folder / ".spiceinit").write_text("\n".join(init) + "\n")
         environment["SPICE_USERINIT_DIR"] = str(folder)
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=1800)
+                              text=True, timeout=timeout)
     except FileNotFoundError:
         raise SimError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise SimError(f"ngspice in {folder} did not finish in 30 minutes") from None
+        raise SimError(f"ngspice in {folder} did not finish in {timeout / 60:g} minutes") from None
     log = done.stdout + done.stderr
     (folder / "deck.log").write_text(log)
-    found = [line.strip() for line in log.split("\n") if _FAILED.search(line)]
+    found = [line.strip() for line in log.split("\n") if _FAILED.search(line) or (trouble and trouble.search(line))]
     if done.returncode != 0 or found:
         raise SimError(f"ngspice failed in {folder}: {found[0] if found else f'exit code {done.returncode}'}")
-    return measure.load(folder / output)
+    return log
+
+
+def run(folder, text, output="wave.txt"):
+    """Runs ngspice on the deck in its own folder and returns the waveforms."""
+    ngspice(folder, text, (output,))
+    return measure.load(Path(folder) / output)
 
 
 def clock(data, supply):

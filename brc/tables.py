@@ -1,7 +1,5 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,8 +11,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-MODELS = PDK / "models" / "cornerMOSlv.lib"
+from brc import measure, sim
+from brc.sim import SimError
+
+MODELS = sim.MODELS / "cornerMOSlv.lib"
+OSDI = sim.KIT / "libs.tech/ngspice/osdi"
 
 CORNERS = {
     "tt": ("tt", 1.20, 27),
@@ -29,10 +30,6 @@ VDDS = [1.08, 1.14, 1.20, 1.26, 1.32]
 VDS = 0.6
 VGS_STEP = 0.01
 VGS_MAX = 1.2
-
-
-class SimError(Exception):
-    pass
 
 
 def parse_args(argv):
@@ -57,32 +54,18 @@ def parse_args(argv):
     return args
 
 
-def spiceinit():
-    osdi = sorted((PDK / "osdi").glob("*.osdi"))
-    if not MODELS.is_file() or not osdi:
-        raise SimError(f"kit models or OSDI files not found under {PDK}")
-    return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {f}\n" for f in osdi)
+def check_kit():
+    if not MODELS.is_file() or not any(OSDI.glob("*.osdi")):
+        raise SimError(f"kit models or OSDI files not found under {sim.KIT}")
 
 
-def run_deck(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    for f in folder.iterdir():
-        if f.is_file():
-            f.unlink()
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.cir").write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SimError("ngspice not found on PATH")
-    log = proc.stdout + proc.stderr
-    (folder / "ngspice.log").write_text(log)
-    bad = [line for line in log.splitlines() if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
-    if proc.returncode != 0 or bad:
-        detail = bad[0].strip() if bad else f"exit code {proc.returncode}"
-        raise SimError(f"ngspice failed in {folder}: {detail}")
-    return log
+def run_fresh(folder, deck, output):
+    """sim.run in a folder cleared of an earlier run's files, so that no stale result is read."""
+    if folder.is_dir():
+        for f in folder.iterdir():
+            if f.is_file():
+                f.unlink()
+    return sim.run(folder, deck, output)
 
 
 # gm/ID
@@ -91,37 +74,37 @@ def gmid_deck(device, process, temp):
     sign = 1 if device == "nmos" else -1
     lines = [f"* gm/ID sg13_lv_{device} {process} {temp} C", f".lib {MODELS} mos_{process}", f".temp {temp}",
              ".option reltol=1e-4", "vg g 0 0"]
-    saves, writes = [], []
+    saves = []
     for k, l in enumerate(LENGTHS):
-        inst = f"@n.x{k}.nsg13_lv_{device}"
-        vectors = [f"i(vd{k})"] + [f"{inst}[{name}]" for name in ("gm", "gds", "cgg", "cgsol", "cgdol")]
         lines += [f"x{k} d{k} g 0 0 sg13_lv_{device} w=1u l={l}u ng=1", f"vd{k} d{k} 0 {sign * VDS}"]
-        saves += vectors
-        writes.append(f"wrdata l{k}.txt " + " ".join(vectors))
-    lines += [".control", "save " + " ".join(saves), f"dc vg 0 {sign * VGS_MAX} {sign * VGS_STEP}",
-              "set wr_singlescale", "set wr_vecnames"] + writes + [".endc", ".end", ""]
+        saves += gmid_vectors(device, k)
+    # sim.run reads a wrdata file by its leading time column, so |vgs| is written as the scale under that name
+    lines += [".control", "save v(g) " + " ".join(saves), f"dc vg 0 {sign * VGS_MAX} {sign * VGS_STEP}",
+              "set wr_singlescale", "set wr_vecnames", "let time = abs(v(g))", "setscale time",
+              "wrdata gmid.txt " + " ".join(saves), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def gmid_vectors(device, k):
+    inst = f"@n.x{k}.nsg13_lv_{device}"
+    return [f"i(vd{k})"] + [f"{inst}[{name}]" for name in ("gm", "gds", "cgg", "cgsol", "cgdol")]
 
 
 def gmid_job(out, device, corner):
     process, temp = GMID_CORNERS[corner]
     folder = out / "runs" / f"gmid_{device}_{corner}"
-    run_deck(folder, gmid_deck(device, process, temp))
+    data = run_fresh(folder, gmid_deck(device, process, temp), "gmid.txt")
     points = int(round(VGS_MAX / VGS_STEP)) + 1
+    vgs = data["time"]
+    if len(vgs) != points:
+        raise SimError(f"{folder}/gmid.txt: expected {points} rows, got {len(vgs)}")
     rows = []
     for k, l in enumerate(LENGTHS):
-        path = folder / f"l{k}.txt"
-        if not path.is_file():
-            raise SimError(f"{path} was not written")
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-        if data.shape != (points, 7):
-            raise SimError(f"{path}: expected {points} rows of 7 columns, got {data.shape}")
-        if not np.all(np.isfinite(data)):
-            raise SimError(f"{path}: NaN or inf in the results")
-        vgs, idrain, gm, gds = np.abs(data[:, 0]), np.abs(data[:, 1]), data[:, 2], data[:, 3]
-        cgg = data[:, 4] + data[:, 5] + data[:, 6]
+        current, gm, gds, cgg, cgsol, cgdol = (measure.column(data, name) for name in gmid_vectors(device, k))
+        idrain = np.abs(current)
+        cgg = cgg + cgsol + cgdol
         if np.any(idrain <= 0):
-            raise SimError(f"{path}: zero drain current")
+            raise SimError(f"{folder}/gmid.txt: zero drain current at L = {l:g} um")
         for i in range(points):
             rows.append((device, corner, l, vgs[i], idrain[i], gm[i] / idrain[i], gds[i] / idrain[i], cgg[i]))
     return rows
@@ -191,26 +174,29 @@ def delay_deck(stage, corner, vdd, a):
         lines += [f"xdn vbn vbn 0 0 sg13_lv_nmos w={a.starve_wn}u l={a.starve_l}u ng=1",
                   f"xdp vbp vbp vdd vdd sg13_lv_pmos w={a.starve_wp}u l={a.starve_l}u ng=1",
                   f"irefn vdd vbn {a.iref}u", f"irefp vbp 0 {a.iref}u"]
-    lines += [".save v(n1) v(n2)", f".tran 5p {stop:.4g} 0 5p",
+    lines += [".save v(n1) v(n2)",
               f".meas tran tplh trig v(n1) val={half} fall=1 targ v(n2) val={half} rise=1",
               f".meas tran tphl trig v(n1) val={half} rise=1 targ v(n2) val={half} fall=1",
-              f".meas tran high find v(n2) at={1e-9 + width:.4g}", f".meas tran low find v(n2) at={stop - 1e-10:.4g}", ".end", ""]
+              f".meas tran high find v(n2) at={1e-9 + width:.4g}", f".meas tran low find v(n2) at={stop - 1e-10:.4g}",
+              ".control", f"tran 5p {stop:.4g} 0 5p", "set wr_singlescale", "set wr_vecnames",
+              "wrdata delay.txt v(n1) v(n2)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def delay_job(out, stage, corner, vdd, a):
     folder = out / "runs" / f"delay_{stage}_{corner}_{vdd:.2f}"
-    log = run_deck(folder, delay_deck(stage, corner, vdd, a))
+    run_fresh(folder, delay_deck(stage, corner, vdd, a), "delay.txt")
+    log = (folder / "deck.log").read_text()
     result = {}
     for name in ("tplh", "tphl"):
         m = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.M)
         value = float(m.group(1)) if m else float("nan")
         if not np.isfinite(value) or value <= 0:
-            raise SimError(f"{stage} {corner} vdd {vdd}: measurement {name} missing or invalid, see {folder}/ngspice.log")
+            raise SimError(f"{stage} {corner} vdd {vdd}: measurement {name} missing or invalid, see {folder}/deck.log")
         result[name] = value * 1e12
     levels = [re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.M) for name in ("high", "low")]
     if None in levels or float(levels[0].group(1)) < 0.95 * vdd or float(levels[1].group(1)) > 0.05 * vdd:
-        raise SimError(f"{stage} {corner} vdd {vdd}: middle stage does not settle to the rails, see {folder}/ngspice.log")
+        raise SimError(f"{stage} {corner} vdd {vdd}: middle stage does not settle to the rails, see {folder}/deck.log")
     return stage, corner, vdd, result["tplh"], result["tphl"]
 
 
@@ -311,12 +297,12 @@ def main(argv=None):
     start = time.time()
     pool = ThreadPoolExecutor(max_workers=a.jobs)
     try:
-        spiceinit()
+        check_kit()
         gmid_futures = {(d, c): pool.submit(gmid_job, out, d, c) for d in ("nmos", "pmos") for c in GMID_CORNERS}
         delay_futures = [pool.submit(delay_job, out, s, c, v, a) for s in ("basic", "starved") for c in CORNERS for v in VDDS]
         gmid = {key: f.result() for key, f in gmid_futures.items()}
         delays = [f.result() for f in delay_futures]
-    except SimError as e:
+    except (SimError, measure.MeasureError) as e:
         pool.shutdown(cancel_futures=True)
         sys.exit(f"tables: {e}")
     pool.shutdown()

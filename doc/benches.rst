@@ -83,8 +83,16 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
      - as for disable
    * - drift
      - command
-     - trims at 27 C, then runs at 0 and 85 C at typical
+     - trims at the corner's temperature, then runs at 0 and 85 C
      - ``drift_pct``
+   * - model
+     - command
+     - binary search for the code nearest 200 MHz at 1.2 V on the transistors, that code at
+       1.08, 1.14, 1.26 and 1.32 V, code 0 and 15 at 1.2 V, ibias at 0.9 and 1.1 times the
+       bench current; the Verilog-A model fitted on 1.08, 1.2 and 1.32 V is then run in the
+       same surroundings at 1.14, 1.26 and 1.2 V, and under ripple (below)
+     - ``error_pct`` at 1.14 and 1.26 V, ``ripple_pct``, the fitted parameters and
+       ``ibias_sensitivity``
    * - core (``signoff/brc_core.toml``)
      - deck, post
      - the extracted core alone at the default code, n1 loaded by the first two buffer stages
@@ -117,6 +125,22 @@ settled values counts as zero, so the static change is left to ``supply_deviatio
 only the transient (bias lines that lag the rail, ramps that started at the old supply)
 is judged, against 1% (project row ``droop``).
 
+Model runs
+----------
+
+The model bench fits ``model/brc_osc.va`` (compiled by ``make model``) at each corner, as
+the datasheet describes, and writes the fitted ``.model`` card to
+``brc_osc_fit.spice`` in its own run folder. The model is run in the testbench surroundings
+above, with the same bench mirror, en driver and tie cells. Its error is the distance of the
+model's settled frequency from the transistors' at 1.14 and 1.26 V, the two supplies left
+out of the fit. The ripple run puts 20 mV peak at 1 MHz on the whole rail (block, hub
+source, en driver and trim ties) for 2.06 us, and ``ripple_pct`` is the largest distance of
+one cycle's frequency from the model's own settled frequency at a flat 1.2 V, over the
+cycles from 45 ns after enable, about two ripple periods.
+
+``make ripple`` runs the same ripple on the transistors at tt and ss_cold (bench ``ripple``
+in the sweeps configuration), against the settled frequency at the trimmed code.
+
 Runs outside CI
 ---------------
 
@@ -127,4 +151,5 @@ and mismatch rows for start-up and the fine disable bench. ``make crossings`` ru
 function, supply, startup, disable and lockup benches at every crossing, and ``make
 mismatch`` runs startup and disable_fine with 10 fixed-seed samples at tt, both through
 ``signoff sim`` on the extracted core. ``python3 -m brc.sweep`` runs any corner, code and
-supply on the schematic.
+supply on the schematic. ``make drift`` runs the drift bench at every corner of the corner
+table, though only tt is a row.

@@ -44,7 +44,7 @@ unless the row says otherwise.
      - high
      - A charge-sharing start-up aid on vref, 50 fF on each of vbp and vbn, and vbp and vbn
        parked one threshold from their rails in power-down rather than at the rails.
-     - ``startup`` at codes 0 and 15 at every corner, and ``doc/figures/startup_bias.png``
+     - ``startup`` at codes 0 and 15 at every corner, and the start-up figure of the datasheet
    * - R5
      - A trim bench that prints an error for every code fails with one exact code, and the
        model bench had no transistor run at 1.14 and 1.26 V.
@@ -156,7 +156,8 @@ unless the row says otherwise.
    * - F7
      - The plot codes in the Makefile were the supply bench's codes, not the trim bench's.
      - low
-     - Not changed yet: the figures in doc/figures other than the layout still come from the
-       schematic run of the earlier design, and the datasheet's plotting script that takes
-       its codes from the run replaces them.
-     - open, with the datasheet
+     - ``brc/figures.py`` (``make plots``) replaces the plotting script. It runs no simulation
+       and reads the whole signoff run: the supply curves take their codes from the supply
+       bench's printed code, the trim curves all 16 codes from the trim bench, with its
+       nearest code marked.
+     - the datasheet's figures; tests/test_figures.py

@@ -32,14 +32,19 @@ section 2 (basic and current-starved stages with opposite supply slopes).
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, gives every figure by corner, the trim table, the
+curves, the Verilog-A model and its parameters, and what was and was not run.
+
 The core brc_core (enable latch, bias and ring) is drawn (`doc/layout.rst`) and every
 figure below is simulated on its netlist extracted by klayout-pex, with the buffer as its
 schematic and the estimated clk wire load. The figures come from the whole `signoff run`
-of both configurations that `.ci/run` made in a clean clone with an empty HOME (38
-minutes on 8 cores), at the five corners of the corner table, with 10 fixed-seed mismatch
-samples at tt (and at ss_cold for the reach row). Several rows are missed on the extracted core and stand in `signoff/pending`;
-`doc/sizing.rst` gives the figures by corner, the causes and the attempts. The
-Verilog-A model is not written yet, so the two model rows are open too.
+of both configurations that `.ci/run` made in a clean clone with an empty HOME, at the
+five corners of the corner table, with 10 fixed-seed mismatch samples at tt (and at
+ss_cold for the reach row); `signoff run signoff/babyringclock.toml --only spec` on the
+same circuits, whose folder the datasheet's tables and curves are made from, gave the
+same figures. Several rows are missed on the extracted core and stand in
+`signoff/pending`; `doc/sizing.rst` gives the figures by corner, the causes and the
+attempts.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
@@ -55,8 +60,8 @@ Verilog-A model is not written yet, so the two model rows are open too.
 | duty_mismatch | 45 to 55% | 46.29% | tt | met |
 | clock_typical | 180 to 220 MHz | 200.9 MHz | tt, code 12 | met |
 | clock_swing | at least 90% | 103.1% | ff_hot | met |
-| model_error | at most 2% | not built | | open |
-| ripple | at most 1% | not built | | open |
+| model_error | at most 2% | 0.15% | ss_hot, 1.14 V | met (model against the extracted core) |
+| ripple | at most 1% | 0.90% | ss_cold | met (model; transistors 0.86%) |
 | supply_deviation_typical (stretch) | at most 2% | 4.05% | tt | printed |
 | temperature_drift (stretch) | at most 4% | 0.36% | tt | printed |
 
@@ -82,16 +87,12 @@ deck, an LVS match (Magic and netgen against `cells/brc_core.sp`), and its row
 and no wide-metal violation; signoff does not run them (a `tool:` row in
 `signoff/pending`). The planted faults are `forced_reset_polarity` (the forced-reset
 pull-up on the wrong enable phase, in the cell and in the drawn core, caught by
-`lockup_clk`) and `sparse_substrate_ties` (substrate ties under every second vss rail,
-caught by the kit's LU.b in `drc`).
+`lockup_clk`), `swapped_starving_bias` (the starving pmos of S4 on vbn, in the cell and
+in the drawn core, caught by the model's `ripple`) and `sparse_substrate_ties`
+(substrate ties under every second vss rail, caught by the kit's LU.b in `drc`).
 
-Swing above 100% is coupling overshoot of the clk edges into 50 fF, measured as the mean
-cycle maximum less the mean cycle minimum. The power-down and lock-up currents at
-ff_hot are within 3% and 0.4% of their limits.
-
-The curves in `doc/figures` other than the layout (`trim.png`, `supply.png`,
-`startup_bias.png`) still come from `make plots` on the schematic of the earlier sizing,
-before the core was drawn; they are not figures of the extracted core.
+The block has no synthesisable logic: the enable latch is a transistor cell. No RTL
+bench, reset test, OpenROAD flow or logic fault applies.
 
 ## Set-up
 
@@ -112,7 +113,7 @@ matplotlib, pytest, gdstk and klayout from PyPI) and `.venv-pex` from
 CI runs `.ci/run`, which installs what is missing and then calls `make test`.
 
 The project needs `signoff`, its tested sign-off command, together with ngspice 45,
-KLayout (its Python module in `$PYTHON_EXE` draws the kit's PCells), Magic and netgen
+OpenVAF (which compiles the Verilog-A model), KLayout (its Python module in `$PYTHON_EXE` draws the kit's PCells), Magic and netgen
 (used by signoff's LVS) and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the open list `signoff/pending`, which CI prints.
@@ -142,9 +143,12 @@ failing item is on the open list `signoff/pending`, which CI prints.
 | `layout/pex.py` | the klayout-pex run made ready for simulation (`make extract`) |
 | `layout/rules.py` | the project's own measurement of the kit rules LU.b and wide-metal spacing |
 | `layout/plot.py` | the layout picture in `doc/figures` (`make layout-plot`) |
-| `sweeps/` | the configuration of the runs outside CI (`make crossings`, `make mismatch`) |
+| `model/brc_osc.va` | the Verilog-A model for OpenVAF (`make model` builds `build/model/brc_osc.osdi`) |
+| `brc/model.py` | the model bench: transistor runs, the fit, and the model runs; the transistor ripple run (`make ripple`) |
+| `brc/jitter.py` | the period jitter estimate from `.noise` (`make jitter`) |
+| `sweeps/` | the configuration of the runs outside CI (`make crossings`, `make mismatch`, `make ripple`, `make drift`) |
 | `brc/tables.py` | gm/ID and stage delay tables (`make tables`) |
-| `brc/plots.py` | the figures in `doc/figures` (`make plots`) |
+| `brc/figures.py` | the datasheet's curves in `doc/figures` and tables in `doc/generated`, from the last whole signoff run (`make plots`) |
 | `signoff/` | the two configurations, the locked limits and the open list |
 | `tests/` | pytest tests of the measurements, and the planted faults |
-| `doc/` | sizing, layout, testbenches, design review, crossings and design failures |
+| `doc/` | the datasheet, sizing, layout, testbenches, design review, crossings and design failures |

@@ -38,9 +38,10 @@ Block diagram
                                                n1
                                           brc_buffer --> clk (50 fF)
 
-brc_bias mirrors ibias into a reference diode of 15 units and a dac of 36 + code units,
-so the starving current is (36 + code)/15 times the reference, and makes the bias lines
-vbp and vbn of the starved stages. The NAND S1 is one of the two basic stages and gates
+brc_bias mirrors ibias from a reference diode of 15 units into a dac of 36 + code units,
+so the dac current is (36 + code)/15 times the reference, and makes from it the bias
+lines vbp and vbn, which set the starving current of the three starved stages in
+proportion. The NAND S1 is one of the two basic stages and gates
 the ring with the latched enable. brc_core (latch, bias and ring) is drawn, 68.9 um by
 147.8 um:
 
@@ -252,8 +253,9 @@ The supply bench trims to the code nearest 200 MHz at 1.2 V and then runs that c
 
 .. image:: figures/supply.png
 
-The frequency rises with the supply at every corner, because the drawn wiring loads the
-basic stages more than the estimate on which the balance was set. The deviation from
+The frequency rises with the supply at every corner. The drawn wiring (3 to 5.5 fF on each
+ring node against an estimate of 1.5 fF) sits mostly on the outputs of S1, S3 and S5 and
+moved the balance that the schematic had (sizing note, section Drawn loads). The deviation from
 nominal is largest at 1.08 V: 4.05% at tt, 7.02% at ss_cold, 7.08% at ss_hot, 3.25% at
 ff_cold and 1.96% at ff_hot (codes 12, 15, 15, 6 and 7). The slow corners miss the limit of
 5% (open row). Around 1.2 V the slope is 26%/V at tt and 42%/V at ss_cold, from the runs at
@@ -308,8 +310,8 @@ Start-up and disable
 At enable the start-up aid shares its charge onto vref, the bias lines vbp and vbn move from
 their parked levels, and the ring starts at once. The period settles within 5% of its final
 value in 22.9 to 26.3 ns at tt and in 34.8 ns at the slowest, ss_hot at code 0 (limit
-40 ns), as vbp and vbn settle on their 150 fF capacitors. The clock runs during
-the settling, slower at first.
+40 ns), as vbp and vbn settle on their 150 fF capacitors. The clock runs while they
+settle.
 
 When en falls, the latch lets the current high pulse of clk finish, so no pulse is shorter
 than 47.1% of the period, and the clock stops within 1.04 periods. en falling at eight
@@ -467,8 +469,9 @@ Away from the trimmed code the trim law holds within 0.4% at codes 0 and 15 at 1
 law with the fitted parameters, evaluated in Python, against the transistor runs of the
 model bench (not a run of the compiled model). The planted fault
 ``swapped_starving_bias`` (the starving pmos of S4 on vbn) raises the model's ripple
-figure to 3.40% at ss_cold and 1.71% at tt, from a run of the model bench on a patched
-copy, and signoff's fault check expects it to fail the ripple row.
+figure above the limit. In the CI run signoff's fault check applied it to a copy, remade
+the extraction and the model, and found the ripple row failed at three of the five corners,
+worst 3.40% at ss_cold (0.50% at the least affected corner).
 
 Using the model in a system deck::
 
@@ -492,8 +495,9 @@ Runs behind this datasheet:
 
 - ``signoff run signoff/babyringclock.toml --only spec`` on the final circuits, which made
   every table in ``doc/generated`` and every curve but the layout (``make plots`` reads its
-  folder). The whole ``signoff run`` of both configurations in CI, in a clean clone, gave
-  the same figures.
+  folder). The whole ``signoff run`` of both configurations in CI, in a clean clone with an
+  empty HOME, gave the same ``values.csv``, and the tables made again from its folder are
+  the same.
 - Five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot). Mismatch: 10 fixed-seed samples at
   tt for the trim error and step and the duty cycle, and at ss_cold for the code reach.
 - Crossings of the ranges (ff at 1.08 V and 85 C, ss at 1.32 V and 0 C, sf, fs, and ss and

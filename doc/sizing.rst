@@ -303,4 +303,14 @@ ramp that started at the old supply runs to a threshold at the new one, so one c
 carries a share of the step. The signoff run gives 2.24% at ff_cold, 2.15% at ff_hot,
 1.73% at tt, 1.49% at ss_cold and 1.22% at ss_hot on the extracted core.
 
+The trim rows cannot be met by the dac alone. With the share s of the period in the
+starved stages and a base leg of N0 units, the period at code c is 1 - s + s N0/(N0 + c)
+of the period at code 0. The step from code 0 to 1 stays within 3% only if N0 + 1 is at
+least 34.3 s, and then the largest ratio of code 13 to code 0 is 1.31 at s = 0.60 and 1.33
+at s = 0.65 (the model bench fits s = 0.56 to 0.65). The two window rows need code 13 at
+ss_cold above 200 MHz and code 0 at ff_cold below it, so a ratio of at least the corner
+spread at code 0, 189.3/139.1 = 1.36 in the signoff run. The spread has to shrink first,
+and most of it is the rising supply curve, which puts ss_cold at 1.08 V and ff_cold at
+1.32 V at opposite ends.
+
 These rows need the ring rebalanced for the drawn loads, which was not done here.

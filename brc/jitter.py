@@ -335,27 +335,23 @@ def statements(text):
 
 
 def subcircuit(text, cell):
-    """Ports and body statements of one subcircuit."""
+    """Ports and body statements of one subcircuit, which must hold elements only."""
     lines = statements(text)
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
-              and line.split()[1].lower() == cell.lower()]
-    if len(starts) != 1:
-        raise JitterError(f"{len(starts)} definitions of subcircuit {cell}, need exactly one")
-    ports = lines[starts[0]].split()[2:]
-    if any("=" in port for port in ports):
+    try:
+        ports, body = pex.subckt(lines, cell)
+    except pex.ExtractError as error:
+        raise JitterError(str(error)) from None
+    header = next(line for line in lines if line.split()[0].lower() == ".subckt"
+                  and len(line.split()) > 1 and line.split()[1].lower() == cell.lower())
+    if any("=" in token for token in header.split()[2:]):
         raise JitterError(f"subcircuit {cell} takes parameters, which are not flattened")
     if len({port.lower() for port in ports}) != len(ports):
         raise JitterError(f"subcircuit {cell} names a port twice")
-    body = []
-    for line in lines[starts[0] + 1:]:
+    for line in body:
         word = line.split()[0].lower()
-        if word == ".ends":
-            return ports, body
         if word.startswith("."):
             raise JitterError(f"subcircuit {cell} holds a {word} line, which is not flattened")
-        body.append(line)
-    raise JitterError(f"subcircuit {cell} has no .ends")
+    return ports, body
 
 
 def instance(tokens):

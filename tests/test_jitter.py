@@ -454,34 +454,23 @@ def test_missing_extracted_core_fails():
         jitter.extracted_core(CASES / "absent.spice")
 
 
-def test_extracted_core_without_ends_fails():
-    with pytest.raises(JitterError, match="no_ends.spice: subcircuit brc_core has no .ends"):
-        extracted_core("no_ends.spice", EXTRACTED.replace(".ends brc_core\n", ""))
+def _without_n2_devices(text):
+    return "\n".join(line for line in text.splitlines()
+                     if not line.startswith("XRING.XP3W") and not line.startswith("+")) + "\n"
 
 
-def test_ring_node_without_its_devices_fails():
-    text = "\n".join(line for line in EXTRACTED.splitlines() if not line.startswith("XRING.XP3W")
-                     and not line.startswith("+")) + "\n"
-    with pytest.raises(JitterError, match="no ring node n2 .no device xring.xp3w"):
-        extracted_core("no_n2.spice", text)
-
-
-def test_ring_node_on_split_gates_fails():
-    text = EXTRACTED.replace("XRING.XN3W_1 net_13 net_9 n3", "XRING.XN3W_1 net_13 net_8 n3")
-    with pytest.raises(JitterError, match="no ring node n2 .the gates .* on 2 nets"):
-        extracted_core("split_n2.spice", text)
-
-
-def test_bias_line_on_split_gates_fails():
-    text = EXTRACTED.replace("XRING.XN2S_0 net_11 vbn", "XRING.XN2S_0 net_11 vss")
-    with pytest.raises(JitterError, match="no ring node vbn"):
-        extracted_core("split_vbn.spice", text)
-
-
-def test_extracted_ports_in_another_order_fail():
-    text = EXTRACTED.replace(".subckt brc_core vdd vss en", ".subckt brc_core vss vdd en")
-    with pytest.raises(JitterError, match="the schematic has vdd vss en"):
-        extracted_core("swapped.spice", text)
+@pytest.mark.parametrize("name, damage, message", [
+    ("no_ends", lambda text: text.replace(".ends brc_core\n", ""), "no_ends.spice: subcircuit brc_core has no .ends"),
+    ("no_n2", _without_n2_devices, "no ring node n2 .no device xring.xp3w"),
+    ("split_n2", lambda text: text.replace("XRING.XN3W_1 net_13 net_9 n3", "XRING.XN3W_1 net_13 net_8 n3"),
+     "no ring node n2 .the gates .* on 2 nets"),
+    ("split_vbn", lambda text: text.replace("XRING.XN2S_0 net_11 vbn", "XRING.XN2S_0 net_11 vss"), "no ring node vbn"),
+    ("swapped", lambda text: text.replace(".subckt brc_core vdd vss en", ".subckt brc_core vss vdd en"),
+     "the schematic has vdd vss en"),
+])
+def test_damaged_extracted_core_fails(name, damage, message):
+    with pytest.raises(JitterError, match=message):
+        extracted_core(f"{name}.spice", damage(EXTRACTED))
 
 
 def test_cells_file_holds_the_extracted_core():

@@ -28,22 +28,30 @@ def frequency(setup, code, supply, tag, temp=None, stop=RUN_NS):
 
 
 def nearest_code(setup, supply, temp=None, stop=RUN_NS):
-    """Binary search for the code whose frequency is nearest the target; frequency rises with the code."""
+    """Bisection for the code whose frequency is nearest the target. The end codes give the sense of the trim
+    law, and the search narrows a pair of codes that lie on either side of the target."""
     found = {}
 
     def at(code):
         if code not in found:
-            found[code] = frequency(setup, code, supply, f"search_{code:02d}", temp, stop)["freq"]
+            value = frequency(setup, code, supply, f"search_{code:02d}", temp, stop)["freq"]
+            if not isinstance(value, (int, float)) or not np.isfinite(value):
+                raise measure.MeasureError(f"code {code} at {supply:g} V gave no frequency")
+            found[code] = value
         return found[code]
 
+    def above(code):
+        return at(code) > TARGET_HZ
+
+    # both ends on one side: nothing to bracket
     low, high = 0, 15
-    if at(low) >= TARGET_HZ:
-        return low, found
-    if at(high) <= TARGET_HZ:
-        return high, found
+    if above(low) == above(high):
+        return min((low, high), key=lambda code: abs(at(code) - TARGET_HZ)), found
+
+    # low keeps the side of code 0, high the side of code 15
     while high - low > 1:
         middle = (low + high) // 2
-        if at(middle) < TARGET_HZ:
+        if above(middle) == above(0):
             low = middle
         else:
             high = middle

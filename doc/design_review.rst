@@ -3,10 +3,15 @@ Design review
 
 The architecture (babyringclock architecture) was reviewed before any circuit was drawn, by reading and hand
 calculation only. A second reading of it added E1 and E2. The design as built and the
-plan for its layout were read once more before drawing, which gave F1 to F7. Each finding is
-listed with the case that fails, its severity, the fix, and the bench or run
-that covers it. The figures quoted for the failing cases are hand estimates
-unless the row says otherwise.
+plan for its layout were read once more before drawing, which gave F1 to F7. The plan for
+rebalancing the drawn ring (a compact ring layout, the input compliance of the bias, the trim
+law and the margins) was read in the same way against the specification, the cells and the
+sizing note, which gave G1 to G5, and a run of the extracted core with its ring-node wiring
+scaled down gave G6. Each finding is listed with the case that fails, its severity, the fix,
+and the bench, row or test that covers it. The fixes of G1 to G4 and G6 were built once and
+are not in the product yet (sizing note, section Rebalancing attempt), so the rows that cover
+them stay on the open list. The figures quoted for the failing cases are hand
+estimates unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -161,3 +166,68 @@ unless the row says otherwise.
        bench's printed code, the trim curves all 16 codes from the trim bench, with its
        nearest code marked.
      - the datasheet's figures; tests/test_figures.py
+   * - G1
+     - The period-linear trim law was credited with a code 13 to code 0 ratio of 1.39 at
+       3% steps. Its largest steps fall on the spare codes, so the usable ratio is
+       (1 + 15x)/(1 + 2x), which is 1.37 at 3% and 1.31 at 2.5%. At 2.5% nominal steps every
+       step is at least 1.39 times the present one, and the mismatch samples (2.23% in the
+       signoff run) would pass 3%.
+     - high
+     - The window is stated between the codes that matter, at a largest step of 2.4% so
+       that mismatch stays within 3%. That gives 1.26 to 1.28 for the present law, 1.30 for
+       legs on the reference side and 1.36 for legs on both sides of the mirror. The supply
+       curve and the starved share are the main levers on the spread.
+     - ``trim_step_mismatch`` and ``trim_reach_mismatch`` on the extracted core (the
+       second open), and the window in the sizing note
+   * - G2
+     - Trim legs on the reference diode share 10 uA among 24 to 28 units plus the code and
+       need 91 to 106 output units. That puts 130 to 149 units (180 to 310 fF more gate) on
+       vref, which only ibias charges. A 150 fF MIM on vcn already took start-up at ss_cold
+       to 41.6 ns against 40 ns in a run.
+     - high
+     - Legs on the reference side go on the vbp diode as fractional pmos units. The
+       start-up aid is sized again for the new lowest vref, and start-up is judged at the
+       code of least starving current.
+     - ``startup`` at every corner and at both end codes, 0 and 15
+   * - G3
+     - With the window closed, tt at code 15 runs near 230 MHz. With 58 uA in the bias
+       branches and 0.22 uA/MHz in the ring and buffer, the supply current at code 15 reaches
+       114 to 118 uA, so an aim of 110 uA at every code cannot hold.
+     - medium
+     - The aim is 5% in hand on the 120 uA limit at codes 0 and 15. The mirror ratios (dac
+       32 uA, vbn branch 16 uA) are where current can be saved.
+     - ``supply_current`` at tt, codes 0 and 15
+   * - G4
+     - The hub source of the testbench sits on the swept supply, and at its stated output
+       resistance its own current moves by 0.4 to 0.8% from 1.08 to 1.32 V. An aim of 0.5% on
+       the dac current would then fail with a perfect dac.
+     - medium
+     - The bias figure is the ratio of the dac current to the current into ibias. The hub
+       source's share of the supply deviation is booked on its own in the sizing note.
+     - the hub source's share and the ratio of the dac current to the current into ibias in
+       the sizing note (schematic runs); the bias bench and its rows come with the reworked
+       bias
+   * - G5
+     - ``nearest_code`` took the frequency as rising with the code and returned code 0 at
+       once when code 0 was above 200 MHz. With the sense flipped, the reach, supply, model
+       and drift benches would take the wrong code and raise no error, and the model fit
+       raises on a falling law.
+     - medium
+     - ``nearest_code`` takes the sense from the two end codes, bisects between codes on
+       either side of 200 MHz, returns the nearer end when both lie on one side, and fails
+       on a run without a frequency. A change of law or sense carries the model's law and
+       fit, the default code, the datasheet and the window rows with it.
+     - the ``nearest_code`` tests in ``tests/test_post.py`` (both senses, either end, code
+       0 above 200 MHz on a falling law, a run without a frequency, the number of runs);
+       ``supply_deviation``, ``trim_reach_mismatch``, ``model_error`` and
+       ``temperature_drift``
+   * - G6
+     - A compact ring with the landed sizes, from a run of the extracted core at tt and
+       code 12 with every capacitor on the ring nodes scaled to 1.5 fF a node, runs at
+       325 MHz and follows the supply more steeply (-9.4% at 1.08 V, +16.3% at 1.32 V).
+       n2 and n4 lose ramp capacitance that the outputs of the basic stages do not need.
+     - high
+     - Shorter wiring comes with the timing capacitance of the ramps on n2 and n4 moved
+       into MIM capacitors, sized with the starving current for the starved share.
+     - ``supply_deviation`` (open), and the wiring of the compact drawing in failure
+       note 13

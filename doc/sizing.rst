@@ -313,4 +313,43 @@ spread at code 0, 189.3/139.1 = 1.36 in the signoff run. The spread has to shrin
 and most of it is the rising supply curve, which puts ss_cold at 1.08 V and ff_cold at
 1.32 V at opposite ends.
 
-These rows need the ring rebalanced for the drawn loads, which was not done here.
+These rows need the ring rebalanced for the drawn loads.
+
+Rebalancing attempt
+-------------------
+
+One rebalanced design was built and run, and is not in the product (failure notes 13 to 16).
+It counts as the first of the three attempts that the open rows need. Its parts and what
+they showed:
+
+- A compact drawing of the ring with MIM ramp capacitors on n2 and n4 brought the wiring of
+  every ring node to 1.0 to 1.8 fF (klayout-pex 2.5D), against 3.5 to 6 fF before.
+- A bias with ibias straight onto the reference diode and the cascode gate fed by a branch
+  of its own kept the ibias pin at 0.48 V at ss_cold and 0.46 V at ss_hot (0.74 V before),
+  where the hub source is within 0.2% of its saturated current. The ratio of the dac
+  current to the current into ibias then moved by 0.24 to 0.39% from 1.08 to 1.32 V at the
+  five corners, and the hub source's own current by 0.20 to 0.31% (schematic runs). With
+  the landed ring plus a 2.9 fF MIM on n2 and an ideal 10 uA source in place of the hub
+  source, the worst supply deviation at ss_cold, code 12, fell from 4.1 to 2.7% (schematic,
+  1.5 fF a ring node), which is the share of the old bias input.
+- A two-sided trim law, with the dac current (N + code) units into a vbp diode of
+  M - code units, gave steps of 2.8 to 3.2% with N = 44 and M = 59 (over the 3% limit at the
+  fast corners) and 2.1 to 2.4% with N = 58 and M = 73. With N = 58 and M = 73, code 13 gave
+  202.4 MHz at ss_cold and code 0 gave 188.7 MHz at ff_hot, each at its own supply
+  (schematic, 1.5 fF a ring node), so the window held with 1.2 and 5.7% to spare.
+- The supply curve on the schematic, each corner at the code trimmed at 1.2 V, reached
+  3.61% at ss_cold (1.08 V) and 3.69% at ff_hot (1.32 V). The largest lever between the slow
+  and the fast corners was the current limit of S3: at 2, 3.5 and 5 times the integrator
+  current, ff_hot fell by 8.8, 5.3 and 4.2% at 1.32 V, while ss_cold stayed within 2.2 to
+  2.7% at 1.08 V.
+
+Extracted, the same sizes ran near 320 MHz at tt, because the cells are simulated with the
+kit's pre-layout MOS parameters, which add about 19% to the stage delays over the extracted
+devices, and with larger ramp capacitors the fast corners fell into partial swing. The
+next attempt has to size the ring on cells with ``pre_layout=0`` and the extracted wiring of
+each node, and keep each ramp below about 60% of a half period at the fast corners.
+
+Note that a MIM ramp capacitor follows the capacitor corner (1.1 times nominal at wcs with
+the slow MOS corners, 0.9 times at bcs with the fast ones), so a larger MIM share of the
+period widens the spread between ss_cold and ff_cold that the trim must cover. Gate and
+junction capacitance of the next stage does not move with that corner.

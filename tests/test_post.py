@@ -150,11 +150,13 @@ def test_unknown_process_fails():
         sim.Setup.for_corner(CASES / "nokit", "nokit", 1.2, 27)
 
 
-@pytest.mark.parametrize("rising", [True, False])
-def test_nearest_code_search(monkeypatch, tmp_path, rising):
-    table = [180e6 + 4e6 * code for code in range(16)]
-    if not rising:
-        table = [190e6 + 0.4e6 * code for code in range(16)]
+# trim search
+
+RISING = [152e6 * 1.025 ** code for code in range(16)]
+FALLING = [260e6 / 1.03 ** code for code in range(16)]
+
+
+def search(monkeypatch, table):
     calls = []
 
     def fake(setup, code, supply, tag, temp=None, stop=None):
@@ -163,12 +165,58 @@ def test_nearest_code_search(monkeypatch, tmp_path, rising):
 
     monkeypatch.setattr(benches, "frequency", fake)
     code, found = benches.nearest_code(None, 1.2)
-    expected = min(range(16), key=lambda k: abs(table[k] - 200e6))
+    return code, found, calls
+
+
+@pytest.mark.parametrize("table, expected", [(RISING, 11), (FALLING, 9)])
+def test_nearest_code_in_both_senses(monkeypatch, table, expected):
+    code, found, calls = search(monkeypatch, table)
     assert code == expected
-    assert len(set(calls)) <= 6
+    assert found[code] == table[code]
+    assert len(calls) <= 6
 
 
-def test_nearest_code_at_either_end(monkeypatch):
-    for table, expected in (([210e6 + code * 1e6 for code in range(16)], 0), ([150e6 + code * 1e6 for code in range(16)], 15)):
-        monkeypatch.setattr(benches, "frequency", lambda setup, code, supply, tag, temp=None, stop=None, table=table: {"freq": table[code]})
-        assert benches.nearest_code(None, 1.2)[0] == expected
+def test_nearest_code_falling_from_above(monkeypatch):
+    # code 0 at 260 MHz: a search that takes the law as rising stops there
+    code, _, _ = search(monkeypatch, FALLING)
+    assert FALLING[0] > 200e6
+    assert code != 0
+
+
+@pytest.mark.parametrize("table, expected", [
+    ([210e6 + code * 1e6 for code in range(16)], 0),
+    ([150e6 + code * 1e6 for code in range(16)], 15),
+    ([240e6 - code * 2e6 for code in range(16)], 15),
+    ([190e6 - code * 3e6 for code in range(16)], 0),
+])
+def test_nearest_code_at_either_end(monkeypatch, table, expected):
+    code, _, calls = search(monkeypatch, table)
+    assert code == expected
+    assert sorted(calls) == [0, 15]
+
+
+@pytest.mark.parametrize("table", [RISING, FALLING])
+@pytest.mark.parametrize("shift", [0.82, 0.95, 1.0, 1.07, 1.18])
+def test_nearest_code_simulation_count(monkeypatch, table, shift):
+    shifted = [value * shift for value in table]
+    code, found, calls = search(monkeypatch, shifted)
+    assert code == min(range(16), key=lambda k: abs(shifted[k] - 200e6))
+    assert len(calls) == len(set(calls)) <= 6
+    assert sorted(found) == sorted(calls)
+
+
+def test_nearest_code_not_monotonic(monkeypatch):
+    # code 7 is nearer 200 MHz, but only a code of the last pair has its neighbour across the target run
+    table = [190e6, 191e6, 192e6, 194e6, 196e6, 201e6, 199e6, 200.1e6, 205e6, 206e6, 207e6, 208e6, 209e6, 210e6,
+             211e6, 212e6]
+    code, found, _ = search(monkeypatch, table)
+    assert code == 5
+    assert 4 in found and 6 not in found
+
+
+@pytest.mark.parametrize("bad", [float("nan"), None])
+def test_nearest_code_without_a_frequency(monkeypatch, bad):
+    table = list(RISING)
+    table[7] = bad
+    with pytest.raises(MeasureError, match="code 7"):
+        search(monkeypatch, table)

@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv pex-venv typical test unit model rules signoff tables crossings mismatch ripple drift jitter plots extract dac-check layout layout-plot clean
+.PHONY: all venv pex-venv typical test unit model rules signoff tables crossings crossings-table mismatch ripple drift jitter plots extract dac-check layout layout-plot clean
 
 all: typical
 
@@ -43,13 +43,33 @@ signoff: venv extract model
 tables: venv
 	$(PYTHON) -m brc.tables --out build/tables --jobs 4
 
-# runs that CI does not make, on the extracted core: the corner crossings of every bench that the
-# specification names for them, and mismatch on the benches whose figures rest on matching
+# runs that CI does not make, on the extracted core: every bench of the configuration at the corner
+# crossings of the sweeps file, and mismatch on the benches whose figures rest on matching
 SWEEPS := sweeps/babyringclock_sweeps.toml
-CROSSINGS := ff_hot_low,ss_cold_high,sf,fs,ss_cold_bcs,ff_hot_wcs
+SIGNOFF_CONFIG := signoff/babyringclock.toml
 
-crossings: venv extract
-	signoff sim $(SWEEPS) function supply startup disable lockup --corner $(CROSSINGS) --out build/crossings
+# read from the two files once, on first use, so that a bench added to the configuration runs too
+CROSSING_BENCHES = $(eval CROSSING_BENCHES := $(shell $(PYTHON) -m brc.crossings benches $(SIGNOFF_CONFIG)))$(CROSSING_BENCHES)
+CROSSING_CORNERS = $(eval CROSSING_CORNERS := $(shell $(PYTHON) -m brc.crossings corners $(SWEEPS)))$(CROSSING_CORNERS)
+
+# one signoff sim a bench, each in a folder of its own because --out empties it first. The rows were written
+# for the corner table and some miss at a crossing, so an exit of 1 goes on to the next bench
+define crossing
+signoff sim $(SWEEPS) $(1) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$(1) > build/crossings/$(1).log 2>&1 || echo "$(1) $$?" >> build/crossings/exits.txt
+
+endef
+
+crossings: venv extract model
+	$(if $(CROSSING_BENCHES),,$(error no bench read from $(SIGNOFF_CONFIG)))
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(foreach bench,$(CROSSING_BENCHES),$(call crossing,$(bench)))
+	@if [ -f build/crossings/exits.txt ]; then awk '{ print "crossings: signoff sim " $$1 " exited " $$2 ", see build/crossings/" $$1 ".log" } \
+	$$2 > 1 { refused = 1 } END { exit refused }' build/crossings/exits.txt; fi
+
+# the tables of doc/crossings.rst, from the folder of make crossings
+crossings-table: venv
+	$(PYTHON) -m brc.crossings table --run build/crossings --out doc/generated/crossings.rst
 
 mismatch: venv extract
 	signoff sim $(SWEEPS) startup disable_fine --corner tt --samples 10 --out build/mismatch
@@ -83,10 +103,14 @@ $(PEX_VENV)/.done: requirements-pex.txt
 
 pex-venv: $(PEX_VENV)/.done
 
-# wiring capacitance of the drawn core, every transistor finger kept as a device of its own
-extract: $(PEX)/brc_core.spice
+# wiring capacitance of the drawn core, every transistor finger kept as a device of its own, and the
+# wiring table of the ring nodes and bias lines
+WIRING_NETS := n1 xring.n2 n3 n4 n5 vbp vbn
 
-KPEX := PDK=ihp-sg13g2 $(PEX_VENV)/bin/kpex extract --pdk ihp-sg13g2 --2.5D --blackbox y --threads 1 \
+extract: $(PEX)/brc_core.spice
+	$(PYTHON) layout/pex.py wiring $< --cell brc_core $(WIRING_NETS)
+
+KPEX := PDK=ihp-sg13g2 $(PEX_VENV)/bin/kpex extract --pdk ihp-sg13g2 --2.5D --blackbox y --threads 1 --cache-lvs false \
 	--gds $(PEX)/brc_core_untapped.gds --cell brc_core --out-dir $(PEX)/kpex
 
 # the taps lose their recognition labels so that they extract as wires, and MIM capacitors stay devices.

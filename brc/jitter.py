@@ -14,7 +14,7 @@ brc_top flattened, with the extracted body in place of its core instance, and th
 nets of the deck itself rather than on the names that ngspice makes up when it expands a
 subcircuit. Every extracted device and capacitor is kept, and nets and instances take the names
 that ngspice gives them in the hierarchical deck (xdut.xcore.n3), which are the names the
-transient is probed by. The layout labels n1, n3, n4, n5, vbp and vbn but leaves n2 unnamed, and
+transient is probed by. The extracted nets carry their schematic names (n2 as xring.n2), and
 every node is found at the gates of the devices it drives.
 
 A transient gives, for each of the ten ring edges (S1 to S5, output rising and falling), the
@@ -368,7 +368,7 @@ def flatten(text, cell, nodes, prefix, inner=None):
     nodes are the deck's nets on the ports, in port order. Every other net and every element is named as
     ngspice names it inside an instance called prefix without its dot (net xdut.n1, instance xdut.xbuf,
     capacitor c.xdut.cwclk). An instance of a cell in inner, {name: text}, is flattened in its turn, and
-    its nets join the map under the instance name (xcore.net_85).
+    its nets join the map under the instance name (xcore.xring.n2).
     """
     ports, body = subcircuit(text, cell)
     if len(ports) != len(nodes):

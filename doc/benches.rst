@@ -48,7 +48,7 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
      - ``deviation_pct`` for each of the four supplies, ``excess_pct`` for each rail step
    * - reach
      - command
-     - binary search for the code nearest 200 MHz at the corner's own supply, about five
+     - binary search for the code nearest 200 MHz at the corner's own supply, at most six
        runs; used for the mismatch samples at ss_cold, where a whole trim sweep costs too much
      - ``error_pct`` of that code
    * - startup
@@ -147,9 +147,9 @@ Runs outside CI
 ``sweeps/babyringclock_sweeps.toml`` includes the signoff configuration and adds the
 crossings of the specification's ranges as corners (ff at 1.08 V and 85 C, ss at 1.32 V
 and 0 C, sf and fs at 1.2 V and 27 C, and ss and ff with the opposite passive corners),
-and mismatch rows for start-up and the fine disable bench. ``make crossings`` runs the
-function, supply, startup, disable and lockup benches at every crossing, and ``make
-mismatch`` runs startup and disable_fine with 10 fixed-seed samples at tt, both through
+and mismatch rows for start-up and the fine disable bench. ``make crossings`` runs every
+bench of the signoff configuration at every crossing without samples, and ``make mismatch``
+runs startup and disable_fine with 10 fixed-seed samples at tt, both through
 ``signoff sim`` on the extracted core. ``python3 -m brc.sweep`` runs any corner, code and
 supply on the schematic. ``make drift`` runs the drift bench at every corner of the corner
 table, though only tt is a row.

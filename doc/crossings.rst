@@ -2,9 +2,12 @@ Corner crossings and mismatch
 =============================
 
 signoff runs the five corners of the corner table. The crossings that the
-specification's ranges allow but CI does not run were run once with ``make crossings``,
-through ``signoff sim`` with ``sweeps/babyringclock_sweeps.toml`` on the extracted core
-(buffer as schematic), with the same benches and netlists as the signoff run. The
+specification's ranges allow but CI does not run were run once through ``signoff sim``
+with ``sweeps/babyringclock_sweeps.toml`` on the extracted core (buffer as schematic), with
+the function, supply, startup, disable and lockup benches and the netlists of the signoff
+run. The figures below come from that run. ``make crossings`` now runs every bench of the
+signoff configuration at each crossing, and ``make crossings-table`` writes its figures to
+``doc/generated/crossings.rst``; that whole set has not been run on this design. The
 function bench runs the default code 12 at the crossing's own supply and temperature.
 The supply bench trims at 1.2 V and sweeps the supply itself, so its figures depend on
 process, passives and temperature only, and ss_cold_high repeats ss_cold.

@@ -97,6 +97,33 @@ The result holds 167 transistor fingers, 5 MIM capacitors, the rhigh resistor an
 wiring capacitors of 487 fF in all. Magic's extraction of the same GDS, which signoff
 makes for its own comparison, holds 564 fF, so the netlist holds 86% of it.
 
+``make extract`` ends with the wiring table of the ring nodes and the bias lines: the sum of
+every wiring capacitor of the extracted netlist with a terminal on the net, couplings
+counted on both nets (``layout/pex.py wiring``). For this drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - n1
+     - 5.96
+   * - n2 (``xring.n2``)
+     - 3.73
+   * - n3
+     - 4.79
+   * - n4
+     - 4.73
+   * - n5
+     - 3.46
+   * - vbp
+     - 43.24
+   * - vbn
+     - 46.25
+
+The ring was sized for 1.5 fF a node. A compact drawing of the ring that reached 1.0 to
+1.8 fF a node is described in failure note 13; it is not the drawn core yet.
+
 The finger check (``make dac-check``) compares the dac current, read as the drain
 current of the cascode switch XCS in an operating point at tt, 27 C, 1.2 V with en high
 and an ideal 10 uA into ibias, from the schematic and from the extracted netlist with

@@ -118,8 +118,9 @@ def untap(source, target):
     return removed
 
 
-def leaves(lines, cell, prefix="", nets=None):
-    """{instance path: (model, nets)} of every device under the cell, nets below the top named by their path."""
+def flatten(lines, cell, prefix="", nets=None):
+    """{instance path: (model, nets, parameters)} of every device under the cell, nets below the top named
+    by their path and parameters as written ({"w": "0.30u"})."""
     ports, body = subckt(lines, cell)
     nets = nets or {port.lower(): port.lower() for port in ports}
     defined = {line.split()[1].lower() for line in lines if line.split()[0].lower() == ".subckt"}
@@ -135,10 +136,16 @@ def leaves(lines, cell, prefix="", nets=None):
             inner, _ = subckt(lines, model)
             if len(inner) != len(mapped):
                 raise ExtractError(f"{path} has {len(mapped)} nodes, {model} has {len(inner)} ports")
-            found.update(leaves(lines, model, f"{path}.", dict(zip((port.lower() for port in inner), mapped))))
+            found.update(flatten(lines, model, f"{path}.", dict(zip((port.lower() for port in inner), mapped))))
         else:
-            found[path] = (model.lower(), mapped)
+            parameters = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
+            found[path] = (model.lower(), mapped, parameters)
     return found
+
+
+def leaves(lines, cell):
+    """{instance path: (model, nets)} of every device under the cell, nets below the top named by their path."""
+    return {path: (model, nets) for path, (model, nets, _) in flatten(lines, cell).items()}
 
 
 def schematic_nets(devices, reference):
@@ -218,12 +225,14 @@ def finish(raw, schematic, cell):
         if tokens[0][0].lower() == "x":
             instances.append((tokens[0], *instance_nodes(tokens)))
 
-    # ports take the schematic's spelling, and a numbered kpex net takes the name of the top-level
-    # schematic net it belongs to (where the layout has no label), otherwise one that ngspice can probe
+    # ports take the schematic's spelling, and a numbered kpex net takes the name of the schematic net it
+    # belongs to (where the layout has no label), by its path below the top (xring.n2), otherwise one
+    # that ngspice can probe
     spelling = {port.lower(): port for port in wanted}
     names = nets_of(body) | present
-    internal = nets_of(schematic_body) - set(spelling)
-    known = schematic_nets(instances, leaves(schematic_lines, cell))
+    reference = leaves(schematic_lines, cell)
+    internal = (nets_of(schematic_body) | {net for _, nodes in reference.values() for net in nodes}) - set(spelling)
+    known = schematic_nets(instances, reference)
     labelled = {name for name in names if not UNNAMED_NET.match(name)}
     candidates = {}
     for name in names - labelled:
@@ -333,6 +342,34 @@ def fold_floating(capacitors, driven):
     return kept + added, floating
 
 
+def wiring(text, cell, nets):
+    """{net: farads} of the plain capacitors of the cell with a terminal on each net.
+
+    A capacitor between two of the nets counts on both. Device lines (the MIM capacitors among them) are
+    not wiring and are left out.
+    """
+    _, body = subckt(logical_lines(text), cell)
+    totals = {net.lower(): 0.0 for net in nets}
+    seen = set()
+    for line in body:
+        tokens = line.split()
+        if tokens[0][0].lower() != "c":
+            continue
+        if len(tokens) < 4:
+            raise ExtractError(f"capacitor line without a value: {line}")
+        value = spice_number(tokens[3])
+        ends = {tokens[1].lower(), tokens[2].lower()}
+        if len(ends) == 1:
+            continue
+        for end in ends & set(totals):
+            totals[end] += value
+            seen.add(end)
+    missing = [net for net in nets if net.lower() not in seen]
+    if missing:
+        raise ExtractError(f"no capacitor on {' '.join(missing)} in {cell}")
+    return {net: totals[net.lower()] for net in nets}
+
+
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15, "a": 1e-18}
 
@@ -363,6 +400,10 @@ def main():
     step.add_argument("schematic")
     step.add_argument("--cell", required=True)
     step.add_argument("-o", "--out", required=True)
+    step = steps.add_parser("wiring", help="wiring capacitance of nets of the extracted netlist")
+    step.add_argument("netlist")
+    step.add_argument("nets", nargs="+")
+    step.add_argument("--cell", required=True)
     arguments = parser.parse_args()
 
     try:
@@ -371,6 +412,16 @@ def main():
         elif arguments.step == "untap":
             removed = untap(arguments.source, arguments.target)
             print(f"{arguments.target}: {removed} tap labels removed")
+        elif arguments.step == "wiring":
+            try:
+                text = Path(arguments.netlist).read_text()
+            except FileNotFoundError:
+                raise ExtractError(f"{arguments.netlist}: no such file") from None
+            totals = wiring(text, arguments.cell, arguments.nets)
+            width = max(len(net) for net in totals)
+            print(f"wiring capacitance of {arguments.netlist}, couplings counted on both nets")
+            for net, value in totals.items():
+                print(f"{net:<{width}}  {value * 1e15:7.3f} fF")
         else:
             try:
                 raw = Path(arguments.raw).read_text()

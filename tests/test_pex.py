@@ -147,3 +147,71 @@ def test_floating_net_in_extracted_netlist_folded():
     assert summary["floating"] == ["net_40"]
     assert "net_40" not in text
     assert "Cfloat_1 vdd y 0.5f" in text
+
+
+EXTRACTED = """* extracted
+.subckt ring vdd vss n1
+XRING.XN2W xring.n2 n1 vss vss sg13_lv_nmos w=3e-07 l=1.3e-07 ng=1
+XRING.XC2 xring.n2 vss cap_cmim w=1.4e-06 l=1.4e-06 m=1
+C1 n1 vss 0.5f
+C2 n1 xring.n2 0.25f
+C3 XRING.N2 vdd 1e-15
+C4 vdd vss 3f
+C5 n1 n1 7f
+.ends ring
+"""
+
+
+def test_wiring_known_answer():
+    totals = pex.wiring(EXTRACTED, "ring", ["n1", "xring.n2", "vdd"])
+    assert totals["n1"] == pytest.approx(0.75e-15)
+    assert totals["xring.n2"] == pytest.approx(1.25e-15)
+    assert totals["vdd"] == pytest.approx(4e-15)
+
+
+def test_wiring_coupling_counts_on_both_nets():
+    alone = pex.wiring(EXTRACTED.replace("C2 n1 xring.n2 0.25f\n", ""), "ring", ["n1", "xring.n2"])
+    both = pex.wiring(EXTRACTED, "ring", ["n1", "xring.n2"])
+    assert both["n1"] - alone["n1"] == pytest.approx(0.25e-15)
+    assert both["xring.n2"] - alone["xring.n2"] == pytest.approx(0.25e-15)
+
+
+def test_wiring_missing_net_fails():
+    with pytest.raises(pex.ExtractError, match="no capacitor on n5"):
+        pex.wiring(EXTRACTED, "ring", ["n1", "n5"])
+
+
+def test_wiring_garbled_capacitor_fails():
+    with pytest.raises(pex.ExtractError, match="without a value"):
+        pex.wiring(EXTRACTED.replace("C1 n1 vss 0.5f", "C1 n1 vss"), "ring", ["n1"])
+    with pytest.raises(pex.ExtractError, match="not a number"):
+        pex.wiring(EXTRACTED.replace("0.5f", "0.5ff5"), "ring", ["n1"])
+
+
+def test_flatten_keeps_parameters():
+    devices = pex.flatten(pex.logical_lines(HIERARCHY), "top")
+    assert devices["xa.xn"] == ("sg13_lv_nmos", ["xa.x", "in", "vss", "vss"], {"w": "0.3u", "l": "0.13u", "ng": "2"})
+    assert devices["xa.xr"][2] == {"w": "0.5e-6", "l": "5e-6"}
+
+
+def test_net_inside_a_subcircuit_named_by_its_path():
+    schematic = """* top
+.subckt pair a y vss
+XN1 h a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN2 y h vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends pair
+.subckt top in out vss
+XP in out vss pair
+.ends top
+"""
+    raw = """* kpex
+.SUBCKT top in out vss
+XP.XN1 \\$7 in vss vss sg13_lv_nmos w=3e-07 l=1.3e-07
+XP.XN2 out \\$7 vss vss sg13_lv_nmos w=3e-07 l=1.3e-07
+Cext_1 \\$7 vss 0.2f
+.ENDS top
+"""
+    text, summary = pex.finish(raw, schematic, "top")
+    assert "Cext_1 xp.h vss 0.2f" in text.splitlines()
+    assert "XP.XN2 out xp.h vss vss sg13_lv_nmos w=3e-07 l=1.3e-07 ng=1 pre_layout=0" in text.splitlines()
+    assert summary["unnamed"] == []

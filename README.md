@@ -147,6 +147,7 @@ failing item is on the open list `signoff/pending`, which CI prints.
 | `brc/model.py` | the model bench: transistor runs, the fit, and the model runs; the transistor ripple run (`make ripple`) |
 | `brc/jitter.py` | the period jitter estimate from `.noise` (`make jitter`) |
 | `sweeps/` | the configuration of the runs outside CI (`make crossings`, `make mismatch`, `make ripple`, `make drift`) |
+| `brc/crossings.py` | the benches and crossings of `make crossings`, and its tables in `doc/generated` (`make crossings-table`) |
 | `brc/tables.py` | gm/ID and stage delay tables (`make tables`) |
 | `brc/figures.py` | the datasheet's curves in `doc/figures` and tables in `doc/generated`, from the last whole signoff run (`make plots`) |
 | `signoff/` | the two configurations, the locked limits and the open list |

@@ -2,102 +2,47 @@ Corner crossings and mismatch
 =============================
 
 signoff runs the five corners of the corner table. The crossings that the
-specification's ranges allow but CI does not run were run once through ``signoff sim``
-with ``sweeps/babyringclock_sweeps.toml`` on the extracted core (buffer as schematic), with
-the function, supply, startup, disable and lockup benches and the netlists of the signoff
-run. The figures below come from that run. ``make crossings`` now runs every bench of the
-signoff configuration at each crossing, and ``make crossings-table`` writes its figures to
-``doc/generated/crossings.rst``; that whole set has not been run on this design. The
-function bench runs the default code 12 at the crossing's own supply and temperature.
-The supply bench trims at 1.2 V and sweeps the supply itself, so its figures depend on
-process, passives and temperature only, and ss_cold_high repeats ss_cold.
+specification's ranges allow but CI does not run are the corners of
+``sweeps/babyringclock_sweeps.toml``. ``make crossings`` runs every bench of the signoff
+configuration at each crossing through ``signoff sim``, on the extracted core with the
+buffer as schematic, with the same decks, commands and netlists as the signoff run and
+without mismatch samples. The benches are read from the configuration when the run
+starts, so a bench added there is included, and a bench that no corner bears on is
+named and left out. ``make crossings-table`` writes the tables below from the folder
+that the run leaves in ``build/crossings``.
 
-.. list-table::
-   :header-rows: 1
+Each bench has a table with a row for each crossing and a column for each figure. A
+figure that a bench prints several times is given by its worst value against the rows
+that judge it: the largest for a maximum, the smallest for a minimum, and the value
+nearest either limit for a range. A figure that no row judges is given as its range. A
+run that failed gives its reason in place of the figures.
 
-   * - Crossing
-     - MOS, vdd, temp, passives
-     - Code 12 (MHz)
-     - Duty (%)
-     - Supply current (uA)
-     - Supply deviation (%)
-     - Droop excess (%)
-     - Start-up (ns)
-     - Shortest disable pulse (%)
-     - Lock-up current (nA)
-   * - ff_hot_low
-     - ff, 1.08 V, 85 C, bcs
-     - 207.6
-     - 46.8
-     - 94.7
-     - 1.96
-     - 2.15
-     - 26.2
-     - 46.7
-     - 73.4
-   * - ss_cold_high
-     - ss, 1.32 V, 0 C, wcs
-     - 188.1
-     - 48.1
-     - 99.4
-     - 7.02
-     - 1.49
-     - 25.5
-     - 48.0
-     - 8.6
-   * - sf
-     - sf, 1.20 V, 27 C, typ
-     - 199.2
-     - 48.3
-     - 98.9
-     - 4.01
-     - 1.99
-     - 26.7
-     - 48.2
-     - 11.5
-   * - fs
-     - fs, 1.20 V, 27 C, typ
-     - 201.7
-     - 46.5
-     - 99.0
-     - 4.20
-     - 2.12
-     - 26.2
-     - 46.4
-     - 13.3
-   * - ss_cold_bcs
-     - ss, 1.08 V, 0 C, bcs
-     - 169.7
-     - 47.3
-     - 83.6
-     - 6.40
-     - 1.74
-     - 32.2
-     - 47.2
-     - 7.5
-   * - ff_hot_wcs
-     - ff, 1.32 V, 85 C, wcs
-     - 222.1
-     - 48.1
-     - 119.5
-     - 1.50
-     - 2.04
-     - 12.9
-     - 47.9
-     - 99.97
+The function bench runs the default code 12 at the crossing's own supply and
+temperature. The default code is not meant for 200 MHz away from tt, so these
+frequencies only show where each crossing sits in the trim window. The supply and model
+benches set the supply themselves, so their figures depend on process, passives and
+temperature only, and ss_cold_high repeats ss_cold.
 
-Every crossing oscillates, starts within 32.2 ns, stops cleanly when en falls, and parks
-clk low after the three lock-up cases. What misses a row is what misses it at the
-corners too: the supply deviation at ss (7.02% and 6.40%) and the droop excess
-(2.15% at worst), both on the open list. The lock-up current at ff_hot_wcs is 99.97 nA
-against 100 nA, with almost nothing in hand, and the current at code 12 there is
-119.5 uA, where the supply-current row (at tt) does not apply. The default code is not
-meant for 200 MHz away from tt, so the code 12 frequencies only show where each crossing
-sits in the trim window.
+Results
+-------
 
-The crossings run also ran the start-up bench with 10 fixed-seed samples at each
-crossing (the mismatch row of the same configuration): 32.9 ns at worst (ss_cold_bcs,
-sample 3).
+The tables come from one ``make crossings`` run of the landed drawing (the extracted core
+whose wiring table is in the layout note), 27.5 minutes on 8 cores. Every crossing
+oscillates, trims, starts within 32.2 ns (ss_cold_bcs), stops cleanly when en falls, and
+parks clk low after the three lock-up cases. The model holds within 0.12% and its ripple
+within 0.90%. What misses a row at a crossing misses it at the corners too, and is on the
+open list: the trim error and window at ss_cold_bcs (11.9%, code 13 at 171.9 MHz), the
+supply deviation at ss (7.02% at ss_cold_high, 6.40% at ss_cold_bcs) and the droop excess
+(2.15% at ff_hot_low). Two figures miss a row that the specification states at one corner
+only, and are listed here: the supply current at ff_hot_wcs is 124.2 uA at code 15 (the
+row holds at tt), and the default code gives 169.7 MHz at ss_cold_bcs (the clock_typical
+row holds at tt). The lock-up current at ff_hot_wcs is 99.97 nA and the power-down current
+97.0 nA, against 100 nA, with almost nothing in hand.
+
+An earlier crossings run that took the mismatch samples of the start-up row gave 32.9 ns
+at worst (ss_cold_bcs, sample 3).
+
+.. include:: generated/crossings.rst
 
 Mismatch
 --------

@@ -44,6 +44,12 @@ Causes:
   at ff_cold, code 4, and the frequency fell with the code (264 MHz at code 4, 227 MHz at
   code 12). The slow corners then came within 5.4%, the fast corners did not settle on a
   code at all.
+- Slower basic stages in place of larger ramps did not help: with S1 and S5 at 0.6 um and a
+  1.8 um MIM on n4, tt ran at 189 MHz at code 8, but at ff_cold n2 still swung only from
+  0.09 to 0.87 V at 1.2 V, and the frequency still fell with the code at 1.32 V (234 MHz at
+  code 4, 218 MHz at code 12). The fast corners keep more of the period in the ramps than a
+  full swing allows whenever tt is balanced, so this ring arrangement needs more than
+  resizing.
 
 Fix, not done: the ring has to be sized on a deck that carries ``pre_layout=0`` and the
 extracted wiring of every node, with each ramp kept below about 60% of a half period at the

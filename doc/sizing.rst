@@ -318,7 +318,7 @@ These rows need the ring rebalanced for the drawn loads.
 Rebalancing attempt
 -------------------
 
-One rebalanced design was built and run, and is not in the product (failure notes 13 to 16).
+One rebalanced design was built and run, and is not in the product (failure notes 13 to 17).
 It counts as the first of the three attempts that the open rows need. Its parts and what
 they showed:
 

@@ -6,6 +6,7 @@ import pytest
 
 from brc import crossings
 from brc.figures import FigureError
+from tests.casefiles import value_log, writer
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "crossings"
@@ -78,15 +79,11 @@ TRIM = [("freq_mhz", 192.5), ("duty_pct", 47.0), ("freq_mhz", 201.3), ("duty_pct
         ("duty_pct", 50.0), ("error_pct", 0.65), ("step_pct", 1.2), ("step_pct", 2.5), ("step_pct", 1.9)]
 
 
-def write(path, text):
-    path = CASES / path
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+write = writer(CASES)
 
 
 def log(pairs):
-    return "".join(f"{name} = {value:g}\n" for name, value in pairs)
+    return value_log(pairs, "g")
 
 
 def fake_run(name, trim=TRIM):

@@ -7,6 +7,7 @@ import pytest
 
 from brc import figures
 from brc.figures import FigureError
+from tests.casefiles import value_log, writer
 
 CASES = Path(__file__).parent / "cases" / "figures"
 VDD = 1.2
@@ -15,15 +16,11 @@ TRIM_MHZ = [161.3 + 3.1 * code for code in range(16)]
 SUPPLY_MHZ = {1.08: 190.0, 1.14: 195.0, 1.26: 204.0, 1.32: 206.0}
 
 
-def write(path, text):
-    path = CASES / path
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+write = writer(CASES)
 
 
 def log(pairs):
-    return "".join(f"{name} = {value:.6g}\n" for name, value in pairs)
+    return value_log(pairs, ".6g")
 
 
 def trim_pairs(frequencies, nearest, error):

@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv pex-venv typical test unit model rules signoff tables crossings crossings-table mismatch ripple drift jitter plots extract dac-check layout layout-plot clean
+.PHONY: all venv pex-venv typical test unit model rules signoff tables sizing crossings crossings-table mismatch ripple drift jitter plots extract dac-check layout layout-plot clean
 
 all: typical
 
@@ -42,6 +42,16 @@ signoff: venv extract model
 
 tables: venv
 	$(PYTHON) -m brc.tables --out build/tables --jobs 4
+
+# sizing run: the core cells on post-layout devices with the wiring of the drawn core, at the default
+# code and 1.2 V at tt, then codes 0, 12 and 15 over the supply range at every corner
+SIZING_WIRING ?= $(PEX)/wiring.txt
+JOBS ?= 4
+
+sizing: venv $(SIZING_WIRING)
+	$(PYTHON) -m brc.sizing --wiring $(SIZING_WIRING) --corner tt --out build/sizing/typical
+	$(PYTHON) -m brc.sizing --wiring $(SIZING_WIRING) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --codes 0,12,15 \
+		--supplies 1.08,1.2,1.32 --jobs $(JOBS) --out build/sizing/corners
 
 # runs that CI does not make, on the extracted core: every bench of the configuration at the corner
 # crossings of the sweeps file, and mismatch on the benches whose figures rest on matching
@@ -105,10 +115,14 @@ pex-venv: $(PEX_VENV)/.done
 
 # wiring capacitance of the drawn core, every transistor finger kept as a device of its own, and the
 # wiring table of the ring nodes and bias lines
-WIRING_NETS := n1 xring.n2 n3 n4 n5 vbp vbn
+WIRING_NETS := n1 xring.n2 n3 n4 n5 vbp vbn xring.p2 xring.p3 xring.s3 xring.s4
 
-extract: $(PEX)/brc_core.spice
-	$(PYTHON) layout/pex.py wiring $< --cell brc_core $(WIRING_NETS)
+extract: $(PEX)/wiring.txt
+
+$(PEX)/wiring.txt: $(PEX)/brc_core.spice
+	$(PYTHON) layout/pex.py wiring $< --cell brc_core $(WIRING_NETS) > $@.tmp
+	mv $@.tmp $@
+	cat $@
 
 KPEX := PDK=ihp-sg13g2 $(PEX_VENV)/bin/kpex extract --pdk ihp-sg13g2 --2.5D --blackbox y --threads 1 --cache-lvs false \
 	--gds $(PEX)/brc_core_untapped.gds --cell brc_core --out-dir $(PEX)/kpex

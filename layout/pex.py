@@ -419,7 +419,7 @@ def main():
                 raise ExtractError(f"{arguments.netlist}: no such file") from None
             totals = wiring(text, arguments.cell, arguments.nets)
             width = max(len(net) for net in totals)
-            print(f"wiring capacitance of {arguments.netlist}, couplings counted on both nets")
+            print(f"# wiring capacitance of {arguments.netlist}, couplings counted on both nets")
             for net, value in totals.items():
                 print(f"{net:<{width}}  {value * 1e15:7.3f} fF")
         else:

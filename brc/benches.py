@@ -17,14 +17,35 @@ STEP_LEVELS = (1.14, 1.08, 1.14, 1.20, 1.26, 1.32, 1.26, 1.20)
 STEPS = tuple((60e-9 + index * STEP_HOLD, volts) for index, volts in enumerate(STEP_LEVELS))
 STEP_RUN = 60e-9 + len(STEP_LEVELS) * STEP_HOLD
 
+# ramp nodes of the starved stages S2 and S4, with the rail each one is reset to
+RAMPS = (("v(xdut.xcore.xring.n2)", "vss"), ("v(xdut.xcore.n4)", "vdd"))
+RAMP_PROBES = ("v(clk)", "v(en)", *(probe for probe, _ in RAMPS))
+
 
 def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def frequency(setup, code, supply, tag, temp=None, stop=RUN_NS):
-    data = sim.run(setup.folder / tag, sim.deck(setup, code=code, supply=supply, stop=stop, temp=temp, title=f"{tag} code {code}"))
-    return sim.clock(data, supply)
+def frequency(setup, code, supply, tag, temp=None, stop=RUN_NS, ramps=False):
+    probes = {"probes": RAMP_PROBES} if ramps else {}
+    data = sim.run(setup.folder / tag, sim.deck(setup, code=code, supply=supply, stop=stop, temp=temp,
+                                                title=f"{tag} code {code}", **probes))
+    figures = sim.clock(data, supply)
+    if ramps:
+        figures["ramps"] = ramp_figures(data, supply, figures["enable"])
+    return figures
+
+
+def ramp_figures(data, supply, enable):
+    """Rail and start distance of each ramp node over the cycles of clk that the frequency is taken on."""
+    time = data["time"]
+    edges = measure.settled_edges(time, measure.column(data, "v(clk)"), supply, enable)
+    found = []
+    for probe, rail in RAMPS:
+        values = measure.column(data, probe)
+        found.append((measure.ramp_rail_pct(time, values, edges, supply),
+                      measure.ramp_start_pct(time, values, edges, supply, rail)))
+    return found
 
 
 def nearest_code(setup, supply, temp=None, stop=RUN_NS):
@@ -62,11 +83,14 @@ def nearest_code(setup, supply, temp=None, stop=RUN_NS):
 def trim(setup):
     frequencies = []
     for code in range(16):
-        figures = frequency(setup, code, setup.supply, f"code_{code:02d}")
+        figures = frequency(setup, code, setup.supply, f"code_{code:02d}", ramps=code in (0, 15))
         frequencies.append(figures["freq"])
         show("freq_mhz", figures["freq"] / 1e6)
         show("duty_pct", figures["duty"])
         show("swing_pct", figures["swing"])
+        for rail_pct, start_pct in figures.get("ramps", ()):
+            show("ramp_rail_pct", rail_pct)
+            show("ramp_start_pct", start_pct)
     code, error = measure.nearest_error_pct(frequencies, TARGET_HZ)
     show("nearest_code", code)
     show("error_pct", error)
@@ -74,6 +98,7 @@ def trim(setup):
     show("code13_mhz", frequencies[13] / 1e6)
     for step in measure.largest_step_pct(frequencies):
         show("step_pct", step)
+    show("sense_reversals", measure.sense_reversals(frequencies))
 
 
 def reach(setup):

@@ -59,7 +59,10 @@ def column(data, name):
 
 
 def _array(name, values):
-    array = np.asarray(values, dtype=float)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} holds a value that is not a number") from None
     if not np.all(np.isfinite(array)):
         raise MeasureError(f"{name} holds NaN or inf")
     return array
@@ -252,3 +255,65 @@ def starved_share(time, n1, n4, vdd, start):
     starved = delay(n1, n4, "fall", "rise") + delay(n1, n4, "rise", "fall")
     basic = delay(n4, n1, "rise", "rise") + delay(n4, n1, "fall", "fall")
     return starved / (starved + basic)
+
+
+def settled_edges(time, clk, vdd, t_enable, window_start=45e-9, min_cycles=10):
+    """Rising edges of clk at vdd/2 that bound the settled cycles, the window of frequency and duty."""
+    return _cycle_edges(time, clk, vdd, t_enable, window_start, min_cycles)
+
+
+def cycle_extremes(time, values, edges, min_cycles=10):
+    """Lowest and highest level of a node within each cycle between successive edges."""
+    time, values = _signal(time, values)
+    edges = _array("cycle edges", edges)
+    if edges.ndim != 1 or len(edges) - 1 < min_cycles:
+        raise MeasureError(f"{max(edges.size - 1, 0)} cycles, need at least {min_cycles}")
+    if np.any(np.diff(edges) <= 0) or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("cycle edges must rise and lie inside the data")
+
+    # the level at each edge is interpolated, so a cycle holds its whole swing even between samples
+    bounds = np.interp(edges, time, values)
+    lows, highs = [], []
+    for index, (start, stop) in enumerate(zip(edges[:-1], edges[1:])):
+        inside = values[(time > start) & (time < stop)]
+        levels = np.concatenate((bounds[index:index + 2], inside))
+        lows.append(levels.min())
+        highs.append(levels.max())
+    return np.array(lows), np.array(highs)
+
+
+def ramp_rail_pct(time, values, edges, vdd, min_cycles=10):
+    """Largest distance of a node from either rail in any cycle, in percent of the supply."""
+    vdd = _number("vdd", vdd)
+    if vdd <= 0:
+        raise MeasureError("vdd must be positive")
+    lows, highs = cycle_extremes(time, values, edges, min_cycles)
+    return float(np.maximum(lows, vdd - highs).max() / vdd * 100)
+
+
+def ramp_start_pct(time, values, edges, vdd, rail, min_cycles=10):
+    """Largest distance of a node from the rail that resets it (vss or vdd) in any cycle, in percent of the supply."""
+    vdd = _number("vdd", vdd)
+    if vdd <= 0:
+        raise MeasureError("vdd must be positive")
+    lows, highs = cycle_extremes(time, values, edges, min_cycles)
+    if rail == "vss":
+        distance = lows
+    elif rail == "vdd":
+        distance = vdd - highs
+    else:
+        raise ValueError(f"rail must be 'vss' or 'vdd', not {rail!r}")
+    return float(distance.max() / vdd * 100)
+
+
+def sense_reversals(frequencies, codes=16):
+    """Adjacent code pairs whose step goes against the sense from the first code to the last."""
+    values = _array("frequencies", frequencies)
+    if values.shape != (codes,):
+        raise MeasureError(f"need {codes} frequencies, got {values.size}")
+    if np.any(values <= 0):
+        raise MeasureError("frequencies must be positive")
+    sense = np.sign(values[-1] - values[0])
+    if sense == 0:
+        raise MeasureError(f"code 0 and code {codes - 1} give the same frequency, so the trim law has no sense")
+    return int(np.count_nonzero(np.diff(values) * sense < 0))

@@ -38,9 +38,11 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
      - ``freq_mhz``, ``duty_pct``, ``idd_ua``
    * - trim
      - command
-     - all 16 codes at the corner's supply, 125 ns each
-     - ``error_pct`` once, ``step_pct`` for each adjacent pair, ``duty_pct`` and
-       ``swing_pct`` for each code
+     - all 16 codes at the corner's supply, 125 ns each, with n2 and n4 saved at codes 0
+       and 15 (below)
+     - ``error_pct`` and ``sense_reversals`` once, ``step_pct`` for each adjacent pair,
+       ``duty_pct`` and ``swing_pct`` for each code, ``ramp_rail_pct`` and
+       ``ramp_start_pct`` for n2 and n4 at codes 0 and 15
    * - supply
      - command
      - binary search for the code nearest 200 MHz at 1.2 V, then 1.08, 1.14, 1.26, 1.32 V,
@@ -106,6 +108,27 @@ The trim and disable runs are commands rather than decks because a deck cannot r
 tie cells or time ``en`` from a measured edge. Each command builds its decks from
 ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs them one at a time in its own folder,
 and exits non-zero when ngspice reports an error or a measurement fails.
+
+Ramp swing and trim sense
+-------------------------
+
+The starved stages S2 and S4 ramp their outputs (n2 inside the ring, ``xring.n2`` in the
+extracted core, and n4) into the threshold of the next stage. A ring whose ramps stop short
+of the rails runs in partial swing, where its frequency can fall as the trim code rises.
+The trim bench therefore also saves n2 and n4 in its runs at codes 0 and 15 and takes the
+lowest and highest level of each node within every settled cycle of clk, the same cycles
+that the frequency is measured on. ``ramp_rail_pct`` is the larger of the lowest level and
+the distance of the highest level below vdd, in the worst cycle, as a share of the supply,
+and must not exceed 20% (project row ``ramp_swing``). ``ramp_start_pct`` is the distance
+from the rail that resets the node at the start of its ramp (vss for n2, vdd for n4), in the
+worst cycle. It is printed but not judged, because it is the figure for a ramp that is
+starved on one edge and reset fast on the other, which never needs the whole swing. For
+each of the two codes both figures are printed for n2 and then for n4.
+
+``step_pct`` judges the size of each step and not its sign. ``sense_reversals`` counts the
+adjacent code pairs whose step goes against the sense from code 0 to code 15, and must be
+zero (project row ``trim_monotonic``). The bench fails where code 0 and code 15 give the
+same frequency, since the sense of the law is then undecided.
 
 Rail steps
 ----------

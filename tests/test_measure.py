@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from brc.measure import (
-    MeasureError, column, duty, enable_time, frequency, high_pulses, largest_step_pct, load,
-    mean_current, nearest_error_pct, periods, settle_time, starved_share, step_excess_pct, swing)
+    MeasureError, column, cycle_extremes, duty, enable_time, frequency, high_pulses, largest_step_pct, load,
+    mean_current, nearest_error_pct, periods, ramp_rail_pct, ramp_start_pct, sense_reversals, settle_time,
+    settled_edges, starved_share, step_excess_pct, swing)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -188,6 +189,100 @@ def test_nearest_error_pct():
     code, error = nearest_error_pct(ascending[::-1], 200e6)
     assert code == 2
     assert error == pytest.approx(1.5, rel=1e-9)
+
+
+def test_sense_reversals_of_monotonic_laws():
+    assert sense_reversals([150e6 * 1.025 ** code for code in range(16)]) == 0
+    assert sense_reversals([260e6 / 1.03 ** code for code in range(16)]) == 0
+
+
+@pytest.mark.parametrize("dips, count", [((7,), 1), ((4, 11), 2)])
+def test_sense_reversals_count_steps_against_the_law(dips, count):
+    rising = [150e6 + code * 5e6 for code in range(16)]
+    for code in dips:
+        rising[code] = rising[code - 1] - 1e6
+        rising[code + 1] = rising[code - 1] + 2e6
+    assert sense_reversals(rising) == count
+    assert sense_reversals(rising[::-1]) == count
+
+
+@pytest.mark.parametrize("law, message", [
+    ([200e6 + (code % 2) * 3e6 for code in range(15)] + [200e6], "same frequency"),
+    ([150e6 + code * 5e6 for code in range(15)], "16 frequencies, got 15"),
+    ([150e6 + code * 5e6 for code in range(15)] + [float("nan")], "NaN"),
+    ([150e6 + code * 5e6 for code in range(15)] + [None], "NaN"),
+    ([-150e6 + code * 5e6 for code in range(16)], "positive"),
+    ([150e6 + code * 5e6 for code in range(15)] + ["fast"], "not a number"),
+])
+def test_sense_reversals_rejects(law, message):
+    with pytest.raises(MeasureError, match=message):
+        sense_reversals(law)
+
+
+# ramp swing of the starved stages
+
+def ramp_case(name, levels, period=5e-9, first=12.3e-9):
+    """clk at a fixed period and a node that falls to each cycle's low at 30% of the cycle and rises to its
+    high at 80%, with en at 10 ns, so the window from 55 ns starts at the ninth rise."""
+    stop = first + (len(levels) + 0.5) * period
+    time, clk = pulse_wave([(first + k * period, period / 2) for k in range(len(levels) + 1)], stop)
+    corners, values = [0.0], [levels[0][1]]
+    for k, (low, high) in enumerate(levels):
+        corners += [first + (k + 0.3) * period, first + (k + 0.8) * period]
+        values += [low, high]
+    en = np.interp(time, [0.0, 10e-9 - EDGE / 2, 10e-9 + EDGE / 2], [0.0, 0.0, VDD])
+    data = load(write(name, {"time": time, "v(clk)": clk, "v(en)": en, "v(n2)": np.interp(time, corners, values)}))
+    edges = settled_edges(data["time"], column(data, "v(clk)"), VDD, enable_time(data["time"], data["v(en)"], VDD))
+    return data["time"], column(data, "v(n2)"), edges
+
+
+def test_ramp_between_known_levels():
+    # 0.24 V above vss and 0.18 V below vdd in every cycle
+    time, node, edges = ramp_case("ramp_levels.txt", [(0.24, 1.02)] * 30)
+    assert len(edges) - 1 >= 10
+    lows, highs = cycle_extremes(time, node, edges)
+    assert lows == pytest.approx(np.full(len(edges) - 1, 0.24), abs=1e-9)
+    assert highs == pytest.approx(np.full(len(edges) - 1, 1.02), abs=1e-9)
+    assert ramp_rail_pct(time, node, edges, VDD) == pytest.approx(20, abs=1e-6)
+    assert ramp_start_pct(time, node, edges, VDD, "vss") == pytest.approx(20, abs=1e-6)
+    assert ramp_start_pct(time, node, edges, VDD, "vdd") == pytest.approx(15, abs=1e-6)
+
+
+def test_ramp_clipped_at_the_rails():
+    time, node, edges = ramp_case("ramp_clipped.txt", [(-0.05, VDD + 0.05)] * 30)
+    node = np.clip(node, 0.0, VDD)
+    assert ramp_rail_pct(time, node, edges, VDD) == pytest.approx(0, abs=1e-9)
+    assert ramp_start_pct(time, node, edges, VDD, "vdd") == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.36, 0.30), (0.30, 0.36)])
+def test_ramp_worst_cycle_in_either_order(first, second):
+    # two short cycles inside the window, unequal, and a worse one before the window that must not count
+    levels = [(0.12, 1.14)] * 30
+    levels[2] = (0.6, 0.6)
+    levels[14], levels[21] = (first, 1.14), (0.12, VDD - second)
+    time, node, edges = ramp_case(f"ramp_worst_{first:.2f}.txt", levels)
+    assert ramp_rail_pct(time, node, edges, VDD) == pytest.approx(30, abs=1e-6)
+    assert ramp_start_pct(time, node, edges, VDD, "vss") == pytest.approx(first / VDD * 100, abs=1e-6)
+    assert ramp_start_pct(time, node, edges, VDD, "vdd") == pytest.approx(second / VDD * 100, abs=1e-6)
+
+
+def test_ramp_rejects_bad_input():
+    time, node, edges = ramp_case("ramp_bad.txt", [(0.24, 1.02)] * 30)
+    with pytest.raises(MeasureError, match="4 cycles"):
+        ramp_rail_pct(time, node, edges[:5], VDD)
+    broken = node.copy()
+    broken[len(node) // 2] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        ramp_rail_pct(time, broken, edges, VDD)
+    with pytest.raises(MeasureError, match="shape"):
+        ramp_start_pct(time, node[:-3], edges, VDD, "vss")
+    with pytest.raises(MeasureError, match="inside the data"):
+        ramp_rail_pct(time, node, edges + 10e-9, VDD)
+    with pytest.raises(MeasureError, match="not a number"):
+        cycle_extremes(time, node, [*edges[:-1], "late"])
+    with pytest.raises(ValueError):
+        ramp_start_pct(time, node, edges, VDD, "n4")
 
 
 # file loading

@@ -220,3 +220,59 @@ def test_nearest_code_without_a_frequency(monkeypatch, bad):
     table[7] = bad
     with pytest.raises(MeasureError, match="code 7"):
         search(monkeypatch, table)
+
+
+# ramp figures and trim law
+
+def ramp_data(with_n4=True):
+    time = np.arange(0, 125e-9, 5e-12)
+    ramp = np.clip((np.mod(time - 7e-9, 5e-9) / 5e-9 - 0.1) / 0.7, 0.0, 1.0)
+    # n2 ramps up from 0.12 V and is reset to it, n4 ramps down from 1.2 V and stops 0.3 V short of vss
+    columns = {"time": time, "v(clk)": square(time, 5e-9, 2.5e-9, 6e-9), "v(en)": np.where(time > 5e-9, VDD, 0.0),
+               "v(xdut.xcore.xring.n2)": 0.12 + 0.9 * ramp}
+    if with_n4:
+        columns["v(xdut.xcore.n4)"] = VDD - 0.9 * ramp
+    return columns
+
+
+def test_ramp_figures_of_each_node():
+    data = ramp_data()
+    found = benches.ramp_figures(data, VDD, 5e-9)
+    assert found[0] == (pytest.approx(15, abs=0.01), pytest.approx(10, abs=0.01))
+    assert found[1] == (pytest.approx(25, abs=0.01), pytest.approx(0, abs=0.01))
+
+
+def test_ramp_figures_without_a_node():
+    with pytest.raises(MeasureError, match="xdut.xcore.n4"):
+        benches.ramp_figures(ramp_data(with_n4=False), VDD, 5e-9)
+
+
+def fake_trim(monkeypatch, table):
+    asked = []
+
+    def fake(setup, code, supply, tag, temp=None, stop=None, ramps=False):
+        asked.append((code, ramps))
+        figures = {"freq": table[code], "duty": 50.0, "swing": 99.0}
+        if ramps:
+            figures["ramps"] = [(12.0 + code, 3.0), (18.0, 1.0 + code)]
+        return figures
+
+    monkeypatch.setattr(benches, "frequency", fake)
+    benches.trim(sim.Setup(None, None, None, VDD, 27))
+    return asked
+
+
+def test_trim_prints_ramps_and_sense(monkeypatch, capsys):
+    table = list(RISING)
+    table[6] = table[4]
+    asked = fake_trim(monkeypatch, table)
+    found = figures(capsys)
+    assert [code for code, ramps in asked if ramps] == [0, 15]
+    assert found["ramp_rail_pct"] == [12, 18, 27, 18]
+    assert found["ramp_start_pct"] == [3, 1, 3, 16]
+    assert found["sense_reversals"] == [1]
+
+
+def test_trim_with_a_flat_law_fails(monkeypatch):
+    with pytest.raises(MeasureError, match="same frequency"):
+        fake_trim(monkeypatch, [200e6 + (code % 3) * 1e6 for code in range(15)] + [200e6])

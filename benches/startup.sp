@@ -28,8 +28,8 @@ cl15 clk15 0 50f
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(clk0) v(en0) v(clk15) v(en15) v(xd0.xcore.vref) v(xd0.xcore.vbp) v(xd0.xcore.vbn)
+save v(clk0) v(en0) v(clk15) v(en15) v(ibias0) v(xd0.xcore.vbp) v(xd0.xcore.vbn)
 tran 20p 125n
-wrdata wave.txt v(clk0) v(en0) v(clk15) v(en15) v(xd0.xcore.vref) v(xd0.xcore.vbp) v(xd0.xcore.vbn)
+wrdata wave.txt v(clk0) v(en0) v(clk15) v(en15) v(ibias0) v(xd0.xcore.vbp) v(xd0.xcore.vbn)
 .endc
 .end

@@ -131,7 +131,7 @@ def droop(setup, code, settled):
     for time, volts in STEPS:
         rail += [(time, level), (time + STEP_EDGE, volts)]
         level = volts
-    probes = ("v(clk)", "v(en)", "v(xdut.xcore.vbp)", "v(xdut.xcore.vbn)", "v(xdut.xcore.vref)", "v(vdd)")
+    probes = ("v(clk)", "v(en)", "v(xdut.xcore.vbp)", "v(xdut.xcore.vbn)", "v(ibias)", "v(vdd)")
     data = sim.run(setup.folder / "droop", sim.deck(setup, code=code, supply=1.2, stop=STEP_RUN, rail=rail,
                                                     probes=probes, title=f"rail steps at code {code}"))
     time = data["time"]

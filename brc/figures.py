@@ -283,7 +283,8 @@ def startup_curves(data, supply):
     time = data["time"]
     enable = measure.enable_time(time, measure.column(data, "v(en0)"), supply)
     shown = time <= enable + STARTUP_WINDOW
-    curves = {probe: measure.column(data, f"v(xd0.xcore.{probe})")[shown] for probe in ("vref", "vbp", "vbn")}
+    columns = {"ibias": "v(ibias0)", "vbp": "v(xd0.xcore.vbp)", "vbn": "v(xd0.xcore.vbn)"}
+    curves = {probe: measure.column(data, column)[shown] for probe, column in columns.items()}
     return {"time": time[shown] - enable, "clk": measure.column(data, "v(clk0)")[shown], **curves, "supply": supply}
 
 
@@ -394,7 +395,7 @@ def draw_startup(startups, path):
     for axis, (corner, curves) in zip(axes[0], startups.items()):
         after = curves["time"] * 1e9
         axis.plot(after, curves["clk"], color="0.7", linewidth=0.7, label="clk")
-        for probe in ("vref", "vbp", "vbn"):
+        for probe in ("ibias", "vbp", "vbn"):
             axis.plot(after, curves[probe], label=probe)
         axis.set_title(f"{corner}, {curves['supply']:g} V, code 0", fontsize=9)
         axis.set_xlabel("time from enable (ns)")

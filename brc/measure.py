@@ -238,6 +238,20 @@ def nearest_error_pct(frequencies, target):
     return code, float(errors[code])
 
 
+def ratio_move_pct(ratios, reference=1.2):
+    """Largest change of a ratio over the supplies, relative to its value at the reference supply (percent).
+    ratios maps each supply in volts to the ratio there."""
+    if len(ratios) < 2:
+        raise MeasureError(f"need the ratio at two supplies or more, got {len(ratios)}")
+    values = {_number("supply", supply): _number("ratio", ratio) for supply, ratio in ratios.items()}
+    if any(value <= 0 for value in values.values()):
+        raise MeasureError("ratios must be positive")
+    middle = [value for supply, value in values.items() if abs(supply - reference) < 1e-6]
+    if not middle:
+        raise MeasureError(f"no ratio at the reference supply of {reference:g} V")
+    return max(abs(value / middle[0] - 1) for value in values.values()) * 100
+
+
 def starved_share(time, n1, n4, vdd, start):
     """Share of the period from n1 to n4 (the starved stages S2 to S4), both edges, at vdd/2."""
     half = _number("vdd", vdd) / 2

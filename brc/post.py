@@ -70,8 +70,44 @@ def lockup(folder, supply):
         show("clk_pct", measure.column(data, f"v(clk_{case})")[-1] / supply * 100)
 
 
+BIAS_SUPPLIES = (1.08, 1.2, 1.32)
+BIAS_CODES = (0, 15)
+BIAS_LEGS = {0: ("xu0",), 15: ("xu0", "xu1", "xu2", "xu3", "xu4")}
+
+
+def bias(folder, supply):
+    data = measure.load(Path(folder) / "bias.txt")
+    own = min(BIAS_SUPPLIES, key=lambda each: abs(each - supply))
+
+    def last(name):
+        return float(measure.column(data, name)[-1])
+
+    for code in BIAS_CODES:
+        ratios = {}
+        for volts in BIAS_SUPPLIES:
+            key = f"{round(volts * 100)}_{code}"
+            reference = abs(last(f"i(vib{key})"))
+            dac = abs(last(f"@n.xb{key}.xcs.nsg13_lv_nmos[ids]"))
+            if not reference > 0 or not dac > 0:
+                raise measure.MeasureError(f"no current at {volts:g} V, code {code}")
+            ratios[volts] = dac / reference
+            show("pin_v", last(f"v(ibias{key})"))
+            show("ratio", ratios[volts])
+            if volts == own:
+                show("hub_margin_v", last(f"@n.xib{key}.xm4.nsg13_lv_pmos[vsat]"))
+                show("cascode_margin_v", last(f"@n.xb{key}.xcas.nsg13_lv_nmos[vsat]"))
+                show("unit_margin_v", min(last(f"@n.xb{key}.{leg}.nsg13_lv_nmos[vsat]") for leg in BIAS_LEGS[code]))
+        show("ratio_move_pct", measure.ratio_move_pct(ratios))
+
+        # the starving current as the ring sees it, through replicas with their drains at vdd/2
+        for side in ("p", "n"):
+            starving = {volts: abs(last(f"i(vs{side}{round(volts * 100)}_{code})")) * 8
+                        / abs(last(f"i(vib{round(volts * 100)}_{code})")) for volts in BIAS_SUPPLIES}
+            show(f"starve_{side}_move_pct", measure.ratio_move_pct(starving))
+
+
 def main(argv=None):
-    posts = {"core": core, "function": function, "startup": startup, "power": power, "powerdown": powerdown, "lockup": lockup}
+    posts = {"bias": bias, "core": core, "function": function, "startup": startup, "power": power, "powerdown": powerdown, "lockup": lockup}
     parser = argparse.ArgumentParser(prog="python3 -m brc.post")
     parser.add_argument("bench", choices=sorted(posts))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))

@@ -95,6 +95,11 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
        same surroundings at 1.14, 1.26 and 1.2 V, and under ripple (below)
      - ``error_pct`` at 1.14 and 1.26 V, ``ripple_pct``, the fitted parameters and
        ``ibias_sensitivity``
+   * - bias
+     - deck, post
+     - the schematic bias cell alone (see below), at 1.08, 1.2 and 1.32 V and codes 0 and 15
+     - ``pin_v`` and ``ratio`` for each supply and code, ``ratio_move_pct`` for each code,
+       ``hub_margin_v``, ``cascode_margin_v`` and ``unit_margin_v`` at the corner's own supply
    * - core (``signoff/brc_core.toml``)
      - deck, post
      - the extracted core alone at the default code, n1 loaded by the first two buffer stages
@@ -129,6 +134,29 @@ each of the two codes both figures are printed for n2 and then for n4.
 adjacent code pairs whose step goes against the sense from code 0 to code 15, and must be
 zero (project row ``trim_monotonic``). The bench fails where code 0 and code 15 give the
 same frequency, since the sense of the law is then undecided.
+
+Bias input
+----------
+
+The bias bench runs the schematic of ``cells/brc_bias.sp`` at every corner, also where the
+rest of the configuration simulates the extracted core, because the extracted core holds
+the bias flat and offers no cell to instantiate alone. Its figures are therefore schematic
+figures. Six copies of the cell, one for each supply (1.08, 1.2 and 1.32 V) and end code,
+each have their own hub source, tie cells and supply, so that one run holds all of them.
+The corner supply is not used.
+
+``pin_v`` is the ibias pin voltage. ``ratio`` is the dac current (the drain current of the
+cascode switch ``xcs``) over the current into ibias, so the hub source's own change with
+the supply cancels. ``ratio_move_pct`` is the largest change of that ratio from its value
+at 1.2 V. The margins are vds minus the model's vdsat at the corner's own supply, for the
+hub source's output cascode (``xm4``), the dac cascode and the least of the dac legs that
+conduct at the code.
+
+Two replica starving devices (a pmos unit of 1 um by 1 um on vbp and an nmos unit of 1 um
+by 2 um on vbn, drains held at vdd/2) give ``starve_p_move_pct`` and
+``starve_n_move_pct``, the same change as the ring sees it. No row judges them, because
+the replicas add their own channel-length modulation (about 0.4% for the pmos and 2% for
+the nmos over the supply range) and that belongs to the ring's supply balance.
 
 Rail steps
 ----------

@@ -307,7 +307,7 @@ Start-up and disable
 
 .. image:: figures/startup.png
 
-At enable the start-up aid shares its charge onto vref, the bias lines vbp and vbn move from
+At enable the start-up aid shares its charge onto the ibias pin, the bias lines vbp and vbn move from
 their parked levels, and the ring starts at once. The period settles within 5% of its final
 value in 22.9 to 26.3 ns at tt and in 34.8 ns at the slowest, ss_hot at code 0 (limit
 40 ns), as vbp and vbn settle on their 150 fF capacitors. The clock runs while they

@@ -12,7 +12,7 @@ extracted netlist, and ``make layout-plot`` the picture in
 Floorplan
 ---------
 
-The core is 68.9 um by 147.8 um (10,183 um2). Devices are placed in rows of PCells,
+The core is 63.9 um by 151.3 um (9,671 um2). Devices are placed in rows of PCells,
 nmos and pmos rows sharing wide Metal1 rails, with a substrate tie under each vss rail
 and a 1 um n-well tie in each well. Every source, drain and gate is brought by a
 Metal2 stub to a Metal3 track of its net, and nets that run between rows go on Metal4
@@ -37,15 +37,15 @@ From the bottom up:
    * - starving pmos
      - XP4S, XP3S and XP2S side by side, drawn alike
    * - bias
-     - ibias switch, cascode bias resistor, start-up aid, dac switches and cascode,
-       vbp and vbn diodes and their power-down switches, and the vbp, vbn and aid MIMs
+     - cascode gate branch, start-up aid, dac switches and cascode, vbp and vbn diodes
+       and their power-down switches, and the vbp, vbn and aid MIMs
    * - reference and dac
      - XREF in one row, then the unit array
 
 Matching
 --------
 
-The dac units (0.15 um by 2.5 um, one finger each) form an array of five rows of 11
+The dac units (0.3 um by 2.5 um, one finger each) form an array of five rows of 11
 units with a dummy at each end of every row. The base leg has 36 units and the binary
 legs 1, 2, 4 and 8. Each leg's units are placed symmetrically about the centre of the
 array, and four places at the corners of the outer rows are dummies, so the array keeps
@@ -90,12 +90,12 @@ turns its output into the netlist that every row simulates
 - Every MOS line gets ``pre_layout=0``, so the models do not add their own estimate
   of the wiring overlap on top of the extracted one.
 - The schematic's port order is restored, and the internal nets that the testbenches
-  probe (n3, n4, n5, enq, enqb, qb, vref, vbp, vbn) get their names from the
+  probe (n3, n4, n5, enq, enqb, qb, vbp, vbn) get their names from the
   terminals of matched devices.
 
-The result holds 167 transistor fingers, 5 MIM capacitors, the rhigh resistor and 430
-wiring capacitors of 487 fF in all. Magic's extraction of the same GDS, which signoff
-makes for its own comparison, holds 564 fF, so the netlist holds 86% of it.
+The result holds 166 transistor fingers, 5 MIM capacitors and 432 wiring capacitors of
+491 fF in all. Magic's extraction of the same GDS, which signoff makes for its own
+comparison, holds 566 fF, so the netlist holds 87% of it.
 
 ``make extract`` ends with the wiring table of the ring nodes and the bias lines: the sum of
 every wiring capacitor of the extracted netlist with a terminal on the net, couplings
@@ -107,7 +107,7 @@ counted on both nets (``layout/pex.py wiring``). For this drawing:
    * - Net
      - Wiring (fF)
    * - n1
-     - 5.96
+     - 5.89
    * - n2 (``xring.n2``)
      - 3.73
    * - n3
@@ -115,11 +115,11 @@ counted on both nets (``layout/pex.py wiring``). For this drawing:
    * - n4
      - 4.73
    * - n5
-     - 3.46
+     - 3.49
    * - vbp
-     - 43.24
+     - 50.51
    * - vbn
-     - 46.25
+     - 46.40
 
 The ring was sized for 1.5 fF a node. A compact drawing of the ring that reached 1.0 to
 1.8 fF a node is described in failure note 13; it is not the drawn core yet.
@@ -138,20 +138,20 @@ wide device per leg differed by 9 to 13% and failed this check.
      - Extracted, no wiring (uA)
      - Difference (%)
    * - 0
-     - 22.899
-     - 22.899
+     - 22.853
+     - 22.853
      - 0.000
    * - 7
-     - 27.220
-     - 27.220
+     - 27.436
+     - 27.436
      - 0.000
    * - 8
-     - 27.810
-     - 27.810
+     - 28.086
+     - 28.086
      - 0.000
    * - 15
-     - 32.062
-     - 32.063
+     - 32.694
+     - 32.694
      - 0.000
 
 Sign-off of the layout

@@ -59,7 +59,7 @@ def startup_wave(path, vdd):
     clk = square(time, 5e-9, 8e-9, vdd)
     settle = 1 - np.exp(-np.maximum(time - 5e-9, 0) / 5e-9)
     write_wave(path, {"time": time, "v(clk0)": clk, "v(en0)": en, "v(clk15)": clk, "v(en15)": en,
-                      "v(xd0.xcore.vref)": 0.45 * settle, "v(xd0.xcore.vbp)": 0.3 + 0.3 * settle,
+                      "v(ibias0)": 0.45 * settle, "v(xd0.xcore.vbp)": 0.3 + 0.3 * settle,
                       "v(xd0.xcore.vbn)": 0.8 - 0.4 * settle})
 
 

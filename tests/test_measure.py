@@ -5,8 +5,8 @@ import pytest
 
 from brc.measure import (
     MeasureError, column, cycle_extremes, duty, enable_time, frequency, high_pulses, largest_step_pct, load,
-    mean_current, nearest_error_pct, periods, ramp_rail_pct, ramp_start_pct, sense_reversals, settle_time,
-    settled_edges, starved_share, step_excess_pct, swing)
+    mean_current, nearest_error_pct, periods, ramp_rail_pct, ramp_start_pct, ratio_move_pct, sense_reversals,
+    settle_time, settled_edges, starved_share, step_excess_pct, swing)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -283,6 +283,24 @@ def test_ramp_rejects_bad_input():
         cycle_extremes(time, node, [*edges[:-1], "late"])
     with pytest.raises(ValueError):
         ramp_start_pct(time, node, edges, VDD, "n4")
+
+
+def test_ratio_move_pct():
+    # 1% low at 1.08 V and 3% high at 1.32 V: the worst is the high side, in either order
+    assert ratio_move_pct({1.08: 2.97, 1.2: 3.0, 1.32: 3.09}) == pytest.approx(3.0, rel=1e-9)
+    assert ratio_move_pct({1.08: 3.09, 1.2: 3.0, 1.32: 2.97}) == pytest.approx(3.0, rel=1e-9)
+    assert ratio_move_pct({1.32: 2.4, 1.08: 2.4, 1.2: 2.4}) == 0
+
+
+@pytest.mark.parametrize("ratios, message", [
+    ({1.08: 2.97, 1.32: 3.09}, "reference supply"),
+    ({1.2: 3.0}, "two supplies"),
+    ({1.08: float("nan"), 1.2: 3.0, 1.32: 3.09}, "NaN"),
+    ({1.08: 2.97, 1.2: 0.0, 1.32: 3.09}, "positive"),
+])
+def test_ratio_move_pct_bad_input(ratios, message):
+    with pytest.raises(MeasureError, match=message):
+        ratio_move_pct(ratios)
 
 
 # file loading

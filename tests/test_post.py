@@ -97,6 +97,66 @@ def test_lockup_reads_each_case(capsys):
     assert found["clk_pct"] == [pytest.approx(0, abs=1e-6), pytest.approx(50, rel=1e-6), pytest.approx(100, rel=1e-6)]
 
 
+def bias_columns(dac, pin=0.4):
+    """Columns of the bias bench for dac currents {(volts, code): amperes}, 10 uA into ibias at each."""
+    columns = {"time": np.array([0.0, 1e-9, 2e-9])}
+    for (volts, code), current in dac.items():
+        key = f"{round(volts * 100)}_{code}"
+        values = {f"v(ibias{key})": pin, f"i(vib{key})": -10e-6, f"@n.xb{key}.xcs.nsg13_lv_nmos[ids]": current,
+                  f"i(vsp{key})": -current / 8, f"i(vsn{key})": current / 8,
+                  f"@n.xib{key}.xm4.nsg13_lv_pmos[vsat]": 0.3, f"@n.xb{key}.xcas.nsg13_lv_nmos[vsat]": 0.05}
+        values |= {f"@n.xb{key}.xu{leg}.nsg13_lv_nmos[vsat]": 0.02 + leg / 100 for leg in range(5)}
+        columns |= {name: np.full(3, value) for name, value in values.items()}
+    return columns
+
+
+def bias_folder(name, dac, pin=0.4):
+    columns = bias_columns(dac, pin)
+    folder = CASES / name
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = [" ".join(columns)] + [" ".join(f"{columns[key][row]:.10e}" for key in columns) for row in range(3)]
+    (folder / "bias.txt").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_bias_figures(capsys):
+    # code 0: 24 uA with 1% less at 1.08 V; code 15: 34 uA with 2% more at 1.32 V
+    dac = {(1.08, 0): 23.76e-6, (1.2, 0): 24e-6, (1.32, 0): 24e-6,
+           (1.08, 15): 34e-6, (1.2, 15): 34e-6, (1.32, 15): 34.68e-6}
+    post.bias(bias_folder("post_bias", dac), 1.08)
+    found = figures(capsys)
+    assert found["ratio_move_pct"] == [pytest.approx(1.0, rel=1e-6), pytest.approx(2.0, rel=1e-6)]
+    assert found["ratio"][1] == pytest.approx(2.4, rel=1e-6)
+    assert found["pin_v"] == [pytest.approx(0.4)] * 6
+    assert found["unit_margin_v"] == [pytest.approx(0.02), pytest.approx(0.02)]
+    assert found["starve_p_move_pct"] == found["starve_n_move_pct"] == found["ratio_move_pct"]
+
+
+def test_bias_missing_column_fails():
+    dac = {(volts, code): 24e-6 for volts in (1.08, 1.2, 1.32) for code in (0, 15)}
+    del dac[1.32, 15]
+    with pytest.raises(MeasureError, match="no column"):
+        post.bias(bias_folder("post_bias_missing", dac), 1.2)
+
+
+def test_bias_missing_and_garbled_files_fail(capsys):
+    missing = CASES / "post_bias_nofile"
+    missing.mkdir(parents=True, exist_ok=True)
+    (missing / "bias.txt").unlink(missing_ok=True)
+    assert post.main(["bias", "--dir", str(missing), "--vdd", "1.2"]) == 1
+    garbled = bias_folder("post_bias_garbled", {(1.2, 0): 24e-6})
+    (garbled / "bias.txt").write_text((garbled / "bias.txt").read_text().replace("2.4", "x.4", 1))
+    assert post.main(["bias", "--dir", str(garbled), "--vdd", "1.2"]) == 1
+    assert "bias:" in capsys.readouterr().err
+
+
+def test_bias_without_current_fails():
+    dac = {(volts, code): 24e-6 for volts in (1.08, 1.2, 1.32) for code in (0, 15)}
+    dac[1.2, 0] = 0.0
+    with pytest.raises(MeasureError, match="no current at 1.2 V, code 0"):
+        post.bias(bias_folder("post_bias_zero", dac), 1.2)
+
+
 def test_missing_and_garbled_runs_fail(capsys):
     missing = CASES / "post_missing"
     missing.mkdir(parents=True, exist_ok=True)

@@ -10,11 +10,11 @@ vib ibx ibias 0
 venb enb_in 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 xen en enb_in vhub 0 sg13g2_inv_1
 
-* default code 12
+* default code 2
 xt0 t0 vhub 0 sg13g2_tielo
-xt1 t1 vhub 0 sg13g2_tielo
-xt2 t2 vhub 0 sg13g2_tiehi
-xt3 t3 vhub 0 sg13g2_tiehi
+xt1 t1 vhub 0 sg13g2_tiehi
+xt2 t2 vhub 0 sg13g2_tielo
+xt3 t3 vhub 0 sg13g2_tielo
 
 xdut vdd 0 en ibias t0 t1 t2 t3 clk brc_top
 cl clk 0 50f

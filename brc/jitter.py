@@ -5,7 +5,7 @@ figure is built from small-signal noise at frozen operating points, in the way o
 "Jitter in Ring Oscillators", and A. A. Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators".
 Every run uses the core extracted from the layout (build/pex/brc_core.spice, from make extract)
 with the schematic buffer and its clk wire load, in the testbench surroundings of brc.sim with
-the 50 fF load, at the corner's supply and temperature and the default trim code 12, with the hub
+the 50 fF load, at the corner's supply and temperature and the default trim code 2, with the hub
 reference of benches/surround.inc feeding brc_bias. The transient is brc.sim's own deck, whose
 cells file includes the extracted brc_core in place of the schematic one
 (brc.sim.Setup.for_corner writes it with the schematic cells, and it is written again here). The

@@ -13,7 +13,7 @@ STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 MODEL_OSDI = ROOT / "build/model/brc_osc.osdi"
 
-DEFAULT_CODE = 12
+DEFAULT_CODE = 2
 TARGET_HZ = 200e6
 EN_RISE = 5e-9
 EDGE = 100e-12

@@ -117,18 +117,20 @@ and exits non-zero when ngspice reports an error or a measurement fails.
 Ramp swing and trim sense
 -------------------------
 
-The starved stages S2 and S4 ramp their outputs (n2 inside the ring, ``xring.n2`` in the
-extracted core, and n4) into the threshold of the next stage. A ring whose ramps stop short
-of the rails runs in partial swing, where its frequency can fall as the trim code rises.
+S2 ramps n2 (``xring.n2`` in the extracted core) up on its starving pmos and S4 ramps n4
+down on its starving nmos, each into the threshold of the next stage. Each ramp is reset to
+its rail at once by an unstarved switch on the other edge (n2 to vss, n4 to vdd), so a ramp
+need not swing the whole supply, but it must start from its reset rail. A ramp that starts
+from partway runs in partial swing, where the frequency can fall as the trim code rises.
 The trim bench therefore also saves n2 and n4 in its runs at codes 0 and 15 and takes the
 lowest and highest level of each node within every settled cycle of clk, the same cycles
-that the frequency is measured on. ``ramp_rail_pct`` is the larger of the lowest level and
-the distance of the highest level below vdd, in the worst cycle, as a share of the supply,
-and must not exceed 20% (project row ``ramp_swing``). ``ramp_start_pct`` is the distance
-from the rail that resets the node at the start of its ramp (vss for n2, vdd for n4), in the
-worst cycle. It is printed but not judged, because it is the figure for a ramp that is
-starved on one edge and reset fast on the other, which never needs the whole swing. For
-each of the two codes both figures are printed for n2 and then for n4.
+that the frequency is measured on. ``ramp_start_pct`` is the distance of the node from its
+reset rail at the start of its ramp, in the worst cycle, as a share of the supply, and must
+not exceed 10% (project row ``ramp_start``). A small negative value is an overshoot past the
+rail. ``ramp_rail_pct``, the larger of the lowest level and the distance of the highest level
+below vdd, is printed as well. It was the row of the ring that was starved on both edges,
+whose ramps had to come within 20% of each rail, and it is not judged for the present ring.
+For each of the two codes both figures are printed for n2 and then for n4.
 
 ``step_pct`` judges the size of each step and not its sign. ``sense_reversals`` counts the
 adjacent code pairs whose step goes against the sense from code 0 to code 15, and must be

@@ -42,8 +42,8 @@ brc_bias mirrors ibias from a reference diode of 15 units into a dac of 36 + cod
 so the dac current is (36 + code)/15 times the reference, and makes from it the bias
 lines vbp and vbn, which set the starving current of the three starved stages in
 proportion. The NAND S1 is one of the two basic stages and gates
-the ring with the latched enable. brc_core (latch, bias and ring) is drawn, 68.9 um by
-147.8 um:
+the ring with the latched enable. brc_core (latch, bias and ring) is drawn, 63.9 um by
+131.5 um:
 
 .. image:: figures/brc_core_layout.png
    :width: 30%

@@ -12,13 +12,14 @@ extracted netlist, and ``make layout-plot`` the picture in
 Floorplan
 ---------
 
-The core is 63.9 um by 151.3 um (9,671 um2). Devices are placed in rows of PCells,
+The core is 63.9 um by 131.5 um (8,410 um2). Devices are placed in rows of PCells,
 nmos and pmos rows sharing wide Metal1 rails, with a substrate tie under each vss rail
-and a 1 um n-well tie in each well. Every source, drain and gate is brought by a
-Metal2 stub to a Metal3 track of its net, and nets that run between rows go on Metal4
-risers. The script holds the device sizes in one table, the net of each terminal in a
-second, and the placement in a third, so it draws exactly the devices of
-``cells/brc_core.sp`` and stops if the dac map and the leg sizes disagree.
+and a 1 um n-well tie in each well. Outside the ring, every source, drain and gate is
+brought by a Metal2 stub to a Metal3 track of its net, and nets that run between rows
+go on Metal4 risers. The script holds the device sizes in one table, the net of each
+terminal in a second, and the placement in a third, so it draws exactly the devices
+of ``cells/brc_core.sp`` and stops if the dac map and the leg sizes disagree. Every
+position in the ring is worked out from the PCells of the sizes in the table.
 
 From the bottom up:
 
@@ -29,18 +30,77 @@ From the bottom up:
      - Contents
    * - enable
      - the enable latch and its forced reset, with the 54 fF MIM of the reset delay
-   * - starving nmos
-     - XN4S, XN3S and XN2S side by side, drawn alike
    * - ring
-     - S1 (nand), S5, the switches of S2 to S4, and the enable devices on n1 and n3 at
-       the two ends, so that every ring node stays within a few um
-   * - starving pmos
-     - XP4S, XP3S and XP2S side by side, drawn alike
+     - the five stages in signal order with their starving devices, and the enable
+       devices on n1 and n3 (see Ring)
    * - bias
      - cascode gate branch, start-up aid, dac switches and cascode, vbp and vbn diodes
        and their power-down switches, and the vbp, vbn and aid MIMs
    * - reference and dac
      - XREF in one row, then the unit array
+
+Ring
+----
+
+The ring is one group of 13.1 um by 12.4 um at the left of its row. Its switches
+stand in eight columns, each a pmos over an nmos on one gate, in signal order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - pmos
+     - nmos
+     - Gate
+   * - S1
+     - XMPE
+     - XMNE
+     - enq
+   * - S1
+     - XMP5
+     - XMN5
+     - n5
+   * - enable
+     - XPX2
+     - XNX2
+     - n1
+   * - S2
+     - XP2W
+     - XN2W
+     - n1
+   * - S3
+     - XP3W
+     - XN3W
+     - n2
+   * - enable
+     - XP3B
+     - XN3B
+     - n3
+   * - S4
+     - XP4W
+     - XN4W
+     - n3
+   * - S5
+     - XP5
+     - XN5
+     - n4
+
+A gate channel 1.1 um high runs between the nmos and the pmos of the columns. The
+output of each stage crosses it on Metal1 from the drain strips and runs forward on
+Metal1 to the gate contacts of the next columns, so n1 to n4 stay on Metal1 and poly.
+n5 runs back to the gate of XMP5 and XMN5 on Metal2, 0.4 um above the Metal1 nodes. S5
+has its drains on the left for that reason, joined across the channel on Metal2, and the
+n4 line passes under them to its gate.
+
+The starving devices stand beyond their switches, on the side away from the channel:
+XP2S and XP3S above the pmos, XN3S and XN4S below the nmos. In the band between the
+switches and the starving devices a Metal1 bar joins each starving device to its
+switch (p2, p3, s3 and s4), and another joins the drain of XMPE to n1. The nets that
+leave the ring (enq, x, xa, xb, n3b, vbp and vbn) run on Metal2 across the starving
+devices to the tracks of channel a below the ring and channel c above it. A switch
+reaches its rail on Metal1, or on Metal2 where a starving device or a bar is in the
+way. Metal4 risers are kept off the ring group. The port n1 is labelled on the Metal1
+of its drain line in the channel.
 
 Matching
 --------
@@ -52,20 +112,17 @@ array, and four places at the corners of the outer rows are dummies, so the arra
 its outline. The reference diode XREF (15 units of the same size) is the row just
 below the array. Dummies have gate, drain and source on vss.
 
-The three starving pairs are drawn alike, side by side, in their own rows just above
-and below the ring switches.
-
 Bias lines and supplies
 -----------------------
 
 vbp has vdd on both sides along every track and riser, and vbn has vss, so that the
 wiring capacitance of vbp is to vdd and that of vbn to vss. Together with the 150 fF
 MIMs (vbp to vdd, vbn to vss) this keeps vbp on vdd and vbn on vss through a fast
-supply step. The Metal2 stubs of both lines are not shielded. The vbn riser crosses
-the ring rows, with vss on both sides.
+supply step. The Metal2 stubs of both lines are not shielded. Both lines reach the
+starving devices on the outer tracks of the ring's row, and the vbn riser runs up well
+to the right of the ring group, with vss on both sides.
 
-The MIM capacitors are placed away from the ring nodes, except the ramp capacitor XC4,
-whose top plate is n4.
+The MIM capacitors are placed away from the ring.
 
 Extraction
 ----------
@@ -93,13 +150,14 @@ turns its output into the netlist that every row simulates
   probe (n3, n4, n5, enq, enqb, qb, vbp, vbn) get their names from the
   terminals of matched devices.
 
-The result holds 166 transistor fingers, 5 MIM capacitors and 432 wiring capacitors of
-491 fF in all. Magic's extraction of the same GDS, which signoff makes for its own
-comparison, holds 566 fF, so the netlist holds 87% of it.
+The result holds 154 transistor fingers, 4 MIM capacitors and 405 wiring capacitors of
+455 fF in all. Magic's extraction of the same GDS, which signoff makes for its own
+comparison, holds 534 fF, so the netlist holds 85% of it.
 
-``make extract`` ends with the wiring table of the ring nodes and the bias lines: the sum of
-every wiring capacitor of the extracted netlist with a terminal on the net, couplings
-counted on both nets (``layout/pex.py wiring``). For this drawing:
+``make extract`` ends with the wiring table of the ring nodes, the bias lines and the
+inner nodes of the starved stages: the sum of every wiring capacitor of the extracted
+netlist with a terminal on the net, couplings counted on both nets (``layout/pex.py
+wiring``), also written to ``build/pex/wiring.txt``. For this drawing it prints:
 
 .. list-table::
    :header-rows: 1
@@ -107,22 +165,31 @@ counted on both nets (``layout/pex.py wiring``). For this drawing:
    * - Net
      - Wiring (fF)
    * - n1
-     - 5.89
-   * - n2 (``xring.n2``)
-     - 3.73
+     - 1.513
+   * - xring.n2
+     - 0.904
    * - n3
-     - 4.79
+     - 1.122
    * - n4
-     - 4.73
+     - 0.871
    * - n5
-     - 3.49
+     - 1.737
    * - vbp
-     - 50.51
+     - 48.630
    * - vbn
-     - 46.40
+     - 40.410
+   * - xring.p2
+     - 0.441
+   * - xring.p3
+     - 1.728
+   * - xring.s3
+     - 1.721
+   * - xring.s4
+     - 0.449
 
-The ring was sized for 1.5 fF a node. A compact drawing of the ring that reached 1.0 to
-1.8 fF a node is described in failure note 13; it is not the drawn core yet.
+Every ring node stays within 1.8 fF. n5, which runs back across the group to S1,
+carries the most, and n1 carries the drain of XMPE and the gates of XPX2 and XNX2 as
+well as those of S2.
 
 The finger check (``make dac-check``) compares the dac current, read as the drain
 current of the cascode switch XCS in an operating point at tt, 27 C, 1.2 V with en high
@@ -174,5 +241,5 @@ run by the same configuration as a bench with no corners:
   above 1 um (``wide_space_violations``, none allowed). Unlike the kit's checks, two
   wide lines that face each other are measured too.
 
-On the drawn core it prints ``lub_um = 14.4`` and no wide-metal violation (the
-closest pair of wide Metal1 rails is 1.4 um apart).
+On the drawn core it prints ``lub_um = 18.9``, at an nmos of the bias rows, and no
+wide-metal violation (the closest pair of wide Metal1 rails is 1.4 um apart).

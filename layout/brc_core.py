@@ -67,29 +67,26 @@ SIZES = {
     "XBIAS.XTNP": ("pmos", 0.30, 0.18, 1),
     "XBIAS.XBNU": ("nmos", 0.15, 0.13, 1),
     "XBIAS.XBND": ("nmos", 0.15, 0.13, 1),
-    "XRING.XS1.XMN5": ("nmos", 0.55, 0.40, 1),
+    "XRING.XS1.XMN5": ("nmos", 0.55, 0.80, 1),
     "XRING.XS1.XMNE": ("nmos", 1.00, 0.13, 1),
-    "XRING.XS1.XMP5": ("pmos", 1.00, 0.40, 1),
+    "XRING.XS1.XMP5": ("pmos", 1.00, 0.80, 1),
     "XRING.XS1.XMPE": ("pmos", 0.30, 0.13, 1),
-    "XRING.XP2S": ("pmos", 2.00, 1.00, 2),
+    "XRING.XP2S": ("pmos", 1.27, 1.00, 1),
     "XRING.XP2W": ("pmos", 0.60, 0.13, 1),
     "XRING.XN2W": ("nmos", 0.30, 0.13, 1),
-    "XRING.XN2S": ("nmos", 2.00, 2.00, 2),
-    "XRING.XP3S": ("pmos", 7.00, 1.00, 7),
+    "XRING.XP3S": ("pmos", 14.0, 1.00, 4),
     "XRING.XP3W": ("pmos", 1.36, 0.50, 1),
     "XRING.XN3W": ("nmos", 1.08, 0.50, 1),
-    "XRING.XN3S": ("nmos", 7.00, 2.00, 7),
-    "XRING.XP4S": ("pmos", 2.00, 1.00, 2),
+    "XRING.XN3S": ("nmos", 14.0, 2.00, 4),
     "XRING.XP4W": ("pmos", 0.60, 0.13, 1),
     "XRING.XN4W": ("nmos", 0.30, 0.13, 1),
-    "XRING.XN4S": ("nmos", 2.00, 2.00, 2),
-    "XRING.XN5": ("nmos", 0.50, 0.40, 1),
-    "XRING.XP5": ("pmos", 1.25, 0.40, 1),
+    "XRING.XN4S": ("nmos", 1.58, 2.00, 1),
+    "XRING.XN5": ("nmos", 0.50, 0.80, 1),
+    "XRING.XP5": ("pmos", 1.25, 0.80, 1),
     "XEN.XCD": ("cmim", 6.0, 6.0, 1),
     "XBIAS.XCA": ("cmim", 7.5, 9.0, 1),
     "XBIAS.XCP": ("cmim", 10.0, 10.0, 1),
     "XBIAS.XCN": ("cmim", 10.0, 10.0, 1),
-    "XRING.XC4": ("cmim", 1.15, 1.15, 1),
 }
 
 # nets of each device: left strip, gate, right strip; the strips of a multi-finger device alternate
@@ -109,16 +106,13 @@ NETS = {
     "XEN.XNQ": ("vss", "qb", "enq"), "XEN.XNQB": ("vss", "enq", "enqb"),
     "XEN.XCD": ("d", "vss"),
 
-    "XRING.XS1.XMP5": ("vdd", "n5", "n1"), "XRING.XS1.XMPE": ("n1", "enq", "vdd"),
+    "XRING.XS1.XMPE": ("vdd", "enq", "n1"), "XRING.XS1.XMP5": ("vdd", "n5", "n1"),
     "XRING.XS1.XMNE": ("vss", "enq", "nx"), "XRING.XS1.XMN5": ("nx", "n5", "n1"),
-    "XRING.XP5": ("n5", "n4", "vdd"), "XRING.XN5": ("n5", "n4", "vss"),
-    "XRING.XP4S": ("vdd", "vbp", "p4"), "XRING.XP4W": ("p4", "n3", "n4"),
-    "XRING.XN4S": ("vss", "vbn", "s4"), "XRING.XN4W": ("s4", "n3", "n4"),
+    "XRING.XP2S": ("vdd", "vbp", "p2"), "XRING.XP2W": ("p2", "n1", "n2"), "XRING.XN2W": ("vss", "n1", "n2"),
     "XRING.XP3S": ("vdd", "vbp", "p3"), "XRING.XP3W": ("p3", "n2", "n3"),
     "XRING.XN3S": ("vss", "vbn", "s3"), "XRING.XN3W": ("s3", "n2", "n3"),
-    "XRING.XP2S": ("vdd", "vbp", "p2"), "XRING.XP2W": ("p2", "n1", "n2"),
-    "XRING.XN2S": ("vss", "vbn", "s2"), "XRING.XN2W": ("s2", "n1", "n2"),
-    "XRING.XC4": ("n4", "vss"),
+    "XRING.XP4W": ("vdd", "n3", "n4"), "XRING.XN4W": ("s4", "n3", "n4"), "XRING.XN4S": ("s4", "vbn", "vss"),
+    "XRING.XP5": ("n5", "n4", "vdd"), "XRING.XN5": ("n5", "n4", "vss"),
 
     "XBIAS.XCM": ("vdd", "vbp", "cm"), "XBIAS.XCW": ("cm", "enqb", "vcn"), "XBIAS.XCG": ("vss", "vcn", "vcn"),
     "XBIAS.XAPP": ("ibias", "enqb", "aid"), "XBIAS.XAP": ("aid", "enq", "vdd"),
@@ -145,8 +139,8 @@ DAC = [
 ]
 
 # stacks from the bottom up, each with its left edge and its columns of (pmos row, nmos row). The ring
-# stack holds S1, S5, the switches of S2 to S4 and the enable devices on n1 and n3, so that the ring
-# nodes stay within a few um. The starving devices sit in rows of their own just below and above it
+# is drawn by its own rules: one gate for each column, in signal order, with the enable devices on n1
+# and n3 beside the stages they load
 STACKS = [
     ("enable", 0.0, [
         (["XEN.XPX3", "XEN.XPX1"], ["XEN.XNX3", "XEN.XNX1"]),
@@ -155,17 +149,16 @@ STACKS = [
         (["XEN.XPS", "XEN.XPH1", "XEN.XPH2", "XEN.XPH3"], ["XEN.XNS", "XEN.XNH1", "XEN.XNH2", "XEN.XNH3"]),
         (["XEN.XPQ", "XEN.XPQB"], ["XEN.XNQ", "XEN.XNQB"]),
     ]),
-    ("starve_n", 0.0, [([], ["XRING.XN4S"]), ([], ["XRING.XN3S"]), ([], ["XRING.XN2S"])]),
-    ("ring", 5.0, [
+    ("ring", 6.0, [
+        (["XRING.XS1.XMPE"], ["XRING.XS1.XMNE"]),
+        (["XRING.XS1.XMP5"], ["XRING.XS1.XMN5"]),
         (["XEN.XPX2"], ["XEN.XNX2"]),
-        (["XRING.XS1.XMP5", "XRING.XS1.XMPE"], ["XRING.XS1.XMNE", "XRING.XS1.XMN5"]),
-        (["XRING.XP5"], ["XRING.XN5"]),
-        (["XRING.XP4W"], ["XRING.XN4W"]),
-        (["XRING.XP3W"], ["XRING.XN3W"]),
         (["XRING.XP2W"], ["XRING.XN2W"]),
+        (["XRING.XP3W"], ["XRING.XN3W"]),
         (["XEN.XP3B"], ["XEN.XN3B"]),
+        (["XRING.XP4W"], ["XRING.XN4W"]),
+        (["XRING.XP5"], ["XRING.XN5"]),
     ]),
-    ("starve_p", 4.0, [(["XRING.XP4S"], []), (["XRING.XP3S"], []), (["XRING.XP2S"], [])]),
     ("bias", 0.0, [
         (["XBIAS.XCM", "XBIAS.XCW"], ["XBIAS.XCG"]),
         (["XBIAS.XAPP", "XBIAS.XAP"], ["XBIAS.XRPD", "XBIAS.XAN"]),
@@ -177,15 +170,16 @@ STACKS = [
     ("reference", 0.0, [([], ["XBIAS.XREF"])]),
 ] + [(f"dac{row}", 0.0, [([], [f"dac{row}.{column}" for column in range(len(units))])]) for row, units in enumerate(DAC)]
 
-# the ring nodes take the tracks next to their rows, and the wider pitch where they run side by side
+RING = "ring"
 RING_NODES = ["n1", "n2", "n3", "n4", "n5"]
-PITCHES = {("ring", "b"): 0.8}
+
+# starving devices and the switch each one feeds, placed beyond it on the side away from the gate channel
+STARVING = {"XRING.XP2S": "XRING.XP2W", "XRING.XP3S": "XRING.XP3W", "XRING.XN3S": "XRING.XN3W", "XRING.XN4S": "XRING.XN4W"}
 
 # caps: stack, rail that takes the bottom plate, which side of the rail, and the terminal whose riser
 # takes the top plate
 CAPS = {
     "XEN.XCD": ("enable", "vss", "up", "XEN.XND.b"),
-    "XRING.XC4": ("ring", "vss", "down", "XRING.XN4W.b"),
     "XBIAS.XCA": ("bias", "vss", "up", "XBIAS.XAN.b"),
     "XBIAS.XCN": ("bias", "vss", "up", "XBIAS.XTNN.a"),
     "XBIAS.XCP": ("bias", "vdd", "down", "XBIAS.XBPD.a"),
@@ -194,9 +188,8 @@ CAPS = {
 # nets that run between tracks on a metal4 riser, placed at this terminal (or a cap's top plate)
 # unless another riser is in the way; nets not listed get one at their first terminal
 RISERS = {
-    "n1": "XRING.XS1.XMN5.b", "n2": "XRING.XN2W.b", "n3": "XRING.XN3W.b", "n4": "XRING.XC4",
-    "n5": "XRING.XN5.a", "vbp": "XBIAS.XCP", "vbn": "XBIAS.XCN", "d": "XEN.XCD", "aid": "XBIAS.XCA",
-    "xa": "XEN.XNX2.b", "xb": "XEN.XNX2.a", "n3b": "XEN.XN3B.b", "x": "XEN.XPX2.a",
+    "vbp": "XBIAS.XCP", "vbn": "XBIAS.XCN", "d": "XEN.XCD", "aid": "XBIAS.XCA",
+    "xa": "XEN.XNX1.a", "xb": "XEN.XNX3.b", "n3b": "XEN.XNX3.g", "x": "XEN.XPX1.b",
 }
 SHIELDS = {"vbp": "vdd", "vbn": "vss"}
 
@@ -223,6 +216,14 @@ SHIELD_STEP = 0.5    # riser to its shield risers
 RISER_STEP = 0.6
 LEFT = -3.0          # left edge of the rails, with the supply spines at -2 and -1
 
+# ring, from the top of its nmos actives
+RING_ARM = 0.35      # forward ring nodes and their gate contacts, metal1
+RING_WRAP = 0.75     # the node that runs back to the first stage, metal2
+RING_CHANNEL = 1.1   # bottom of the pmos actives
+RING_GAP = 0.3       # between the actives of neighbouring columns
+STARVE_GAP = 0.6     # between starving devices
+BAND = 0.41          # from the outer end of a switch to the bar that joins it to its starving device
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -242,8 +243,8 @@ class Canvas:
     def via(self, cut, x, y):
         self.box(cut, x, y, CUT, CUT)
 
-    def pin(self, layer, text, x, y):
-        self.box((layer[0], PIN), x, y, 0.3, 0.2)
+    def pin(self, layer, text, x, y, width=0.3, height=0.2):
+        self.box((layer[0], PIN), x, y, width, height)
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
 
 
@@ -252,6 +253,7 @@ def pcell_specs():
     specs = {
         "gate_contact": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}),
         "top_plate_via": ("via_stack", {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1}),
+        "gate_contact_m1": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}),
     }
     for model, w, l, ng in set(SIZES.values()) | {unit_size()}:
         specs[cell_name(model, w, l, ng)] = (model, {"w": f"{w:g}u", "l": f"{l:g}u", **({"ng": str(ng)} if model.endswith("mos") else {})})
@@ -294,9 +296,24 @@ class Device:
             self.reference.origin = (snap(x - bx0), snap(y - by0 - 0.2))
         else:
             self.reference.origin = (snap(x), snap(y))
+        self.mos = cell.name.startswith(("nmos", "pmos"))
+        self.refresh()
+
+    def refresh(self):
         self.strips = self._boxes(M1)
-        self.gates = self._boxes(POLY) if cell.name.startswith(("nmos", "pmos")) else []
+        self.gates = self._boxes(POLY) if self.mos else []
         (self.x0, self.y0), (self.x1, self.y1) = self.reference.bounding_box()
+        boxes = self._boxes((1, 0))
+        self.active = (min(box[0][0] for box in boxes), min(box[0][1] for box in boxes),
+                       max(box[1][0] for box in boxes), max(box[1][1] for box in boxes)) if boxes else None
+
+    def move(self, dx, dy):
+        x, y = self.reference.origin
+        self.reference.origin = (snap(x + dx), snap(y + dy))
+        self.refresh()
+
+    def gate_x(self):
+        return (self.gates[0][0][0] + self.gates[-1][1][0]) / 2
 
     def _boxes(self, layer):
         polygons = gdstk.boolean(self.reference.get_polygons(layer=layer[0], datatype=layer[1]), [], "or")
@@ -323,14 +340,17 @@ class Layout:
         self.risers = []       # (net, x, y0, y1)
         self.sizes = {name: (SIZES[name], NETS[name]) for name in NETS} | dac_devices()
         self.pitch = {}
+        self.keepouts = []     # (x0, x1, y0, y1) that no riser crosses
+        self.pins = {}         # net -> (layer, x, y) of ports without a track
 
     # placement
 
     def place(self):
         y = 0.0
         for name, left, columns in STACKS:
-            self.pitch.update({(name, channel): PITCHES.get((name, channel), PITCH) for channel in "abc"})
-            y = self.place_stack(name, left, columns, y) + 1.0
+            self.pitch.update({(name, channel): PITCH for channel in "abc"})
+            place = self.place_ring if name == RING else self.place_stack
+            y = place(name, left, columns, y) + 1.0
         self.right = max(device.x1 for device in self.devices.values()) + 1.5
 
     def row_devices(self, names, x, row):
@@ -387,6 +407,339 @@ class Layout:
         self.stacks.append(stack)
         return top
 
+    # the ring
+
+    def new_device(self, name, row):
+        size, nets = self.sizes[name]
+        return Device(name, self.cells[cell_name(*size)], nets, 0.0, 0.0, row)
+
+    def place_ring(self, name, left, columns, base):
+        """Switch columns in signal order around a gate channel, each starving device beyond its switch.
+
+        The ring nodes stay on metal1 in the channel, and the one that runs back to the first stage
+        takes metal2 over it. Every other net leaves through channel a below or channel c above.
+        """
+        # switch columns, nmos actives topped at 0 and pmos actives based at RING_CHANNEL
+        self.columns = []
+        x = 0.0
+        for (p_name,), (n_name,) in columns:
+            pmos, nmos = self.new_device(p_name, "p"), self.new_device(n_name, "n")
+            if pmos.nets[1] != nmos.nets[1]:
+                sys.exit(f"{p_name} and {n_name} share a gate in the ring but not a net")
+            pmos.move(-pmos.active[0], RING_CHANNEL - pmos.active[1])
+            nmos.move(pmos.gate_x() - nmos.gate_x(), -nmos.active[3])
+            shift = x - min(pmos.active[0], nmos.active[0])
+            for device in (pmos, nmos):
+                device.move(shift, 0.0)
+            self.columns.append((pmos, nmos))
+            x = max(pmos.active[2], nmos.active[2]) + RING_GAP
+        switches = {device.name: device for column in self.columns for device in column}
+
+        # starving devices, a shared strip over the switch's unless the device before is in the way
+        self.starving_rows = {"p": [], "n": []}
+        for starving_name, switch_name in sorted(STARVING.items(), key=lambda item: switches[item[1]].gate_x()):
+            switch = switches[switch_name]
+            starving = self.new_device(starving_name, switch.row)
+            shared = (set(switch.nets[0::2]) & set(starving.nets[0::2])) - {"vdd", "vss"}
+            if len(shared) != 1:
+                sys.exit(f"{starving_name} and {switch_name} share no single node")
+            (net,) = shared
+            target = next(x for each, x, _, _ in switch.strip_nets() if each == net)
+            own = [x for each, x, _, _ in starving.strip_nets() if each == net]
+            dx = target - own[-1]
+            row = self.starving_rows[switch.row]
+            if row:
+                dx = max(dx, row[-1].active[2] + STARVE_GAP - starving.active[0])
+            starving.move(dx, 0.0)
+            row.append(starving)
+        band_n = min(nmos.active[1] for _, nmos in self.columns) - BAND
+        band_p = max(pmos.active[3] for pmos, _ in self.columns) + BAND
+        for starving in self.starving_rows["n"]:
+            starving.move(0.0, band_n - 0.26 - starving.active[3])
+        for starving in self.starving_rows["p"]:
+            starving.move(0.0, band_p + 0.26 - starving.active[1])
+        ring = [device for column in self.columns for device in column] + self.starving_rows["p"] + self.starving_rows["n"]
+
+        # outer channels, then the rails, and the whole ring moved onto its base
+        plan = self.ring_plan()
+        channels = {}
+        for channel, row in (("a", "n"), ("c", "p")):
+            nets = [net for net, _ in sorted(plan[row]["tracks"].items(), key=lambda item: item[1])]
+            shielded = [each for net in nets if net in SHIELDS for each in (SHIELDS[net], net, SHIELDS[net])]
+            others = [net for net in nets if net not in SHIELDS]
+            # a shielded line runs beside its own rail
+            channels[channel] = shielded + others if channel == "a" else others + shielded
+        contacts_n = min(y for _, y in plan["n"]["contacts"].values())
+        contacts_p = max(y for _, y in plan["p"]["contacts"].values())
+        top_a = contacts_n - 0.2 - CLEAR
+        first_a = top_a - PITCH * (len(channels["a"]) - 1)
+        rail_n = first_a - CLEAR - RAIL
+        dy = base - rail_n
+        dx = left - min(device.active[0] for device in ring)
+        for device in ring:
+            device.move(dx, dy)
+            device.stack = name
+            self.devices[device.name] = device
+        first_c = contacts_p + dy + 0.2 + CLEAR
+        rail_p = first_c + PITCH * (len(channels["c"]) - 1) + CLEAR
+        stack = {"name": name, "base": base, "vss": (base, base + RAIL), "vdd": (rail_p, rail_p + WELL_RAIL),
+                 "well": (RING_CHANNEL + dy - 0.31, rail_p + WELL_RAIL + 0.4)}
+        stack["top"] = stack["well"][1]
+        self.stacks.append(stack)
+        self.tracks[name, "a"], self.track_y[name, "a"] = channels["a"], first_a + dy
+        self.tracks[name, "c"], self.track_y[name, "c"] = channels["c"], first_c
+        self.ring_y = dy
+        self.keepouts.append((min(device.x0 for device in ring) - 0.5, max(device.x1 for device in ring) + 0.5,
+                              top_a + dy + 0.3, first_c - 0.3))
+        self.draw_ring(name, stack, self.ring_plan())
+        return stack["top"]
+
+    def ring_plan(self):
+        """How each strip and gate of the ring is wired, from the devices where they stand."""
+        starving_rows = self.starving_rows
+        inside = {device.name for column in self.columns for device in column}
+        inside |= {device.name for row in starving_rows.values() for device in row}
+        outside = {net for each, (_, nets) in self.sizes.items() if each not in inside for net in nets if net}
+        plan = {}
+        for row, rail in (("p", "vdd"), ("n", "vss")):
+            side = plan[row] = {"bars": {}, "bridges": [], "rail_m1": [], "rail_m2": [], "stubs": [],
+                                "tracks": {}, "contacts": {}}
+            switches = [column[0 if row == "p" else 1] for column in self.columns]
+            drains = [column[0 if row == "p" else 1].strip_nets()[-1 if self.drain_side(*column) else 0]
+                      for column in self.columns if self.drain_side(*column) is not None]
+            groups, supply = {}, []
+            for device in switches + starving_rows[row]:
+                for net, x, y0, y1 in device.strip_nets():
+                    if net == rail:
+                        (side["rail_m1"] if device in starving_rows[row] else supply).append((device, x, y0, y1))
+                    elif net in outside:
+                        side["stubs"].append((device, net, x, y0, y1))
+                        side["tracks"].setdefault(net, x)
+                    else:
+                        groups.setdefault(net, []).append((device, x, y0, y1))
+            strips = [x for device in switches for _, x, _, _ in device.strip_nets()]
+            for net, members in groups.items():
+                if len(members) == 1:
+                    if not any(each == net and abs(x - members[0][1]) < 0.01 for each, x, _, _ in drains):
+                        sys.exit(f"{net} has a single strip in the ring")
+                    continue
+                xs = sorted(x for _, x, _, _ in members)
+                if len(members) == 2 and all(device in switches for device, *_ in members) and \
+                        not any(xs[0] + 0.01 < x < xs[1] - 0.01 for x in strips):
+                    side["bridges"].append(members)
+                else:
+                    side["bars"][net] = members
+            spans = sorted((min(x for _, x, _, _ in members), max(x for _, x, _, _ in members), net)
+                           for net, members in side["bars"].items())
+            for (_, a1, first), (b0, _, second) in zip(spans, spans[1:]):
+                if b0 - a1 < 0.5:
+                    sys.exit(f"the bars of {first} and {second} overlap in the ring")
+
+            # a switch reaches its rail on metal1 unless a bar or a starving device is in the way
+            for device, x, y0, y1 in supply:
+                blocked = any(a0 - 0.5 < x < a1 + 0.5 for a0, a1, _ in spans) or \
+                    any(other.active[0] - 0.5 < x < other.active[2] + 0.5 for other in starving_rows[row])
+                side["rail_m2" if blocked else "rail_m1"].append((device, x, y0, y1))
+
+        # gates: ring nodes in the channel, other nets down to channel a
+        self.ring_gates = []
+        previous = None
+        for index, (pmos, nmos) in enumerate(self.columns):
+            net = pmos.nets[1]
+            strips = [x for device in (pmos, nmos) for _, x, _, _ in device.strip_nets()]
+            if net in RING_NODES:
+                source = next((number for number, column in enumerate(self.columns)
+                               if self.drain_side(*column) is not None
+                               and column[0].nets[self.drain_side(*column)] == net), None)
+                if source is None:
+                    sys.exit(f"ring node {net} has no drain line")
+                forward = source < index
+                half = 0.13 if forward else 0.145
+                x = pmos.gate_x()
+                if self.drain_side(pmos, nmos) == 2:
+                    x = min(x, pmos.strip_nets()[-1][1] - 0.08 - 0.18 - half)
+                self.ring_gates.append((index, net, x, "arm" if forward else "wrap"))
+            else:
+                if previous is not None and min(strips) - previous < 1.2:
+                    sys.exit(f"no room for the gate contact of {pmos.name} and {nmos.name}")
+                x = min(strips) - 0.47
+                self.ring_gates.append((index, net, x, "stub"))
+                plan["n"]["tracks"].setdefault(net, x)
+            previous = max(strips)
+        m2 = {"p": [x for _, x, _, _ in plan["p"]["rail_m2"]] + [x for _, _, x, _, _ in plan["p"]["stubs"]],
+              "n": [x for _, x, _, _ in plan["n"]["rail_m2"]] + [x for _, _, x, _, _ in plan["n"]["stubs"]]
+              + [x for _, _, x, kind in self.ring_gates if kind == "stub"]}
+
+        # starving gates: a contact on the outer side, clear of every line that passes
+        for row in ("p", "n"):
+            side = plan[row]
+            m1 = [x for _, x, _, _ in side["rail_m1"]]
+            lines = sorted(m2[row])
+            for a, b in zip(lines, lines[1:]):
+                if b - a < 0.43:
+                    sys.exit(f"metal2 lines at x={a:.3f} and {b:.3f} of the ring are too close")
+            taken = []
+            for starving in starving_rows[row]:
+                middle = (starving.active[0] + starving.active[2]) / 2
+                fingers = sorted(((box[0][0] + box[1][0]) / 2 for box in starving.gates), key=lambda x: abs(x - middle))
+                candidates = fingers + [starving.active[0] - 0.6, starving.active[2] + 0.6]
+                others = [other for other in starving_rows[row] if other is not starving]
+                for x in candidates:
+                    inner = starving.active[0] < x < starving.active[2]
+                    if all(abs(x - each) >= 0.47 for each in m2[row] + taken) and \
+                            all(abs(x - each) >= 0.41 for each in m1) and \
+                            (inner or all(x < other.active[0] - 0.6 or x > other.active[2] + 0.6 for other in others)):
+                        break
+                else:
+                    sys.exit(f"no room for the gate contact of {starving.name}")
+                taken.append(x)
+                edge = min(box[0][1] for box in starving.gates) if row == "n" else max(box[1][1] for box in starving.gates)
+                y = edge - 0.3 if row == "n" else edge + 0.3
+                side["contacts"][starving.name] = (x, y)
+                side["tracks"].setdefault(starving.nets[1], x)
+        return plan
+
+    @staticmethod
+    def drain_side(pmos, nmos):
+        """2 for a column whose right strips carry one ring node across the channel, 0 for the left ones."""
+        return next((side for side in (2, 0) if pmos.nets[side] == nmos.nets[side] in RING_NODES), None)
+
+    def draw_ring(self, name, stack, plan):
+        draw = self.canvas
+        arm, wrap, channel = self.ring_y + RING_ARM, self.ring_y + RING_WRAP, self.ring_y + RING_CHANNEL
+
+        # gates of the columns, necked through the channel
+        contacts = {}
+        for index, net, x, kind in self.ring_gates:
+            pmos, nmos = self.columns[index]
+            gate_x = pmos.gate_x()
+            width = min(pmos.gates[0][1][0] - pmos.gates[0][0][0], 0.2)
+            low = max(box[1][1] for box in nmos.gates)
+            high = min(box[0][1] for box in pmos.gates)
+            full = pmos.gates[0][1][0] - pmos.gates[0][0][0]
+            y = wrap if kind == "wrap" else arm
+            draw.rect(POLY, gate_x - width / 2, low - 0.01, gate_x + width / 2, high + 0.01)
+            # the gate keeps its length up to the contact, since a neck beside the pad leaves a notch
+            if kind == "wrap":
+                draw.rect(POLY, gate_x - full / 2, y - 0.15, gate_x + full / 2, high + 0.01)
+            else:
+                draw.rect(POLY, gate_x - full / 2, low - 0.01, gate_x + full / 2, y + 0.15)
+            if kind == "stub":
+                draw.rect(POLY, x - 0.15, y - 0.15, gate_x + width / 2, y + 0.15)
+            cell = "gate_contact_m1" if kind == "arm" else "gate_contact"
+            self.top.add(gdstk.Reference(self.cells[cell], (snap(x), snap(y))))
+            if kind != "arm":
+                draw.box(M1, x, y, 0.38, 0.26)
+            if kind == "stub":
+                track = self.line_y(name, "a", net)
+                draw.rect(M2, x - STUB / 2, track - 0.145, x + STUB / 2, y + 0.1)
+                self.land(name, "a", net, x, track)
+            contacts.setdefault(net, []).append((index, x, kind))
+
+        # drain lines, the forward arms on metal1 and the way back on metal2
+        for index, (pmos, nmos) in enumerate(self.columns):
+            side = self.drain_side(pmos, nmos)
+            if side is None:
+                continue
+            net = pmos.nets[side]
+            _, x_p, p_bottom, _ = pmos.strip_nets()[-1 if side else 0]
+            _, x_n, _, n_top = nmos.strip_nets()[-1 if side else 0]
+            ahead = [x for each, x, kind in contacts.get(net, []) if kind == "arm" and each > index]
+            back = [x for each, x, kind in contacts.get(net, []) if kind == "wrap" and each < index]
+            if side == 0:
+                # a left drain crosses its own gate's arm, so it goes over on metal2 and takes only the way back
+                if ahead or x_n != x_p:
+                    sys.exit(f"{net} leaves {pmos.name} on its left strips and cannot run forward")
+                for y in (n_top - 0.155, p_bottom + 0.155):
+                    draw.box(M1, x_n, y, 0.26, 0.3)
+                    draw.via(V1, x_n, y)
+                draw.rect(M2, x_n - STUB / 2, n_top - 0.3, x_n + STUB / 2, p_bottom + 0.3)
+                if back:
+                    draw.rect(M2, min(back) - 0.145, wrap - 0.1, x_n, wrap + 0.1)
+            else:
+                draw.rect(M1, x_n - 0.08, n_top - 0.1, x_n + 0.08, arm + 0.08)
+                draw.rect(M1, x_p - 0.08, arm - 0.08, x_p + 0.08, p_bottom + 0.1)
+                draw.rect(M1, min(x_n, x_p) - 0.08, arm - 0.08, max(x_n, x_p) + 0.08, arm + 0.08)
+                if ahead:
+                    draw.rect(M1, min(x_n, x_p) - 0.08, arm - 0.08, max(ahead) + 0.13, arm + 0.08)
+                if back:
+                    draw.box(M1, x_p, wrap, 0.26, 0.3)
+                    draw.via(V1, x_p, wrap)
+                    draw.rect(M2, min(back) - 0.145, wrap - 0.1, x_p + 0.145, wrap + 0.1)
+            if net in PORTS:
+                self.pins[net] = (M1, x_p, (arm + channel) / 2)
+
+        # one pSD over each pmos row and its band, so that no slot is left between the devices' own
+        pmos_row = [device for device, _ in self.columns]
+        draw.rect((14, 0), min(device.active[0] for device in pmos_row) - 0.18, channel - 0.3,
+                  max(device.active[2] for device in pmos_row) + 0.18, max(device.active[3] for device in pmos_row) + 0.3)
+        starving = self.starving_rows["p"]
+        if starving:
+            draw.rect((14, 0), min(device.active[0] for device in starving) - 0.18,
+                      max(device.active[3] for device in pmos_row),
+                      max(device.active[2] for device in starving) + 0.18,
+                      max(device.active[3] for device in starving) + 0.3)
+
+        # bands: bars to the starving devices, and bridges between neighbouring strips
+        for row in ("p", "n"):
+            side = plan[row]
+            bar = max(pmos.active[3] for pmos, _ in self.columns) + BAND if row == "p" else \
+                min(nmos.active[1] for _, nmos in self.columns) - BAND
+            for net, members in side["bars"].items():
+                xs = [x for _, x, _, _ in members]
+                draw.rect(M1, min(xs) - 0.08, bar - 0.08, max(xs) + 0.08, bar + 0.08)
+                for device, x, y0, y1 in members:
+                    if row == "p":
+                        ends = (y0 + 0.1, bar) if device in self.starving_rows[row] else (y1 - 0.1, bar)
+                    else:
+                        ends = (y1 - 0.1, bar) if device in self.starving_rows[row] else (y0 + 0.1, bar)
+                    draw.rect(M1, x - 0.08, min(ends), x + 0.08, max(ends))
+            for members in side["bridges"]:
+                (_, xa, a0, a1), (_, xb, b0, b1) = members
+                low, high = max(a0, b0), min(a1, b1)
+                if high - low < 0.16:
+                    sys.exit(f"the strips at x={xa:.3f} and {xb:.3f} do not face each other")
+                middle = (low + high) / 2
+                draw.rect(M1, min(xa, xb), middle - 0.08, max(xa, xb), middle + 0.08)
+
+            # rails
+            rail = stack["vdd"] if row == "p" else stack["vss"]
+            for device, x, y0, y1 in side["rail_m1"]:
+                if row == "p":
+                    draw.rect(M1, x - 0.08, y1 - 0.1, x + 0.08, rail[0] + 0.2)
+                else:
+                    draw.rect(M1, x - 0.08, rail[1] - 0.2, x + 0.08, y0 + 0.1)
+            middle = sum(rail) / 2
+            for device, x, y0, y1 in side["rail_m2"]:
+                via_y = y1 - 0.155 if row == "p" else y0 + 0.155
+                if row == "p":
+                    draw.rect(M1, x - 0.105, via_y - 0.155, x + 0.105, via_y + 0.305)
+                else:
+                    draw.rect(M1, x - 0.105, via_y - 0.305, x + 0.105, via_y + 0.155)
+                draw.via(V1, x, via_y)
+                draw.rect(M2, x - STUB / 2, min(via_y, middle) - 0.145, x + STUB / 2, max(via_y, middle) + 0.145)
+                draw.via(V1, x, middle)
+
+            # nets that leave the ring
+            channel_name = "c" if row == "p" else "a"
+            for device, net, x, y0, y1 in side["stubs"]:
+                self.stub(draw, name, channel_name, net, x, y1 - 0.155 if row == "p" else y0 + 0.155)
+            for starving in self.starving_rows[row]:
+                x, y = side["contacts"][starving.name]
+                gates = starving.gates
+                if row == "n":
+                    edge = min(box[0][1] for box in gates)
+                    draw.rect(POLY, min(gates[0][0][0], x - 0.15), y - 0.15, max(gates[-1][1][0], x + 0.15), edge + 0.01)
+                else:
+                    edge = max(box[1][1] for box in gates)
+                    draw.rect(POLY, min(gates[0][0][0], x - 0.15), edge - 0.01, max(gates[-1][1][0], x + 0.15), y + 0.15)
+                self.top.add(gdstk.Reference(self.cells["gate_contact"], (snap(x), snap(y))))
+                draw.box(M1, x, y, 0.29, 0.34)
+                net = starving.nets[1]
+                track = self.line_y(name, channel_name, net)
+                draw.rect(M2, x - STUB / 2, min(y, track) - 0.145, x + STUB / 2, max(y, track) + 0.145)
+                self.land(name, channel_name, net, x, track)
+
     def shift(self, device, y):
         device.reference.origin = (device.reference.origin[0], snap(device.reference.origin[1] + y))
         device.strips = [((x0, y0 + y), (x1, y1 + y)) for (x0, y0), (x1, y1) in device.strips]
@@ -436,6 +789,8 @@ class Layout:
     def wire_devices(self):
         draw = self.canvas
         for device in self.devices.values():
+            if device.stack == RING:
+                continue
             stack = next(each for each in self.stacks if each["name"] == device.stack)
             for net, x, y0, y1 in device.strip_nets():
                 if device.row == "n" and net == "vss":
@@ -562,11 +917,13 @@ class Layout:
         return next(x for each, x, _, _ in device.strip_nets() if each == net)
 
     def free_x(self, x, y0, y1, width=0.0):
-        """The nearest x to the one wanted, in steps either way, that no other riser comes near."""
+        """The nearest x to the one wanted, in steps either way, that no other riser or keepout comes near."""
         for step in range(200):
             for candidate in (x + step * RISER_STEP, x - step * RISER_STEP):
                 if all(abs(candidate - rx) >= width + 0.5 or ry1 + 0.3 < y0 or ry0 - 0.3 > y1
-                       for _, rx, ry0, ry1 in self.risers):
+                       for _, rx, ry0, ry1 in self.risers) and \
+                        all(candidate + width + 0.5 < kx0 or candidate - width - 0.5 > kx1 or ky1 < y0 or ky0 > y1
+                            for kx0, kx1, ky0, ky1 in self.keepouts):
                     return candidate
         sys.exit(f"no room for a riser near x={x:.2f}")
 
@@ -577,6 +934,9 @@ class Layout:
         for name, (net, x, y) in self.cap_pads.items():
             lines.setdefault(net, set()).add(("cap", name, y))
         self.track_risers = []
+        top = max(y1 for _, _, y1 in self.rails)
+        self.risers.append(("vss", LEFT + 1.0, 0.0, top))
+        self.risers.append(("vdd", LEFT + 2.0, 0.0, top))
         order = sorted(lines, key=lambda net: (net not in SHIELDS, net not in RISERS, net))
         for net in order:
             if net in ("vdd", "vss") or len(lines[net]) < 2:
@@ -604,9 +964,6 @@ class Layout:
                 riser = (net, self.free_x(x, y0, y1), y0, y1)
                 self.risers.append(riser)
                 self.track_risers.append(riser)
-        top = max(y1 for _, _, y1 in self.rails)
-        self.risers.append(("vss", LEFT + 1.0, 0.0, top))
-        self.risers.append(("vdd", LEFT + 2.0, 0.0, top))
 
     def to_rail(self, net, y0, y1, stack=None):
         rails = [(ry0, ry1) for each, ry0, ry1 in self.rails if each == net]
@@ -665,6 +1022,10 @@ class Layout:
         draw = self.canvas
         # internal nets stay unlabelled: klayout-pex makes a port of every named net in the top cell
         for net in PORTS:
+            if net in self.pins:
+                layer, x, y = self.pins[net]
+                draw.pin(layer, net, x, y, 0.16, 0.2)
+                continue
             if net in ("vdd", "vss"):
                 y0, y1 = next((ry0, ry1) for each, ry0, ry1 in self.rails if each == net)
                 draw.pin(M1, net, LEFT + 0.5, (y0 + y1) / 2)

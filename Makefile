@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv pex-venv typical test unit model rules signoff tables sizing crossings crossings-table mismatch ripple drift jitter plots extract dac-check layout layout-plot clean
+.PHONY: all venv pex-venv typical test unit model rules signoff tables sizing slow-bound crossings crossings-table mismatch ripple drift jitter plots extract dac-check layout layout-plot clean
 
 all: typical
 
@@ -49,9 +49,15 @@ SIZING_WIRING ?= $(PEX)/wiring.txt
 JOBS ?= 4
 
 sizing: venv $(SIZING_WIRING)
+	$(PYTHON) -m brc.sizing --as-they-are --corner tt --out build/sizing/cells
 	$(PYTHON) -m brc.sizing --wiring $(SIZING_WIRING) --corner tt --out build/sizing/typical
 	$(PYTHON) -m brc.sizing --wiring $(SIZING_WIRING) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --codes 0,12,15 \
 		--supplies 1.08,1.2,1.32 --jobs $(JOBS) --out build/sizing/corners
+
+# the extracted core with the pre-layout parameters on its devices as well, at tt and the default code: the
+# slow bound, since the extraction already holds part of what they stand for
+slow-bound: venv extract
+	$(PYTHON) -m brc.sizing --extracted $(PEX)/brc_core.spice --pre-layout 1 --corner tt --out build/sizing/slow_bound
 
 # runs that CI does not make, on the extracted core: every bench of the configuration at the corner
 # crossings of the sweeps file, and mismatch on the benches whose figures rest on matching

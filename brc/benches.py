@@ -160,7 +160,7 @@ def drift(setup):
 
 def _reference(setup):
     """A run with en held high: the clock period and the edges that the disable runs are timed against."""
-    probes = ("v(clk)", "v(en)", "v(xdut.n1)", "v(xdut.xcore.n3)")
+    probes = ("v(clk)", "v(en)", "v(xdut.n1)", "v(xdut.xcore.n4)")
     data = sim.run(setup.folder / "reference", sim.deck(setup, code=DEFAULT_CODE, supply=setup.supply, stop=75e-9, probes=probes))
     time, half = data["time"], setup.supply / 2
     cycles = measure.periods(time, measure.column(data, "v(clk)"), setup.supply, 45e-9)
@@ -168,11 +168,11 @@ def _reference(setup):
         raise measure.MeasureError(f"{len(cycles)} clock periods after 45 ns, need at least 4")
     rise, _ = cycles[0]
     period = float(np.mean([length for _, length in cycles]))
-    n3 = measure.crossings(time, measure.column(data, "v(xdut.xcore.n3)"), half, "rise")
-    n3 = n3[n3 > rise]
-    if len(n3) == 0:
-        raise measure.MeasureError("n3 never rises after the reference edge")
-    return rise, period, float(n3[0])
+    n4 = measure.crossings(time, measure.column(data, "v(xdut.xcore.n4)"), half, "fall")
+    n4 = n4[n4 > rise]
+    if len(n4) == 0:
+        raise measure.MeasureError("n4 never falls after the reference edge")
+    return rise, period, float(n4[0])
 
 
 def _disable_run(setup, tag, fall, period):
@@ -200,7 +200,7 @@ def disable(setup):
 
 
 def disable_fine(setup):
-    """en falls in 30 ps steps around the edge of n3 that closes the reset window of the enable latch."""
+    """en falls in 30 ps steps around the edge of n4 that closes the reset window of the enable latch."""
     rise, period, closing = _reference(setup)
     show("period_ns", period * 1e9)
     for step in range(-5, 6):

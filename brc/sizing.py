@@ -134,6 +134,14 @@ def write_cells(source, folder, wiring):
     return folder / "brc_core.sp"
 
 
+def with_pre_layout(text, value):
+    """An extracted netlist with every pre_layout=0 set to value; the extraction writes one on each MOS."""
+    found = len(re.findall(r"\bpre_layout=0\b", text))
+    if not found:
+        raise SizingError("no pre_layout=0 in the extracted netlist")
+    return re.sub(r"\bpre_layout=0\b", f"pre_layout={value}", text), found
+
+
 def setup(folder, corner, core, source):
     process, supply, temp, passive = sim.CORNERS[corner]
     run = sim.Setup.for_corner(folder, process, supply, temp, passive)
@@ -166,7 +174,10 @@ def one_run(job):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m brc.sizing")
-    parser.add_argument("--wiring", required=True, help="table of 'net fF' lines")
+    parser.add_argument("--wiring", help="table of 'net fF' lines")
+    parser.add_argument("--extracted", help="run this extracted core with --pre-layout on its devices instead")
+    parser.add_argument("--pre-layout", type=int, choices=(0, 1), default=1)
+    parser.add_argument("--as-they-are", action="store_true", help="the cells with the kit's default pre_layout=1 and no wiring")
     parser.add_argument("--cells", default=str(sim.ROOT / "cells"), help="folder of the cells to size")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--codes", default=str(sim.DEFAULT_CODE))
@@ -176,9 +187,22 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        wiring = read_wiring(arguments.wiring)
         out = Path(arguments.out).resolve()
-        core = write_cells(arguments.cells, out / "cells", wiring)
+        if arguments.extracted:
+            try:
+                text, count = with_pre_layout(Path(arguments.extracted).read_text(), arguments.pre_layout)
+            except FileNotFoundError:
+                raise SizingError(f"{arguments.extracted}: no such netlist") from None
+            (out / "cells").mkdir(parents=True, exist_ok=True)
+            core = out / "cells" / "brc_core.sp"
+            core.write_text(text)
+            print(f"{arguments.extracted}: pre_layout={arguments.pre_layout} on {count} devices")
+        elif arguments.as_they_are:
+            core = Path(arguments.cells).resolve() / "brc_core.sp"
+        elif arguments.wiring:
+            core = write_cells(arguments.cells, out / "cells", read_wiring(arguments.wiring))
+        else:
+            raise SizingError("give a wiring table, or an extracted netlist")
         jobs = []
         for corner in arguments.corner.split(","):
             if corner not in sim.CORNERS:

@@ -1,18 +1,18 @@
-* brc_enable: enable latch, set by en at once, reset only inside the n1 high and n3 low window
+* brc_enable: enable latch, set by en at once, reset only inside the n1 high and n4 high window
 
-.subckt brc_enable vdd vss en n1 n3 enq enqb qb
+.subckt brc_enable vdd vss en n1 n4 enq enqb qb
 XNEB enb en vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPEB enb en vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XN3B n3b n3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; smallest, loads n3 with under 1 fF
-XP3B n3b n3 vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
 
-* reset window, x low while en is low, n1 high and n3 low
-XNX1 x enb xa vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XNX2 xa n1 xb vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XNX3 xb n3b vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+* reset window, x low while en is low, n1 high and n4 high
+* n4 stays high from the rise of n1 until the S4 ramp ends, which opens the window early in the clk low phase
+* the ring-node devices sit at the two ends of the stack, so that each joins the latch by a node of its own
+XNX3 x n4 xb vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNX1 xb enb xa vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNX2 xa n1 vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPX1 x enb vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
 XPX2 x n1 vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
-XPX3 x n3b vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
+XPX3 x n4 vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
 
 * forced reset
 * d rises slowly once en is low, so a ring stalled with n1 low is still parked after some tens of ns

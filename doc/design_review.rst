@@ -10,8 +10,9 @@ sizing note, which gave G1 to G5, and a run of the extracted core with its ring-
 scaled down gave G6. Each finding is listed with the case that fails, its severity, the fix,
 and the bench, row or test that covers it. The fixes of G1 to G4 and G6 were built once and
 are not in the product yet (sizing note, section Rebalancing attempt), so the rows that cover
-them stay on the open list. The figures quoted for the failing cases are hand
-estimates unless the row says otherwise.
+them stay on the open list. The first rebalancing attempt and the plan for the next one were
+read once more, which gave H1 to H8 (H1 to H3 from the attempt itself). The figures quoted
+for the failing cases are hand estimates unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +232,73 @@ estimates unless the row says otherwise.
        into MIM capacitors, sized with the starving current for the starved share.
      - ``supply_deviation`` (open), and the wiring of the compact drawing in failure
        note 13
+   * - H1
+     - The cells run at the kit's default ``pre_layout=1`` and the extracted devices at
+       ``pre_layout=0``. With the same sizes and no wiring the ring of the first attempt ran
+       19% faster at ``pre_layout=0`` (257 against 317 MHz at tt, code 8), so the ring
+       balanced on the cells at 209 MHz ran at 325 MHz once drawn and extracted.
+     - high
+     - The ring is sized on the sizing run (``make sizing``): the cells with
+       ``pre_layout=0`` on every MOS instance and the wiring of each net from the wiring
+       table, in decks of its own. The sizing note gives the cells, the sizing run and the
+       extracted core side by side at tt.
+     - ``make sizing`` and its tests in ``tests/test_sizing.py``; the comparison of the
+       three runs in the sizing note
+   * - H2
+     - With ramps sized to bring tt to 200 MHz on ``pre_layout=0`` devices, n2 swung only
+       0.37 to 0.66 V at ff_cold, code 4, and the frequency fell as the code rose, so no code
+       gave 200 MHz. No row caught it.
+     - high
+     - The ramps are starved on one edge and reset to their rail at once on the other. Two
+       project rows on the extracted core at every corner: each ramp starts within 10% of
+       its reset rail at codes 0 and 15 (``ramp_start``; the row for ramps starved on both
+       edges asked for 20% of each rail), and the frequency moves in one sense over the 16
+       codes (``trim_monotonic``).
+     - ``ramp_start`` and ``trim_monotonic`` from the trim bench; the measurement tests in
+       ``tests/test_measure.py``
+   * - H3
+     - The first attempt's cells, bias, drawing and benches were kept out of the
+       repository, so it could not be rerun.
+     - medium
+     - Every attempt is committed. One that is not adopted is taken out in the next commit,
+       and its failure note names the commit that holds it.
+     - the failure notes; the sizing note, section Rebalancing attempts
+   * - H4
+     - Until the new ring was drawn, a sizing run on the last extraction would have taken
+       the landed drawing's 3.5 to 6 fF a node and balanced the ring for the drawing being
+       replaced.
+     - high
+     - The sizing run took a stated table for the target drawing until the ring was
+       drawn, and then the wiring table that ``make extract`` writes; the 3% agreement with
+       the extracted core is shown on the final core.
+     - the sizing note, section Sizing run
+   * - H5
+     - A ramp that crosses mid-supply at a fraction x of a half period reaches 0.5/x of the
+       supply, so a 90% swing row would reject a ring built to a 60% rule, and a ramp
+       starved on one edge would fail such a row by construction.
+     - medium
+     - The swing row asks for 20% of each rail for ramps starved on both edges, and a ramp
+       starved on one edge is judged on starting within 10% of its reset rail.
+     - ``ramp_start``
+   * - H6
+     - A two-sided trim law of 58 + 15 dac units and a vbp diode of 73 pmos units adds
+       about 87 fingers to the 167 of the extracted core, which would put CI near 45 minutes
+       and its CPU time near 250 minutes.
+     - medium
+     - The linear law stays (N0 = 36). The compact ring and the bias rework leave 154 MOS
+       fingers in the extracted core. CI's CPU time stays within 200 minutes.
+     - the finger count printed by ``make extract``; the clean-clone CI time
+   * - H7
+     - A 90 nA power-down aim had no cut behind it: 97.0 nA at ff_hot.
+     - medium
+     - The rows stay at 100 nA. The reworked bias (vbn parked two thresholds below vdd, no
+       cascode resistor path, wider dac switches) and the ring without its stacked
+       starving devices on S2 and S4 reach the aim; the sizing note gives the figures.
+     - ``powerdown_current`` and ``lockup_current``
+   * - H8
+     - The ``swapped_starving_bias`` patch edited lines of the ring that a rebuilt ring
+       rewrites, so the faults check could not run.
+     - low
+     - Each ring or bias step regenerates both circuit fault patches. The fault now puts the
+       gate of XP2S, the starving pmos of S2, on vbn.
+     - the faults check of the signoff run

@@ -13,8 +13,6 @@ OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds" / "brc
 SIZES = {
     "XEN.XNEB": ("nmos", 0.30, 0.13, 1),
     "XEN.XPEB": ("pmos", 0.45, 0.13, 1),
-    "XEN.XN3B": ("nmos", 0.15, 0.13, 1),
-    "XEN.XP3B": ("pmos", 0.22, 0.13, 1),
     "XEN.XNX1": ("nmos", 0.30, 0.13, 1),
     "XEN.XNX2": ("nmos", 0.30, 0.13, 1),
     "XEN.XNX3": ("nmos", 0.30, 0.13, 1),
@@ -71,7 +69,7 @@ SIZES = {
     "XRING.XS1.XMNE": ("nmos", 1.00, 0.13, 1),
     "XRING.XS1.XMP5": ("pmos", 1.00, 0.80, 1),
     "XRING.XS1.XMPE": ("pmos", 0.30, 0.13, 1),
-    "XRING.XP2S": ("pmos", 1.27, 1.00, 1),
+    "XRING.XP2S": ("pmos", 1.32, 1.00, 1),
     "XRING.XP2W": ("pmos", 0.60, 0.13, 1),
     "XRING.XN2W": ("nmos", 0.30, 0.13, 1),
     "XRING.XP3S": ("pmos", 14.0, 1.00, 4),
@@ -80,7 +78,7 @@ SIZES = {
     "XRING.XN3S": ("nmos", 14.0, 2.00, 4),
     "XRING.XP4W": ("pmos", 0.60, 0.13, 1),
     "XRING.XN4W": ("nmos", 0.30, 0.13, 1),
-    "XRING.XN4S": ("nmos", 1.58, 2.00, 1),
+    "XRING.XN4S": ("nmos", 1.68, 2.00, 1),
     "XRING.XN5": ("nmos", 0.50, 0.80, 1),
     "XRING.XP5": ("pmos", 1.25, 0.80, 1),
     "XEN.XCD": ("cmim", 6.0, 6.0, 1),
@@ -92,9 +90,8 @@ SIZES = {
 # nets of each device: left strip, gate, right strip; the strips of a multi-finger device alternate
 # between the two, and a cap lists its top plate first
 NETS = {
-    "XEN.XP3B": ("vdd", "n3", "n3b"), "XEN.XN3B": ("vss", "n3", "n3b"),
-    "XEN.XPX3": ("vdd", "n3b", "x"), "XEN.XPX2": ("x", "n1", "vdd"), "XEN.XPX1": ("vdd", "enb", "x"),
-    "XEN.XNX3": ("vss", "n3b", "xb"), "XEN.XNX2": ("xb", "n1", "xa"), "XEN.XNX1": ("xa", "enb", "x"),
+    "XEN.XPX3": ("vdd", "n4", "x"), "XEN.XPX2": ("x", "n1", "vdd"), "XEN.XPX1": ("vdd", "enb", "x"),
+    "XEN.XNX3": ("xb", "n4", "x"), "XEN.XNX2": ("vss", "n1", "xa"), "XEN.XNX1": ("xa", "enb", "xb"),
     "XEN.XPEB": ("vdd", "en", "enb"), "XEN.XNEB": ("vss", "en", "enb"),
     "XEN.XPW": ("vdd", "en", "d"), "XEN.XPDB": ("vdd", "d", "db"),
     "XEN.XND": ("vss", "en", "d"), "XEN.XNDB": ("vss", "d", "db"),
@@ -140,10 +137,10 @@ DAC = [
 
 # stacks from the bottom up, each with its left edge and its columns of (pmos row, nmos row). The ring
 # is drawn by its own rules: one gate for each column, in signal order, with the enable devices on n1
-# and n3 beside the stages they load
+# and n4 beside the stages they load
 STACKS = [
     ("enable", 0.0, [
-        (["XEN.XPX3", "XEN.XPX1"], ["XEN.XNX3", "XEN.XNX1"]),
+        (["XEN.XPX1"], ["XEN.XNX1"]),
         (["XEN.XPEB"], ["XEN.XNEB"]),
         (["XEN.XPW", "XEN.XPDB"], ["XEN.XND", "XEN.XNDB"]),
         (["XEN.XPS", "XEN.XPH1", "XEN.XPH2", "XEN.XPH3"], ["XEN.XNS", "XEN.XNH1", "XEN.XNH2", "XEN.XNH3"]),
@@ -155,8 +152,8 @@ STACKS = [
         (["XEN.XPX2"], ["XEN.XNX2"]),
         (["XRING.XP2W"], ["XRING.XN2W"]),
         (["XRING.XP3W"], ["XRING.XN3W"]),
-        (["XEN.XP3B"], ["XEN.XN3B"]),
         (["XRING.XP4W"], ["XRING.XN4W"]),
+        (["XEN.XPX3"], ["XEN.XNX3"]),
         (["XRING.XP5"], ["XRING.XN5"]),
     ]),
     ("bias", 0.0, [
@@ -189,7 +186,7 @@ CAPS = {
 # unless another riser is in the way; nets not listed get one at their first terminal
 RISERS = {
     "vbp": "XBIAS.XCP", "vbn": "XBIAS.XCN", "d": "XEN.XCD", "aid": "XBIAS.XCA",
-    "xa": "XEN.XNX1.a", "xb": "XEN.XNX3.b", "n3b": "XEN.XNX3.g", "x": "XEN.XPX1.b",
+    "xa": "XEN.XNX1.a", "x": "XEN.XPX1.b",
 }
 SHIELDS = {"vbp": "vdd", "vbn": "vss"}
 

@@ -97,3 +97,15 @@ def test_ramp_levels_need_points_and_the_column():
         sizing.ramp_levels({"time": time, "v(n2)": time}, "v(n2)", 9.95e-9)
     with pytest.raises(measure.MeasureError, match="no column"):
         sizing.ramp_levels({"time": time, "v(n2)": time}, "v(n4)", 0)
+
+
+def test_with_pre_layout_sets_every_extracted_device():
+    text = "X1 d g s b sg13_lv_nmos w=1e-06 pre_layout=0\nC1 d s 1f\nX2 d g s b sg13_lv_pmos pre_layout=0\n"
+    changed, count = sizing.with_pre_layout(text, 1)
+    assert count == 2
+    assert changed.count("pre_layout=1") == 2 and "pre_layout=0" not in changed
+
+
+def test_with_pre_layout_needs_an_extracted_netlist():
+    with pytest.raises(sizing.SizingError, match="no pre_layout=0"):
+        sizing.with_pre_layout("X1 d g s b sg13_lv_nmos w=1e-06\n", 1)

@@ -7,9 +7,9 @@ XPEB enb en vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 * reset window, x low while en is low, n1 high and n4 high
 * n4 stays high from the rise of n1 until the S4 ramp ends, which opens the window early in the clk low phase
 * the ring-node devices sit at the two ends of the stack, so that each joins the latch by a node of its own
-XNX3 x n4 xb vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XNX1 xb enb xa vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XNX2 xa n1 vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNX3 x n4 xb vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ; x carries 18 fF of wiring to the latch, so the stack is wide
+XNX1 xb enb xa vss sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNX2 xa n1 vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XPX1 x enb vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
 XPX2 x n1 vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
 XPX3 x n4 vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1

@@ -4,7 +4,7 @@
 XS1 vdd vss n5 enq n1 brc_nand
 
 * S2 ramps n2 up on its starving pmos and resets it to vss at once, so the ramp always starts from the rail
-XP2S p2 vbp vdd vdd sg13_lv_pmos w=1.32u l=1.00u ng=1 ; 1.32 units of the vbp diode, centres the trim window
+XP2S p2 vbp vdd vdd sg13_lv_pmos w=1.35u l=1.00u ng=1 ; 1.35 units of the vbp diode, centres the trim window
 XP2W n2 n1 p2 vdd sg13_lv_pmos w=0.60u l=0.13u ng=1  ; driven by the fast n1 edge, so small is enough
 XN2W n2 n1 vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ; unstarved reset
 
@@ -18,7 +18,7 @@ XN3S s3 vbn vss vss sg13_lv_nmos w=14.0u l=2.00u ng=4 ; 14 units
 * S4 ramps n4 down on its starving nmos and resets it to vdd at once
 XP4W n4 n3 vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1  ; unstarved reset
 XN4W n4 n3 s4 vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XN4S s4 vbn vss vss sg13_lv_nmos w=1.68u l=2.00u ng=1 ; wider than XP2S so that both ramps take the same time
+XN4S s4 vbn vss vss sg13_lv_nmos w=1.72u l=2.00u ng=1 ; wider than XP2S so that both ramps take the same time
 
 * S5 basic
 XN5 n5 n4 vss vss sg13_lv_nmos w=0.50u l=0.80u ng=1   ; 0.8 um sets the basic share that balances the supply slope

@@ -26,13 +26,13 @@ Block diagram
                       |
           +-----------+---------------------------------------+
           | brc_core          brc_enable (latch: set by en,   |
-          |                   reset while n1 high, n3 low)    |
+          |                   reset while n1, n4 high)        |
           |                        | enq                      |
  ibias -->| brc_bias -- vbp, vbn --> brc_ring                 |
  trim --->|   (enq)                   S1 nand (n5, enq) > n1  |
-          |                           S2 starved ramp  n1 > n2|
+          |                           S2 ramp up       n1 > n2|
           |                           S3 starved comp  n2 > n3|
-          |                           S4 starved ramp  n3 > n4|
+          |                           S4 ramp down     n3 > n4|
           |                           S5 inverter      n4 > n5|
           +------------------------------------+--------------+
                                                n1
@@ -71,7 +71,7 @@ Ports
      - 10 uA reference from the hub, sunk to vss inside the block
    * - trim0 to trim3
      - input
-     - static binary trim code, trim0 least significant; default code 12
+     - static binary trim code, trim0 least significant; default code 2
    * - clk
      - output
      - clock into 50 fF, held low while en is low

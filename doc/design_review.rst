@@ -291,9 +291,10 @@ for the failing cases are hand estimates unless the row says otherwise.
    * - H7
      - A 90 nA power-down aim had no cut behind it: 97.0 nA at ff_hot.
      - medium
-     - The rows stay at 100 nA. The reworked bias (vbn parked two thresholds below vdd, no
-       cascode resistor path, wider dac switches) and the ring without its stacked
-       starving devices on S2 and S4 reach the aim; the sizing note gives the figures.
+     - The rows stay at 100 nA and 90 nA is an aim. The reworked bias (vbn parked two
+       thresholds below vdd by two stacked 0.13 um followers, no cascode resistor, the
+       cascode switch at 0.13 um) is the cut; the 0.5 um switches of S3 are kept. The
+       sizing note gives the figures.
      - ``powerdown_current`` and ``lockup_current``
    * - H8
      - The ``swapped_starving_bias`` patch edited lines of the ring that a rebuilt ring

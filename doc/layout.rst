@@ -12,7 +12,7 @@ extracted netlist, and ``make layout-plot`` the picture in
 Floorplan
 ---------
 
-The core is 63.9 um by 131.5 um (8,410 um2). Devices are placed in rows of PCells,
+The core is 63.9 um by 130.0 um (8,314 um2). Devices are placed in rows of PCells,
 nmos and pmos rows sharing wide Metal1 rails, with a substrate tie under each vss rail
 and a 1 um n-well tie in each well. Outside the ring, every source, drain and gate is
 brought by a Metal2 stub to a Metal3 track of its net, and nets that run between rows
@@ -32,7 +32,7 @@ From the bottom up:
      - the enable latch and its forced reset, with the 54 fF MIM of the reset delay
    * - ring
      - the five stages in signal order with their starving devices, and the enable
-       devices on n1 and n3 (see Ring)
+       devices on n1 and n4 (see Ring)
    * - bias
      - cascode gate branch, start-up aid, dac switches and cascode, vbp and vbn diodes
        and their power-down switches, and the vbp, vbn and aid MIMs
@@ -72,14 +72,14 @@ stand in eight columns, each a pmos over an nmos on one gate, in signal order:
      - XP3W
      - XN3W
      - n2
-   * - enable
-     - XP3B
-     - XN3B
-     - n3
    * - S4
      - XP4W
      - XN4W
      - n3
+   * - enable
+     - XPX3
+     - XNX3
+     - n4
    * - S5
      - XP5
      - XN5
@@ -96,11 +96,29 @@ The starving devices stand beyond their switches, on the side away from the chan
 XP2S and XP3S above the pmos, XN3S and XN4S below the nmos. In the band between the
 switches and the starving devices a Metal1 bar joins each starving device to its
 switch (p2, p3, s3 and s4), and another joins the drain of XMPE to n1. The nets that
-leave the ring (enq, x, xa, xb, n3b, vbp and vbn) run on Metal2 across the starving
+leave the ring (enq, x, xa, xb, vbp and vbn) run on Metal2 across the starving
 devices to the tracks of channel a below the ring and channel c above it. A switch
 reaches its rail on Metal1, or on Metal2 where a starving device or a bar is in the
 way. Metal4 risers are kept off the ring group. The port n1 is labelled on the Metal1
 of its drain line in the channel.
+
+Pre-layout parameters
+---------------------
+
+The kit's MOS subcircuits default to ``pre_layout=1``, which lengthens the gate overlap
+(``lov``, by 9 nm for the nmos and 8.85 nm for the pmos of sg13_lv) and shifts the charge
+length (``dlq``, by 20 and 30 nm), to stand in for the capacitance between the gate and
+its source and drain contacts and the first metal next to the device, which a drawn
+device gets from extraction. The extracted netlist sets ``pre_layout=0`` on every MOS, so
+that capacitance must come from klayout-pex. Its 2.5D netlist holds the coupling of the
+gate poly to the Metal1 of the source and drain strips, for example 0.082 fF between n1
+and n2 at the switches of S2, where the longer overlap of ``pre_layout=1`` adds about 0.07
+fF a side to XP2W. The two were not separated here, so part of that capacitance would be
+counted twice if both were kept.
+
+The extracted core with ``pre_layout=1`` on its devices (``make slow-bound``) is therefore a
+slow bound: 178.4 MHz at tt, 1.2 V and the default code, against 200.2 MHz with
+``pre_layout=0`` (function bench), 10.9% slower.
 
 Matching
 --------
@@ -150,9 +168,9 @@ turns its output into the netlist that every row simulates
   probe (n3, n4, n5, enq, enqb, qb, vbp, vbn) get their names from the
   terminals of matched devices.
 
-The result holds 154 transistor fingers, 4 MIM capacitors and 405 wiring capacitors of
-455 fF in all. Magic's extraction of the same GDS, which signoff makes for its own
-comparison, holds 534 fF, so the netlist holds 85% of it.
+The result holds 152 transistor fingers, 4 MIM capacitors and 392 wiring capacitors of
+446 fF in all. Magic's extraction of the same GDS, which signoff makes for its own
+comparison, holds 522 fF, so the netlist holds 85% of it.
 
 ``make extract`` ends with the wiring table of the ring nodes, the bias lines and the
 inner nodes of the starved stages: the sum of every wiring capacitor of the extracted
@@ -165,31 +183,31 @@ wiring``), also written to ``build/pex/wiring.txt``. For this drawing it prints:
    * - Net
      - Wiring (fF)
    * - n1
-     - 1.513
+     - 1.519
    * - xring.n2
-     - 0.904
+     - 0.905
    * - n3
-     - 1.122
+     - 0.832
    * - n4
-     - 0.871
+     - 1.206
    * - n5
-     - 1.737
+     - 1.792
    * - vbp
-     - 48.630
+     - 48.424
    * - vbn
-     - 40.410
+     - 40.314
    * - xring.p2
-     - 0.441
+     - 0.444
    * - xring.p3
-     - 1.728
+     - 1.735
    * - xring.s3
-     - 1.721
+     - 1.696
    * - xring.s4
-     - 0.449
+     - 0.676
 
 Every ring node stays within 1.8 fF. n5, which runs back across the group to S1,
 carries the most, and n1 carries the drain of XMPE and the gates of XPX2 and XNX2 as
-well as those of S2.
+well as those of S2. n4 carries the gates of XPX3 and XNX3 beside S5.
 
 The finger check (``make dac-check``) compares the dac current, read as the drain
 current of the cascode switch XCS in an operating point at tt, 27 C, 1.2 V with en high

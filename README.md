@@ -17,13 +17,13 @@ section 2 (basic and current-starved stages with opposite supply slopes).
                       |
           +-----------+---------------------------------------+
           | brc_core          brc_enable (latch: set by en,   |
-          |                   reset while n1 high, n3 low)    |
+          |                   reset while n1, n4 high)        |
           |                        | enq                      |
  ibias -->| brc_bias -- vbp, vbn --> brc_ring                 |
  trim --->|   (enq)                   S1 nand (n5, enq) > n1  |
-          |                           S2 starved ramp  n1 > n2|
+          |                           S2 ramp up       n1 > n2|
           |                           S3 starved comp  n2 > n3|
-          |                           S4 starved ramp  n3 > n4|
+          |                           S4 ramp down     n3 > n4|
           |                           S5 inverter      n4 > n5|
           +------------------------------------+--------------+
                                                n1
@@ -126,7 +126,7 @@ failing item is on the open list `signoff/pending`, which CI prints.
 | vss | ground | |
 | en | input | high runs the clock, low powers the block down; asynchronous to clk |
 | ibias | input | 10 uA reference from the hub, sunk to vss inside the block |
-| trim0 .. trim3 | input | static binary trim code, trim0 least significant; default code 12 |
+| trim0 .. trim3 | input | static binary trim code, trim0 least significant; default code 2 |
 | clk | output | clock into 50 fF, held low in power-down |
 
 ## Files
@@ -134,10 +134,11 @@ failing item is on the open list `signoff/pending`, which CI prints.
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a file: brc_enable, brc_bias, brc_nand, brc_ring, brc_core, brc_buffer, brc_top |
-| `benches/` | ngspice decks and the testbench surroundings |
+| `benches/` | ngspice decks and the testbench surroundings; `benches/bias.sp` is typed out by `benches/bias_deck.py` |
 | `brc/measure.py` | frequency, duty, swing, settle time and current from ngspice waveforms |
 | `brc/benches.py`, `brc/post.py` | the command benches and the post-processing of the decks |
 | `brc/sim.py`, `brc/sweep.py` | deck generation, and schematic runs at any corner, code and supply |
+| `brc/sizing.py` | the sizing run: the core cells on post-layout devices with the wiring table of the drawn core (`make sizing`), and the pre-layout slow bound of the extracted core (`make slow-bound`) |
 | `brc/daccheck.py` | dac currents of the extracted core against the schematic (`make dac-check`) |
 | `layout/brc_core.py`, `layout/pcells.py` | the drawn core from the kit's PCells (`make layout`) |
 | `layout/pex.py` | the klayout-pex run made ready for simulation (`make extract`) |

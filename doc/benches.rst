@@ -80,7 +80,7 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
        for each phase
    * - disable_fine
      - command
-     - en falling in eleven 30 ps steps around the edge of n3 that closes the
+     - en falling in eleven 30 ps steps around the edge of n4 that closes the
        latch window
      - as for disable
    * - drift

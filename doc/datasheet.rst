@@ -41,9 +41,10 @@ Block diagram
 brc_bias mirrors ibias from a reference diode of 15 units into a dac of 36 + code units,
 so the dac current is (36 + code)/15 times the reference, and makes from it the bias
 lines vbp and vbn, which set the starving current of the three starved stages in
-proportion. The NAND S1 is one of the two basic stages and gates
-the ring with the latched enable. brc_core (latch, bias and ring) is drawn, 63.9 um by
-131.5 um:
+proportion. S2 ramps n2 up on its starving current and resets it to vss at once, S4 ramps
+n4 down and resets it to vdd at once, and S3 is the comparator between them. The NAND S1
+is one of the two basic stages and gates the ring with the latched enable. brc_core (latch, bias and ring) is drawn, 63.9 um by
+130.5 um:
 
 .. image:: figures/brc_core_layout.png
    :width: 30%
@@ -135,93 +136,93 @@ The figures that matter most to a user, from the same run:
      - Worst, at
      - Limit
      - Status
-   * - Frequency at the default code 12
+   * - Frequency at the default code 2
      - corner's own supply
-     - 200.9 MHz
-     - 168.7 MHz (ss_cold) to 220.9 MHz (ff_cold)
+     - 201.2 MHz
+     - 184.7 MHz (ss_hot) to 199.6 MHz (ff_cold)
      - 180 to 220 MHz at tt
      - met at tt
    * - Trim step
      - adjacent codes
-     - 1.29 to 1.81%
-     - 1.91% (ss_cold)
+     - 1.24 to 1.91%
+     - 2.19% (ff_cold, code 0 to 1)
      - at most 3%
      - met
    * - Error of the code nearest 200 MHz
      - corner's own supply
-     - 0.46% (code 12)
-     - 12.36% (ss_cold, code 15)
+     - 0.59% (code 2)
+     - 0.78% (ff_hot, code 3)
      - at most 2%
-     - missed at ss_cold and ss_hot
+     - met
    * - Supply deviation, 1.08 to 1.32 V
      - code trimmed at 1.2 V
-     - 4.05%
-     - 7.08% (ss_hot, 1.08 V)
+     - 1.66%
+     - 3.62% (ff_cold, 1.32 V)
      - at most 5%
-     - missed at ss_cold and ss_hot
+     - met
    * - Start-up, en to settled period
      - codes 0 and 15
-     - 26.3 ns
-     - 34.8 ns (ss_hot, code 0)
+     - 7.2 ns
+     - 27.6 ns (ss_cold, code 0)
      - at most 40 ns
      - met
    * - Supply current
-     - codes 0 to 15, reference included
-     - 81.6 to 103.3 uA (99.0 uA at code 12)
+     - codes 0 and 15, reference included
+     - 85.5 to 110.4 uA (88.8 uA at code 2)
      -
      - at most 120 uA at tt
      - met
    * - Power-down current
      - en low, reference off
      -
-     - 97.0 nA (ff_hot)
+     - 81.4 nA (ff_hot)
      - at most 100 nA at ff, 85 C
      - met
    * - Duty cycle
      - every code
-     - 47.3 to 47.8%
-     - 47.19% (ss_hot), 46.29% over the mismatch samples
+     - 48.4 to 48.9%
+     - 48.13% (ss_hot), 47.71% over the mismatch samples
      - 45 to 55%
      - met
    * - Swing, mean cycle maximum less minimum
      - every code
-     - 104.6%
-     - 103.1% (ff_hot)
+     - 104.4%
+     - 102.9% (ff_hot)
      - at least 90% of vdd
      - met
    * - Shortest clk high pulse at disable
      - en falling at any phase
-     - 47.3%
-     - 47.12% (ss_hot)
+     - 48.7%
+     - 48.62% (ss_hot)
      - at least 45% of the period
      - met
    * - Clock stop after en falls
      -
-     - 0.86 periods
-     - 1.04 periods (ss_hot)
+     - 0.97 periods
+     - 0.98 periods (ss_cold)
      - at most 2 periods
      - met
    * - Rail step excess (droop)
      - 60 mV steps, 3 ns edges
-     - 1.73%
-     - 2.24% (ff_cold)
+     - 2.81%
+     - 2.81% (tt)
      - at most 1%
      - missed at every corner
    * - Ripple, 20 mV peak at 1 MHz
      - model
-     - 0.57%
-     - 0.90% (ss_cold)
+     - 0.12%
+     - 0.49% (ff_cold)
      - at most 1%
      - met
    * - Temperature drift, 0 to 85 C
      - code trimmed at 27 C
-     - 0.36%
+     - 1.65%
      -
      - at most 4% at tt (stretch)
      - met
 
 Swing above 100% is the overshoot of the clk edges into 50 fF, counted in the cycle
-maximum and minimum. The power-down current at ff_hot is within 3% of its limit.
+maximum and minimum.
 
 Trim
 ----
@@ -233,17 +234,16 @@ bench of the run):
 
 .. image:: figures/trim.png
 
-Each code adds 1.1 to 1.9% to the frequency, because it adds one unit to a starving current
-of 36 + code units, and the starved stages take about 60% of the period. The code is static:
-set it before en rises.
+Each code adds 0.86 to 2.2% to the frequency, because it adds one unit to a starving current
+of 36 + code units, and the starved stages take 59 to 66% of the period at the trimmed code.
+The code is static: set it before en rises.
 
-To choose a code, measure clk at the operating supply and temperature with the code at
-12, then step the code by the frequency error over the local step (1.3 to 1.8% per code near
-200 MHz) and measure again. The nearest code is within 1% of 200 MHz at tt and at the fast
-corners. At the slow corners the range falls short: code 15 gives 175.3 MHz at ss_cold and
-178.0 MHz at ss_hot at 1.08 V, and 188.5 and 191.6 MHz at 1.2 V, so a slow part runs up to
-12.4% below 200 MHz at the bottom of the supply range. This is an open row (sizing note,
-section Open rows).
+To choose a code, measure clk at the operating supply and temperature with the code at 2,
+then step the code by the frequency error over the local step (1.5 to 2.2% per code near
+200 MHz) and measure again. The nearest code is within 0.8% of 200 MHz at every corner.
+Code 13 reaches at least 209.4 MHz (ss_hot) and code 0 stays at or below 193.8 MHz (tt), so
+the window keeps two codes in hand at the slow corners and room to trim down at the fast
+ones.
 
 Supply
 ------
@@ -253,13 +253,11 @@ The supply bench trims to the code nearest 200 MHz at 1.2 V and then runs that c
 
 .. image:: figures/supply.png
 
-The frequency rises with the supply at every corner. The drawn wiring (3 to 5.5 fF on each
-ring node against an estimate of 1.5 fF) sits mostly on the outputs of S1, S3 and S5 and
-moved the balance that the schematic had (sizing note, section Drawn loads). The deviation from
-nominal is largest at 1.08 V: 4.05% at tt, 7.02% at ss_cold, 7.08% at ss_hot, 3.25% at
-ff_cold and 1.96% at ff_hot (codes 12, 15, 15, 6 and 7). The slow corners miss the limit of
-5% (open row). Around 1.2 V the slope is 26%/V at tt and 42%/V at ss_cold, from the runs at
-1.14 and 1.26 V.
+At the slow corners the frequency falls at the bottom of the range and is flat above
+1.2 V; at the fast corners it falls as the supply rises. The deviation from nominal is
+1.66% at tt, 3.14% at ss_cold and 3.54% at ss_hot (both at 1.08 V), and 3.62% at ff_cold
+and 3.58% at ff_hot (both at 1.32 V), at codes 2, 3, 5, 0 and 2. The sizing note, section
+Balance, gives what sets each end of the curve.
 
 Rail steps. The droop run of the supply bench steps the whole rail in 60 mV steps with
 3 ns edges between 1.08 and 1.32 V while the clock runs, and each cycle is compared with
@@ -267,11 +265,11 @@ the settled frequencies before and after its step (testbench note, section Rail 
 
 .. image:: figures/droop.png
 
-After each step the first two or three cycles overshoot the new settled frequency, because
-the ramps of the starved stages started at the old supply and the bias lines lag the rail.
-The largest excess over the span of the settled frequencies is 2.24% of nominal at ff_cold,
-2.15% at ff_hot, 1.73% at tt, 1.49% at ss_cold and 1.22% at ss_hot, over the project's own
-limit of 1% (open row ``droop``).
+After each step the first cycle overshoots the new settled frequency, because a ramp that
+started at the old supply runs to a threshold at the new one, and the period then settles
+over about four cycles as vbn follows. The largest excess over the span of the settled
+frequencies is 2.81% of nominal at tt, 2.79% at ss_cold and ff_cold, 2.42% at ss_hot and
+1.45% at ff_hot, over the project's own limit of 1% (open row ``droop``).
 
 Ripple. A 20 mV peak sine at 1 MHz on 1.2 V moves the clock as follows:
 
@@ -280,27 +278,21 @@ Ripple. A 20 mV peak sine at 1 MHz on 1.2 V moves the clock as follows:
 
    * - Corner
      - Model (signoff run)
-     - Transistors (``make ripple``)
    * - tt
-     - 0.57%
-     - 0.54%
+     - 0.12%
    * - ss_cold
-     - 0.90%
-     - 0.86%
+     - 0.33%
    * - ss_hot
-     - 0.87%
-     - not run
+     - 0.38%
    * - ff_cold
-     - 0.53%
-     - not run
+     - 0.49%
    * - ff_hot
-     - 0.30%
-     - not run
+     - 0.49%
 
 The figure is the largest distance of one cycle's frequency from the settled frequency at a
 flat 1.2 V, over about two ripple periods, at the code trimmed at 1.2 V. The model row is
-the specification's (limit 1%); the transistor runs are the extracted core with the same
-ripple on the same rail, made once outside CI, and the model is within 0.05 points of them.
+the specification's (limit 1%). ``make ripple`` runs the same ripple on the transistors; it
+was not run on the present ring.
 
 Start-up and disable
 --------------------
@@ -309,128 +301,48 @@ Start-up and disable
 
 At enable the start-up aid shares its charge onto the ibias pin, the bias lines vbp and vbn move from
 their parked levels, and the ring starts at once. The period settles within 5% of its final
-value in 22.9 to 26.3 ns at tt and in 34.8 ns at the slowest, ss_hot at code 0 (limit
+value in 7.0 to 7.2 ns at tt and in 27.6 ns at the slowest, ss_cold at code 0 (limit
 40 ns), as vbp and vbn settle on their 150 fF capacitors. The clock runs while they
 settle.
 
 When en falls, the latch lets the current high pulse of clk finish, so no pulse is shorter
-than 47.1% of the period, and the clock stops within 1.04 periods. en falling at eight
+than 48.6% of the period, and the clock stops within 0.98 periods. en falling at eight
 phases of a cycle and in eleven 30 ps steps around the latch window were run at every
-corner. With en low and the reference off the block draws 97.0 nA at ff_hot, the corner of
+corner. With en low and the reference off the block draws 81.4 nA at ff_hot, the corner of
 that row. The lock-up bench, which powers the block down from a supply ramp, a locked state
-and a running clock, gives 7.5 to 21.6 nA at the other corners and 99.6 nA at ff_hot.
+and a running clock, gives 8.8 to 21.3 nA at the other corners and 92.0 nA at ff_hot.
 
 Reference current and temperature
 ---------------------------------
 
-The frequency moves by 0.67 to 0.73% for each percent of the reference current (model
+The frequency moves by 0.59 to 0.74% for each percent of the reference current (model
 bench, ibias at 0.9 and 1.1 times the bench current on the extracted core at the trimmed
-code and 1.2 V): tt 0.717, ss_cold 0.708, ss_hot 0.672, ff_cold 0.735, ff_hot 0.729. A
+code and 1.2 V): tt 0.672, ss_cold 0.650, ss_hot 0.587, ff_cold 0.735, ff_hot 0.687. A
 static error of the reference is trimmed out with the frequency, but any change of the
 reference with supply or temperature after trimming reaches the clock at this ratio. In the
-testbench the reference comes from a mirror on the same rail, and its current moved 0.15%
-for 20 mV at ss_cold in the model's ripple run, which is part of every supply figure above.
+testbench the reference comes from a mirror on the same rail, whose own change with the
+supply is part of every supply figure above.
 
-Temperature drift, with the code trimmed at the corner's own temperature and the block then
-run at 0 and 85 C at the same process and supply (drift bench; tt from the signoff run, the
-other corners run once outside CI with ``signoff sim``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - 0 C (MHz)
-     - 85 C (MHz)
-     - Drift (%)
-   * - tt, 1.2 V, trimmed at 27 C
-     - 12
-     - 200.19
-     - 201.38
-     - 0.36
-   * - ss, 1.08 V, trimmed at 0 C
-     - 15
-     - 175.29
-     - 178.01
-     - 1.55
-   * - ss, 1.08 V, trimmed at 85 C
-     - 15
-     - 175.29
-     - 178.01
-     - 1.53
-   * - ff, 1.32 V, trimmed at 0 C
-     - 4
-     - 199.81
-     - 195.23
-     - 2.29
-   * - ff, 1.32 V, trimmed at 85 C
-     - 6
-     - 205.15
-     - 200.21
-     - 2.47
-
-Only tt is a row (stretch goal, at most 4%). The frequency rises with temperature at ss and
-falls at ff.
+Temperature drift, with the code trimmed at 27 C and the block then run at 0 and 85 C at the
+same process and supply (drift bench of the signoff run): at tt, code 2, 202.47 MHz at 0 C
+and 197.87 MHz at 85 C against 201.19 MHz, a drift of 1.65% (stretch row, at most 4%). The
+frequency falls with temperature. ``make drift`` runs the bench at the other process
+corners; it was not run on the present ring.
 
 Period jitter
 -------------
 
-The period jitter below is an estimate, not a simulation of noise in the running clock:
-ngspice has no periodic noise analysis and its devices are silent in transient. It follows
-McNeill ("Jitter in Ring Oscillators") and Abidi ("Phase Noise and Jitter in CMOS Ring
-Oscillators") and runs on the extracted core at code 12 (``make jitter``, ``brc/jitter.py``).
-
-For each of the ten ring edges of a period, a transient gives the voltages of the five ring
-nodes when that edge crosses vdd/2 and the time over which the edge has been moving. The
-nodes are then held at those voltages, and ``.noise`` of the current into the held output
-gives the white density S\ :sub:`i` of the stage and of the gates it drives, together with
-the charging current I. Each edge contributes a timing error with variance
-S\ :sub:`i` t/(2I\ :sup:`2`), the ten edges add in power, and with white noise only the
-error after N cycles is the square root of N times the period jitter. Flicker noise is left
-out, since it moves the frequency slowly rather than one period against the next. The
-noise of vbp and vbn reaches the three starved stages at once, and it is estimated apart
-from the ring as its ``.noise`` times the measured sensitivity of the frequency to each
-line.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Frequency (MHz)
-     - Ring, rms period jitter (ps)
-     - Bias lines (ps)
-     - Both (ps)
-     - Both, over 1000 cycles (ps)
-     - Bias frequency wander (ppm rms)
-   * - tt
-     - 200.9
-     - 5.5
-     - 3.0
-     - 6.3
-     - 233
-     - 664
-   * - ss_cold
-     - 168.7
-     - 5.6
-     - 3.2
-     - 6.5
-     - 241
-     - 606
-   * - ff_hot
-     - 214.8
-     - 6.5
-     - 2.6
-     - 7.0
-     - 252
-     - 621
-
-The ring's own jitter is about 0.11% of the period at tt. The hub's reference current adds
-about as much again as the bias lines in the testbench (2.9 ps at tt); it belongs to the
-hub and is not counted above. Not included: supply and substrate noise, the buffer's own
-jitter on clk, and any correlation between edges. The estimate assumes that the noise
-density at the crossing holds over the whole edge and that the node has no restoring
-conductance; nothing in ngspice can check it against a noisy transient. ss_hot and ff_cold
-were not run.
+The period jitter is an estimate, not a simulation of noise in the running clock: ngspice
+has no periodic noise analysis and its devices are silent in transient. ``make jitter``
+(``brc/jitter.py``) makes it from ``.noise`` on the extracted core, following McNeill
+("Jitter in Ring Oscillators") and Abidi ("Phase Noise and Jitter in CMOS Ring
+Oscillators"): for each of the ten ring edges of a period, the nodes are held where the
+edge crosses vdd/2, ``.noise`` gives the white density of the current into the held output,
+and each edge contributes a timing error with variance S\ :sub:`i` t/(2I\ :sup:`2`), the
+ten edges adding in power. The noise of vbp and vbn is estimated apart from the ring. The
+estimate was made on the ring starved on both edges (5.5 ps of ring jitter and 6.3 ps with
+the bias lines at tt) and has not been made again on the present ring, so no figure is
+given for it here.
 
 Verilog-A model
 ---------------
@@ -463,22 +375,19 @@ left out of the fit, and under ripple.
 
 .. include:: generated/model_table.rst
 
-The model meets the transistors within 0.15% at 1.14 and 1.26 V at every corner (limit 2%,
-row ``model_error``), and its ripple figure is at most 0.90% (limit 1%, row ``ripple``).
-Away from the trimmed code the trim law holds within 0.4% at codes 0 and 15 at 1.2 V: the
-law with the fitted parameters, evaluated in Python, against the transistor runs of the
-model bench (not a run of the compiled model). The planted fault
-``swapped_starving_bias`` (the starving pmos of S4 on vbn) raises the model's ripple
-figure above the limit. In the CI run signoff's fault check applied it to a copy, remade
-the extraction and the model, and found the ripple row failed at three of the five corners,
-worst 3.40% at ss_cold (0.50% at the least affected corner).
+The model meets the transistors within 0.10% at 1.14 and 1.26 V at every corner (limit 2%,
+row ``model_error``), and its ripple figure is at most 0.49% (limit 1%, row ``ripple``).
+The planted fault ``swapped_starving_bias`` (the starving pmos of S2 on vbn) raises the
+model's ripple figure above the limit; signoff's fault check in the CI run applied it to a
+copy, remade the extraction and the model, and found the ripple row failed at three of the
+five corners, worst 3.18% at ss_cold (0.69% at the least affected corner).
 
 Using the model in a system deck::
 
     * after `make model`, in .spiceinit or a .control block before the netlist is read
     osdi build/model/brc_osc.osdi
 
-    .model brc_osc_fit brc_osc fn=200.93e6 a1=... a2=... cn=12 share=... m=... in0=... rib=... ceff=...
+    .model brc_osc_fit brc_osc fn=201.18e6 a1=... a2=... cn=2 share=... m=... in0=... rib=... ceff=...
     nclk vdd 0 en ibias t0 t1 t2 t3 clk brc_osc_fit
 
 Take the parameters of the corner from the table above, or from the card
@@ -493,35 +402,26 @@ Verification
 
 Runs behind this datasheet:
 
-- ``signoff run signoff/babyringclock.toml --only spec`` on the final circuits, which made
-  every table in ``doc/generated`` and every curve but the layout (``make plots`` reads its
-  folder). The whole ``signoff run`` of both configurations in CI, in a clean clone with an
-  empty HOME, gave the same ``values.csv``, and the tables made again from its folder are
-  the same.
+- The whole ``signoff run`` of both configurations that ``.ci/run`` made in a clean clone
+  with an empty HOME, on the final circuits. It made every table in ``doc/generated`` and
+  every curve but the layout (``make plots`` read its folder).
 - Five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot). Mismatch: 10 fixed-seed samples at
   tt for the trim error and step and the duty cycle, and at ss_cold for the code reach.
-- Crossings of the ranges (ff at 1.08 V and 85 C, ss at 1.32 V and 0 C, sf, fs, and ss and
-  ff with the opposite passive corners) for the function, supply, start-up, disable and
-  lock-up benches, and mismatch on start-up and the fine disable bench (``make crossings``,
-  ``make mismatch``; crossings note).
 - ``signoff/brc_core.toml``: zero DRC errors in the kit's deck, an LVS match, the
   extraction, and the core's own clock at every corner.
-- Planted faults: ``forced_reset_polarity`` (forced-reset pull-up on the wrong enable
-  phase, caught by ``lockup_clk``), ``swapped_starving_bias`` (caught by ``ripple``) and
-  ``sparse_substrate_ties`` (caught by the kit's LU.b rule).
-- ``make ripple`` (transistors under ripple at tt and ss_cold), the drift bench at every
-  corner, and ``make jitter`` (tt, ss_cold, ff_hot), once each, outside CI.
+- Planted faults: ``swapped_starving_bias`` (caught by ``ripple``) and
+  ``sparse_substrate_ties`` (caught by the kit's LU.b rule). ``forced_reset_polarity``
+  (forced-reset pull-up on the wrong enable phase) is no longer caught and stands on the
+  open list.
+- The crossings of the ranges (``make crossings``; crossings note).
 
-Not run: the trim, drift, power, power-down, fine disable, reach and model benches at the
-crossings; mismatch on the model; the transistor ripple run at ss_hot, ff_cold and
-ff_hot; the jitter estimate at ss_hot and ff_cold. The model was compared with the
-transistors only at the trimmed code of each corner, at 1.14 and 1.26 V.
+Not run on the present ring: ``make mismatch``, ``make ripple`` (transistors under ripple),
+``make drift`` at the corners other than tt, and ``make jitter``. The model was compared
+with the transistors only at the trimmed code of each corner, at 1.14 and 1.26 V.
 
-Open rows, with their best figures: ``trim_error`` (12.36% at ss_cold),
-``trim_window_low`` (170.9 MHz at ss_cold), ``trim_reach_mismatch`` (14.2% at ss_cold),
-``supply_deviation`` (7.08% at ss_hot) and ``droop`` (2.24% at ff_cold). The rules LU.b
-and wide-metal spacing of brc_core are judged by ``make rules`` because signoff does not
-take a command that reads the GDS only.
+Open rows, with their best figures: ``droop`` (2.81% at tt) and ``bias_ratio`` (0.57% at
+ss_hot, schematic bias cell). The rules LU.b and wide-metal spacing of brc_core are judged
+by ``make rules`` because signoff does not take a command that reads the GDS only.
 
 Logic
 -----

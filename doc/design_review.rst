@@ -8,9 +8,11 @@ rebalancing the drawn ring (a compact ring layout, the input compliance of the b
 law and the margins) was read in the same way against the specification, the cells and the
 sizing note, which gave G1 to G5, and a run of the extracted core with its ring-node wiring
 scaled down gave G6. Each finding is listed with the case that fails, its severity, the fix,
-and the bench, row or test that covers it. The fixes of G1 to G4 and G6 were built once and
-are not in the product yet (sizing note, section Rebalancing attempt), so the rows that cover
-them stay on the open list. The first rebalancing attempt and the plan for the next one were
+and the bench, row or test that covers it. The fixes of G1 to G4 and G6 were first built in an
+attempt that was not adopted (sizing note, section Rebalancing attempts). The product now has
+the bias of G4, the compact drawing of G6 without ramp capacitors, and the linear trim law
+in place of the two-sided law of G1 and G2, whose window the rebalanced ring no longer
+needs. The first rebalancing attempt and the plan for the next one were
 read once more, which gave H1 to H8 (H1 to H3 from the attempt itself). The figures quoted
 for the failing cases are hand estimates unless the row says otherwise.
 
@@ -101,16 +103,18 @@ for the failing cases are hand estimates unless the row says otherwise.
        of ns, longer than any period at the same corner.
      - ``lockup_current`` and ``lockup_clk`` (supply ramp with en low, a start in the
        locked state, ibias removed 20 ns before en falls); the planted fault
-       ``forced_reset_polarity``
+       ``forced_reset_polarity``, which the present ring no longer lets any bench catch
+       (open list)
    * - E2
      - A latch transparent while n1 is high can close on a changing en just as the nand
        pulls n1 down, giving a runt, and eight phases 625 ps apart miss a window of tens of
        picoseconds.
      - high
-     - The latch takes a falling en only while n1 is high and n3 is still low, so enq has
-       settled two stage delays before n5 rises. A rising en sets it at once.
+     - The latch takes a falling en only while n1 is high and n4 is still high (n3 low in
+       the ring starved on both edges; failure note 20), so enq has settled before n5
+       rises. A rising en sets it at once.
      - ``disable_fine_pulse`` and ``disable_fine_stop``: en steps of 30 ps around the edge
-       of n3 that closes the window
+       of n4 that closes the window
    * - F1
      - A fast droop of the rail while the clock runs leaves vbp and vbn some mV off for
        about 15 ns, so single periods stretch by several times the static change.
@@ -124,8 +128,9 @@ for the failing cases are hand estimates unless the row says otherwise.
      - The trim window sits low, and drawing adds capacitance: ss_cold reached 200 MHz
        only at code 15 on the schematic.
      - high
-     - Re-centred on the extracted core: reference of 15 units, base leg of 36 units,
-       default code 12. The slow corners still fall short; see the sizing note.
+     - Re-centred on the extracted core: reference of 15 units, base leg of 36 units. The
+       slow corners fell short until the ring was rebalanced (sizing note); the default
+       code is now 2.
      - ``trim_error``, project rows ``trim_window_low`` and ``trim_window_high``, and
        ``trim_reach_mismatch`` (10 samples at ss_cold, code found by bisection)
    * - F3
@@ -178,8 +183,8 @@ for the failing cases are hand estimates unless the row says otherwise.
        that mismatch stays within 3%. That gives 1.26 to 1.28 for the present law, 1.30 for
        legs on the reference side and 1.36 for legs on both sides of the mirror. The supply
        curve and the starved share are the main levers on the spread.
-     - ``trim_step_mismatch`` and ``trim_reach_mismatch`` on the extracted core (the
-       second open), and the window in the sizing note
+     - ``trim_step_mismatch`` and ``trim_reach_mismatch`` on the extracted core, and the
+       window in the sizing note
    * - G2
      - Trim legs on the reference diode share 10 uA among 24 to 28 units plus the code and
        need 91 to 106 output units. That puts 130 to 149 units (180 to 310 fF more gate) on
@@ -230,7 +235,7 @@ for the failing cases are hand estimates unless the row says otherwise.
      - high
      - Shorter wiring comes with the timing capacitance of the ramps on n2 and n4 moved
        into MIM capacitors, sized with the starving current for the starved share.
-     - ``supply_deviation`` (open), and the wiring of the compact drawing in failure
+     - ``supply_deviation``, and the wiring of the compact drawing in failure
        note 13
    * - H1
      - The cells run at the kit's default ``pre_layout=1`` and the extracted devices at

@@ -12,7 +12,7 @@ extracted netlist, and ``make layout-plot`` the picture in
 Floorplan
 ---------
 
-The core is 63.9 um by 130.0 um (8,314 um2). Devices are placed in rows of PCells,
+The core is 63.9 um by 130.5 um (8,346 um2). Devices are placed in rows of PCells,
 nmos and pmos rows sharing wide Metal1 rails, with a substrate tie under each vss rail
 and a 1 um n-well tie in each well. Outside the ring, every source, drain and gate is
 brought by a Metal2 stub to a Metal3 track of its net, and nets that run between rows
@@ -117,8 +117,8 @@ fF a side to XP2W. The two were not separated here, so part of that capacitance 
 counted twice if both were kept.
 
 The extracted core with ``pre_layout=1`` on its devices (``make slow-bound``) is therefore a
-slow bound: 178.4 MHz at tt, 1.2 V and the default code, against 200.2 MHz with
-``pre_layout=0`` (function bench), 10.9% slower.
+slow bound: 179.0 MHz at tt, 1.2 V and the default code, against 201.2 MHz with
+``pre_layout=0`` (function bench of the CI run), 11.0% slower.
 
 Matching
 --------
@@ -168,8 +168,8 @@ turns its output into the netlist that every row simulates
   probe (n3, n4, n5, enq, enqb, qb, vbp, vbn) get their names from the
   terminals of matched devices.
 
-The result holds 152 transistor fingers, 4 MIM capacitors and 392 wiring capacitors of
-446 fF in all. Magic's extraction of the same GDS, which signoff makes for its own
+The result holds 152 transistor fingers, 4 MIM capacitors and 391 wiring capacitors of
+447 fF in all. Magic's extraction of the same GDS, which signoff makes for its own
 comparison, holds 522 fF, so the netlist holds 85% of it.
 
 ``make extract`` ends with the wiring table of the ring nodes, the bias lines and the
@@ -183,27 +183,27 @@ wiring``), also written to ``build/pex/wiring.txt``. For this drawing it prints:
    * - Net
      - Wiring (fF)
    * - n1
-     - 1.519
+     - 1.525
    * - xring.n2
-     - 0.905
+     - 0.906
    * - n3
-     - 0.832
+     - 0.828
    * - n4
-     - 1.206
+     - 1.207
    * - n5
-     - 1.792
+     - 1.768
    * - vbp
-     - 48.424
+     - 48.423
    * - vbn
      - 40.314
    * - xring.p2
-     - 0.444
+     - 0.448
    * - xring.p3
      - 1.735
    * - xring.s3
      - 1.696
    * - xring.s4
-     - 0.676
+     - 0.682
 
 Every ring node stays within 1.8 fF. n5, which runs back across the group to S1,
 carries the most, and n1 carries the drain of XMPE and the gates of XPX2 and XNX2 as

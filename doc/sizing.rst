@@ -45,152 +45,198 @@ per volt of drain voltage, while a 1 um pmos moves 7%. Any nmos whose drain foll
 therefore adds its own supply slope, which is why the dac is cascoded and the starving
 and mirror pmos devices are 1 um long.
 
-The delay tables, made with the stage sizes of the ring (``make tables`` with
-``--basic-wn 0.5 --basic-wp 1.25 --basic-ln 0.4 --basic-lp 0.4 --switch-wn 0.3
---switch-wp 0.6 --starve-wn 2 --starve-wp 2 --cl 6 --iref 7``), give:
+Ring
+----
+
+The ring is arranged as follows (``cells/brc_ring.sp``, ``cells/brc_nand.sp``):
+
+- S2 ramps n2 up through its starving pmos XP2S (1.35 units of the vbp diode, 4 to 6 uA
+  over the codes) and resets it to vss through an unstarved nmos switch. S4 ramps n4
+  down through its starving nmos XN4S and resets it to vdd through an unstarved pmos
+  switch. Each ramp therefore starts from its rail in every cycle and only has to reach
+  the threshold of the next stage. The two ramps lie in opposite half periods, so they
+  set the duty cycle together, and XN4S is sized so that both take the same time.
+- S3 is current-limited on both edges at 10 times the ramp current and switches near
+  mid-supply with its 0.5 um switches, so it acts as the comparator for the n2 ramp.
+- S1 (the nand) and S5 are basic stages at 0.8 um. Their length sets the basic share of
+  the period, which balances the supply slope (section Balance).
+- The ramps carry no capacitor of their own. Their load is the gate of the next stage and
+  the wiring of the compact drawing (0.9 fF on n2, 1.2 fF on n4 with the two latch gates).
+
+A ring starved on both edges has to finish each ramp within a half period. The fast
+corners trim to their lowest current, where the ramps take the largest share of the
+period, and the first rebalancing attempt ran there in partial swing (failure note 13).
+On the sizing run the landed ring already stopped 21% below vdd on n2 at ff_cold, code 0,
+before it was slowed to 200 MHz (failure note 19). A ramp with a fast reset has no such
+limit: it stops wherever the rest of the loop resets it, which is the lever chosen here.
+
+Sizing run
+----------
+
+``make sizing`` (``brc/sizing.py``) runs the core cells on the devices that sign-off
+simulates once the core is drawn. It writes copies of the cells with ``pre_layout=0`` on
+every MOS instance and a capacitor to vss on each net of a wiring table, and runs them in
+the testbench surroundings of ``brc/sim.py`` with the schematic buffer. The cells
+themselves keep the kit's default, because signoff's LVS compares the layout with them.
+
+Until the new ring was drawn the wiring table was the one stated for the target drawing
+(``sizing/target_wiring.txt``), the compact ring of the first attempt (n1 1.42, n2 1.76, n3 1.03, n4 1.60, n5 1.66 fF,
+with the landed 43 and 46 fF on vbp and vbn). Once drawn, ``make extract`` writes the
+table of the new extraction to ``build/pex/wiring.txt`` and ``make sizing`` takes it.
+The final sizes were set on that table, and the frequency at tt, 1.2 V and the default
+code 2 is:
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage
-     - Corner
-     - Delay at the corner's vdd (ps)
-     - Relative slope (1/V)
-     - Delay over tt
-   * - basic
-     - tt
-     - 174
-     - -1.26
-     - 1.00
-   * - basic
-     - ss_hot
-     - 264
-     - -1.52
-     - 1.51
-   * - basic
-     - ff_cold
-     - 129
-     - -0.84
-     - 0.74
-   * - starved into starved
-     - tt
-     - 626
-     - +0.16
-     - 1.00
-   * - starved into starved
-     - ss_cold
-     - 736
-     - -0.54
-     - 1.18
-   * - starved into starved
-     - ff_hot
-     - 657
-     - +0.89
-     - 1.05
+   * - Run
+     - Frequency (MHz)
+   * - the cells as they are (``pre_layout=1``, no wiring; ``brc.sizing --as-they-are``)
+     - 197.2
+   * - the sizing run on the final wiring table (``make sizing``)
+     - 205.5
+   * - the final extracted core (function bench of the CI run)
+     - 201.2
 
-The basic stage follows the hand estimate of babyringclock architecture, section Budgets (1.5 times typical at ss_hot,
-0.74 at ff_cold). The starved stage does not. A starved stage that drives another starved
-stage hands over when the next switch reaches its threshold, a fixed voltage from a
-rail, so its delay has almost no supply slope at tt and a negative one at ss. The
-supply-proportional delay of a starved stage appears only where its ramp runs into a
-threshold that follows vdd/2. The ring is therefore arranged as follows:
+The sizing run and the extracted core agree within 2.2%. The sizing run puts each net's
+wiring to vss in one capacitor, while the extraction keeps the couplings between nets and
+every finger as a device of its own; the two were not separated further. The cells as they
+are come within 2% as well, because the capacitance that ``pre_layout=1`` adds near each
+device is about as large as the wiring of this compact drawing (the cells and the sizing
+run differ by 4.2%; layout note, section Pre-layout parameters). With the landed drawing's
+3.5 to 6 fF a node the same agreement had hidden a 19% gap (failure note 13).
 
-- S2 and S4 are integrators: two starving units each, about 7 uA, ramping n2 and n4.
-  n4 carries a 2 fF MIM capacitor besides the S5 gate.
-- S3 runs at 3.5 times the current and is limited by its 0.5 um switches, so it switches
-  near mid-supply like an inverter and acts as the comparator for the n2 ramp.
-- S1 and S5 are basic stages at 0.4 um, whose lower threshold keeps the delay curve at
-  ss, 1.08 V less steep.
+Balance
+-------
 
-The split between integrators and basic stages was set from whole-ring runs at
-tt, ss_cold and ff_hot at 1.08, 1.2 and 1.32 V, by stepping one size at a time and
-keeping the step that lowered the worst deviation. Step tables do not predict the ring
-slope, because the integrator delay depends on the threshold of the stage it drives.
+At the code that the trim picks, the period is 5 ns at every corner. The ramp current only
+decides which code that is, and the starved share of the period at that code is set by the
+delay of the basic stages alone (failure note 19). The balance is therefore chosen with the
+length of S1 and S5, and the starving widths then centre the trim window. The share of S2
+to S4 (both edges, ``measure.starved_share``) at each corner's trimmed code, from the
+sizing run on the final wiring, and the deviation of the extracted core at the same code:
 
-Drawn loads
------------
+.. list-table::
+   :header-rows: 1
 
-The schematic carried an estimated 1.5 fF on each ring node, and the sizes above were
-set against it. The drawn core carries 3 to 5.5 fF of wiring on each ring node (see the
-layout note), most of it on n1, n3 and n5, the outputs of the nand, of the
-switch-limited S3 and of S5. All figures from here on come from the extracted core
-(klayout-pex netlist of brc_core, buffer as schematic) unless a row says otherwise.
-What the extra load did, and what was tried against it, is in the failure notes 08 and
-09. The bias was changed for headroom at ss, 1.08 V (XCS 6 um, XW0 3 um, ibias
-transmission gate 3 um and 6 um), the reference diode went from 16 to 15 units to raise
-the dac current by 7%, and the base leg from 40 to 36 units to widen the trim range.
-vbp and vbn carry 150 fF each, for the rail steps.
+   * - Corner
+     - Trimmed code
+     - Share at 1.08 / 1.2 / 1.32 V
+     - Extracted, 1.08 V (%)
+     - Extracted, 1.32 V (%)
+   * - tt
+     - 2
+     - 0.61 / 0.63 / 0.66
+     - -0.55
+     - -1.66
+   * - ss_cold
+     - 3
+     - 0.61 / 0.63 / 0.66
+     - -3.14
+     - +0.35
+   * - ss_hot
+     - 5
+     - 0.57 / 0.59 / 0.62
+     - -3.54
+     - +0.58
+   * - ff_cold
+     - 0
+     - 0.63 / 0.66 / 0.69
+     - +2.02
+     - -3.62
+   * - ff_hot
+     - 2
+     - 0.60 / 0.63 / 0.66
+     - +2.00
+     - -3.58
+
+The shares lie within 0.59 to 0.66 at 1.2 V, so the trim no longer pulls the slow and fast
+corners apart. What sets each end of the curve:
+
+- At ss and 1.08 V, S1, S5 and the switches of S3 have the least overdrive of the range,
+  and their delay rises faster than the ramps shorten, so the frequency falls by 3.1 to
+  3.5%. Above 1.2 V the two slopes cancel and the curve is flat within 0.6%.
+- At ff the basic stages have so much overdrive that their delay barely moves with the
+  supply. The ramps, which run to a threshold near vdd/2 at a fixed current, then set the
+  slope, and the frequency falls by 3.6% at 1.32 V and rises by 2.0% at 1.08 V.
+- At tt the balance lies near 1.14 V, and the curve stays within 1.7%.
+
+The slope of the supply curve differs by 8 to 10 points over 0.24 V between ss and ff at
+every share that was tried, with the ramps on the gate load or on MIM capacitors and with
+S3's threshold skewed (failure note 19). The basic length of 0.8 um places the two ends of
+that difference on either side of the 5% limit with the same margin, 3.5% at ss_hot and
+3.6% at ff_cold. The ramps starved on one edge are the lever that made this possible: the
+fast corners keep the largest share (0.66 at ff_cold, code 0) without leaving the ramp
+regime, where the ring starved on both edges stopped 21% short of vdd before it was even
+slowed to 200 MHz.
 
 Trim window
 -----------
 
-The dac current is I_unit (N0 + code) with N0 = 36 and I_unit nominally 10 uA / 15 =
-0.67 uA, so the current spans 1.42 to 1 from code 15 to code 0. The figures come from
-the trim bench of ``signoff run signoff/babyringclock.toml`` (extracted core, each corner
-at its own supply and temperature).
+The trim law is the linear dac of the bias (N0 = 36, I_unit = 10 uA / 15), unchanged. The
+figures come from the trim bench of the whole ``signoff run signoff/babyringclock.toml``
+that ``.ci/run`` made in a clean clone (extracted core, each corner at its own supply and
+temperature). Every figure below names that run unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code 0 (MHz)
-     - Code 12
+     - Code 2
      - Code 13
      - Code 15
      - Nearest code
      - Its error (%)
      - Largest step (%)
    * - tt
-     - 166.6
-     - 200.9
-     - 203.6
-     - 209.0
-     - 12
-     - 0.46
-     - 1.81
-   * - ss_cold
-     - 139.1
-     - 168.7
-     - 170.9
-     - 175.3
-     - 15
-     - 12.36
+     - 193.8
+     - 201.2
+     - 237.6
+     - 243.6
+     - 2
+     - 0.59
      - 1.91
-   * - ss_hot
-     - 144.9
-     - 172.2
-     - 174.2
-     - 178.0
-     - 15
-     - 10.99
-     - 1.76
-   * - ff_cold
-     - 189.3
-     - 220.9
-     - 223.5
-     - 228.7
-     - 4
-     - 0.10
-     - 1.38
-   * - ff_hot
-     - 185.4
-     - 214.7
-     - 217.1
-     - 221.9
+   * - ss_cold
+     - 183.5
+     - 189.5
+     - 218.4
+     - 222.9
      - 6
-     - 0.11
-     - 1.32
+     - 0.42
+     - 1.67
+   * - ss_hot
+     - 179.4
+     - 184.7
+     - 209.4
+     - 213.1
+     - 8
+     - 0.45
+     - 1.51
+   * - ff_cold
+     - 191.2
+     - 199.6
+     - 242.1
+     - 249.3
+     - 2
+     - 0.22
+     - 2.19
+   * - ff_hot
+     - 186.8
+     - 194.6
+     - 234.3
+     - 240.9
+     - 3
+     - 0.78
+     - 2.12
 
-The window is centred on tt (code 12 gives 200.9 MHz, the default code) and the fast
-corners (code 0 stays below 200 MHz, at 189.3 MHz at ff_cold). The slow corners do not
-reach 200 MHz at any code. At the same code, ff_cold at 1.32 V runs 1.30 to 1.36 times
-faster than ss_cold at 1.08 V, while the trim range is 1.26 at a corner. On the schematic the
-fast corners were slower than tt at the same code, because the ramps of S2 and S4 grow
-with the supply; with the drawn load the basic stages dominate the supply curve, and the
-corner supplies widen the spread instead of narrowing it. The rows ``trim_error``,
-``trim_window_low`` and ``trim_reach_mismatch`` stay open (section Open rows). The
-steps stay within 1.91% at every corner and 2.23% over the 10 mismatch samples at tt,
-and the samples trim to within 0.54% of 200 MHz.
+Code 13 reaches 200 MHz at every corner with at least 4.7% to spare (ss_hot, 209.4 MHz)
+and code 0 stays below it with 3.1% to spare (tt, 193.8 MHz; ff_cold 191.2 MHz). The
+default code is 2, which gives 201.2 MHz at tt. Over the 10 mismatch samples at tt the
+nearest code is within 0.82% and the largest step 2.12%, and at ss_cold every sample
+reaches 200 MHz within 0.72%. The largest step is the step from code 0 to 1 at the fast
+corners, where the starved share is largest, and stays within 2.19% against the 3% limit.
+The frequency rises with the code at every corner (no reversal).
 
 Supply slope
 ------------
@@ -209,118 +255,105 @@ at that code (same run, extracted core):
      - 1.26 V (%)
      - 1.32 V (%)
    * - tt
-     - 12
-     - 200.9
-     - -4.05
-     - -1.76
-     - +1.41
-     - +2.62
+     - 2
+     - 201.2
+     - -0.55
+     - +0.07
+     - -0.61
+     - -1.66
    * - ss_cold
-     - 15
-     - 188.5
-     - -7.02
-     - -2.86
-     - +2.19
-     - +4.00
+     - 3
+     - 198.7
+     - -3.14
+     - -1.13
+     - +0.45
+     - +0.35
    * - ss_hot
-     - 15
-     - 191.6
-     - -7.08
-     - -2.77
-     - +1.93
-     - +3.37
+     - 5
+     - 199.3
+     - -3.54
+     - -1.30
+     - +0.57
+     - +0.58
    * - ff_cold
-     - 6
-     - 198.9
-     - -3.25
-     - -1.54
-     - +1.51
-     - +3.14
+     - 0
+     - 198.4
+     - +2.02
+     - +1.27
+     - -1.66
+     - -3.62
    * - ff_hot
-     - 7
-     - 199.5
-     - -1.96
-     - -0.86
-     - +0.78
-     - +1.62
+     - 2
+     - 201.8
+     - +2.00
+     - +1.26
+     - -1.65
+     - -3.58
 
-At every corner the frequency now rises with the supply. At ss the cause is twofold.
-The basic stages and the S3 pull-up near their threshold at 1.08 V slow the loop (per
-stage, the nmos-discharge paths of S2 into S3 and of S4 into S5 each lose about 135 ps
-between 1.2 and 1.08 V at ss_hot), and the bias loses current at 1.08 V: the hub
-source leaves saturation with the ibias pin at 0.75 to 0.80 V, and the dac cascode had
-only 0.09 V across it before the switches were widened. With an ideal 10 uA source in
-place of the hub source, the landed sizes gave 5.9% at ss_hot in place of 7.4%. At ff
-the curve is milder (3.25% at ff_cold, 1.32 V side 3.14%), and its rise at 1.32 V comes
-from the basic stages and from the channel-length modulation of the starving devices,
-whose drain voltages follow the supply. The ``supply_deviation`` row (5%) is missed at
-both slow corners, and the aim of 1% in hand is met only at ff_hot.
+The worst deviation is 3.62% at ff_cold, 1.32 V, within the 5% limit and the 4% aim, and
+1.66% at tt (stretch row, at most 2%).
 
-The stretch row at tt gives 4.05% against 2%, and the temperature drift at tt 0.36%
-against 4%.
+Bias
+----
+
+The ibias pin is the gate and drain of the 15-unit reference diode, with no switch or
+resistor in series, so the pin sits at 0.33 to 0.47 V over the corners and the output
+cascode of the hub source keeps 0.27 V above its vdsat at ss_cold, 1.08 V. The dac units are
+0.3 um by 2.5 um (vdsat 0.18 to 0.23 V at ss), because under vbp at ss, 1.08 V the stack of
+cascode switch, cascode and units has only 0.39 V. The cascode gate is a diode fed by one
+pmos unit on vbp, an eighth of the dac current, so it follows the dac current and is up
+within a few ns of enable. The ratio of the dac current to the current into ibias then
+moves by 0.26 to 0.34% from 1.08 to 1.32 V at every corner except ss_hot, where the cascode
+sits 0.08 V below its vdsat at 1.08 V and code 15 moves 0.57% (bias bench, schematic bias
+cell; failure note 18). The bias rows are ``bias_ratio`` (at most 0.5%) and
+``bias_compliance`` (pin at most 0.6 V).
+
+Current and leakage
+-------------------
+
+The supply current at tt, reference included, is 85.5 uA at code 0 and 110.4 uA at code
+15 (power bench), 8% below the 120 uA limit at code 15, so the aim of 5% in hand holds
+at both codes.
+
+Power-down draws 81.4 nA at ff_hot (powerdown bench), within the aim of 90 nA. The lock-up
+bench, which reaches power-down from a supply ramp, a locked state and a running clock,
+gives 90.8 to 92.0 nA at ff_hot, within its 100 nA row but up to 2 nA over the aim. The
+cut that reached it is in the bias: vbn parks two thresholds below vdd through two stacked
+0.13 um followers, the cascode resistor path is gone, and the dac cascode switch is 0.13
+um long (before: 97.0 nA). The 0.5 um switches of S3, which hold about half of the ring's
+parked leakage, were left as they are, so the ss_cold curve carries no cost of the cut.
+The lock-up cases end a few nA above the plain power-down case, which was not traced
+further.
+
+Droop
+-----
+
+The droop run steps the rail by 60 mV with 3 ns edges. The excess of the worst single
+cycle over the span of the settled frequencies is 1.45 to 2.81% over the corners, worst at
+tt (project row, limit 1%). After each step the first cycle carries most of the excess,
+and the period then approaches its settled value over about four cycles. A run of the
+extracted core at tt, code 3, made before the last centring of the ramp widths, with the
+bias lines probed and averaged over one period (outside CI) gave the decay constants of
+the lines after a step: vbp 1.8 to 2.3 ns, the dac cascode gate and source 2.9 to 3.1 ns,
+and vbn 6.4 to 7.5 ns. vbn is the node that sets the decay: its diode XND carries
+half of the dac current into 150 fF of MIM, 40 fF of wiring and the gates of XN3S (14
+um by 2 um) and XN4S. A shorter XN3S, which only sets a current limit, is the next lever
+on it; it was not tried here.
 
 Open rows
 ---------
 
-Two rows of the specification and three of the project's own are missed on the
-extracted core and stand in signoff/pending with the figures below. The attempts were
-drawn, extracted with the same flow and run at code 7 at 1.08, 1.2 and 1.32 V (ss_hot,
-ss_cold, ff_hot, ff_cold, tt) with the testbench of ``brc/sim.py`` from a script outside
-the project; the last row of each table is the signoff run.
+Two project rows are missed on the extracted core and stand in signoff/pending:
+``droop`` (2.81% at tt) and ``bias_ratio`` (0.57% at ss_hot, schematic bias cell).
+Every row of the specification is met at every corner. The planted fault
+``forced_reset_polarity`` is no longer caught, because no lock-up case of the present ring
+stalls with n1 low, so no bench needs the forced reset; it stands on the open list too.
 
-Supply deviation (limit 5%):
+Rebalancing attempts
+--------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Worst (%)
-     - Where
-   * - 1. landed sizes, drawn and extracted, vbp and vbn at 150 fF
-     - 7.4
-     - ss_hot, 1.08 V
-   * - 2. stronger S1, S3 and S5 pull-ups, starving units 1.71 times, reference of 15
-     - 7.9
-     - ff_cold, 1.32 V
-   * - 3. as 2, with ramp MIMs of 6 and 8 fF on n2 and n4 and 1.39 times more current
-     - 8.2
-     - ss_hot, 1.08 V
-   * - 4. landed ring with bias headroom, base leg of 36 (signoff run)
-     - 7.08
-     - ss_hot, 1.08 V
-
-Trim error (limit 2%) and the reach rows follow from the spread above: in every attempt
-the fast corner at code 0 and the slow corner at code 15 could not both lie within 2% of
-200 MHz (attempt 1, N0 = 40: ss_cold 170.1 MHz at code 13 against ff_hot 186.0 MHz at
-code 0; attempt 2: ff_cold 250.0 MHz against ss_cold 182.5 MHz, both at code 7; attempt
-4, the signoff run: ss_cold 175.3 MHz at code 15, 12.36%).
-
-Droop (project row, limit 1%): on the schematic at ss_hot, code 0, with 60 mV steps and
-3 ns edges, the landed bias gave 2.21%, 150 fF on vbp and vbn and on the cascode gate
-1.63% (start-up then 41.6 ns at ss_cold, taken back), 150 fF on vbp and vbn alone 1.79%,
-and ideal bias lines that follow the rail exactly 1.83%. The rest is the ring itself: a
-ramp that started at the old supply runs to a threshold at the new one, so one cycle
-carries a share of the step. The signoff run gives 2.24% at ff_cold, 2.15% at ff_hot,
-1.73% at tt, 1.49% at ss_cold and 1.22% at ss_hot on the extracted core.
-
-The trim rows cannot be met by the dac alone. With the share s of the period in the
-starved stages and a base leg of N0 units, the period at code c is 1 - s + s N0/(N0 + c)
-of the period at code 0. The step from code 0 to 1 stays within 3% only if N0 + 1 is at
-least 34.3 s, and then the largest ratio of code 13 to code 0 is 1.31 at s = 0.60 and 1.33
-at s = 0.65 (the model bench fits s = 0.56 to 0.65). The two window rows need code 13 at
-ss_cold above 200 MHz and code 0 at ff_cold below it, so a ratio of at least the corner
-spread at code 0, 189.3/139.1 = 1.36 in the signoff run. The spread has to shrink first,
-and most of it is the rising supply curve, which puts ss_cold at 1.08 V and ff_cold at
-1.32 V at opposite ends.
-
-These rows need the ring rebalanced for the drawn loads.
-
-Rebalancing attempt
--------------------
-
-One rebalanced design was built and run, and is not in the product (failure notes 13 to 17).
-It counts as the first of the three attempts that the open rows need. Its parts and what
-they showed:
+The first rebalanced design was built and run, and is not in the product (failure notes 13
+to 17). Its parts and what they showed:
 
 - A compact drawing of the ring with MIM ramp capacitors on n2 and n4 brought the wiring of
   every ring node to 1.0 to 1.8 fF (klayout-pex 2.5D), against 3.5 to 6 fF before.
@@ -345,11 +378,40 @@ they showed:
 
 Extracted, the same sizes ran near 320 MHz at tt, because the cells are simulated with the
 kit's pre-layout MOS parameters, which add about 19% to the stage delays over the extracted
-devices, and with larger ramp capacitors the fast corners fell into partial swing. The
-next attempt has to size the ring on cells with ``pre_layout=0`` and the extracted wiring of
-each node, and keep each ramp below about 60% of a half period at the fast corners.
+devices, and with larger ramp capacitors the fast corners fell into partial swing. 
 
 Note that a MIM ramp capacitor follows the capacitor corner (1.1 times nominal at wcs with
 the slow MOS corners, 0.9 times at bcs with the fast ones), so a larger MIM share of the
 period widens the spread between ss_cold and ff_cold that the trim must cover. Gate and
 junction capacitance of the next stage does not move with that corner.
+
+The second attempt is the ring of this note, sized on the sizing run and drawn compact
+(commits "Ring rebalanced on the sizing run" to "Enable window stack widened"). It is the
+product. On the extracted core it meets ``supply_deviation`` (3.62%), ``trim_error``
+(0.78%), the window and reach rows and both ramp rows at every corner. Two steps of it
+failed before they were mended: the levers of failure note 19, and the enable window of
+failure note 20.
+
+Before the first attempt, four drawings of the landed ring starved on both edges were
+extracted with the same flow and run at code 7 at 1.08, 1.2 and 1.32 V, with the
+testbench of ``brc/sim.py`` from a script outside the project. None met the supply row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst (%)
+     - Where
+   * - 1. landed sizes, drawn and extracted, vbp and vbn at 150 fF
+     - 7.4
+     - ss_hot, 1.08 V
+   * - 2. stronger S1, S3 and S5 pull-ups, starving units 1.71 times, reference of 15
+     - 7.9
+     - ff_cold, 1.32 V
+   * - 3. as 2, with ramp MIMs of 6 and 8 fF on n2 and n4 and 1.39 times more current
+     - 8.2
+     - ss_hot, 1.08 V
+   * - 4. landed ring with bias headroom, base leg of 36 (signoff run)
+     - 7.08
+     - ss_hot, 1.08 V
+

@@ -56,3 +56,7 @@ extracted wiring of every node, with each ramp kept below about 60% of a half pe
 fast corners, before it is drawn again. The drawing, the bias and the benches of this
 attempt are kept aside and are not part of the product; the landed ring, bias and drawing
 stay in force.
+
+The second attempt took this up: the ring was sized on the sizing run (``make sizing``) and
+its ramps are starved on one edge only, so they need no full swing (failure note 19 and the
+sizing note).

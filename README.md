@@ -40,56 +40,60 @@ figure below is simulated on its netlist extracted by klayout-pex, with the buff
 schematic and the estimated clk wire load. The figures come from the whole `signoff run`
 of both configurations that `.ci/run` made in a clean clone with an empty HOME, at the
 five corners of the corner table, with 10 fixed-seed mismatch samples at tt (and at
-ss_cold for the reach row); `signoff run signoff/babyringclock.toml --only spec` on the
-same circuits, whose folder the datasheet's tables and curves are made from, gave the
-same figures. Several rows are missed on the extracted core and stand in
-`signoff/pending`; `doc/sizing.rst` gives the figures by corner, the causes and the
-attempts.
+ss_cold for the reach row). The datasheet's tables and curves are made from the same run
+folder. `doc/sizing.rst` gives the figures by corner, the balance of the ring and the
+attempts behind it.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| trim_error | at most 2% | 12.36% | ss_cold (code 15) | open; tt and ff met |
-| trim_step | at most 3% | 1.91% | ss_cold | met |
-| trim_error_mismatch | at most 2% | 0.54% | tt, sample 8 | met |
-| trim_step_mismatch | at most 3% | 2.23% | tt | met |
-| supply_deviation | at most 5% | 7.08% | ss_hot, 1.08 V | open; tt 4.05, ff 3.25 |
-| startup | at most 40 ns | 34.8 ns | ss_hot | met |
-| supply_current | at most 120 uA | 103.3 uA | tt, code 15 | met |
-| powerdown_current | at most 100 nA | 97.0 nA | ff_hot | met |
-| duty | 45 to 55% | 47.19% | ss_hot | met |
-| duty_mismatch | 45 to 55% | 46.29% | tt | met |
-| clock_typical | 180 to 220 MHz | 200.9 MHz | tt, code 12 | met |
-| clock_swing | at least 90% | 103.1% | ff_hot | met |
-| model_error | at most 2% | 0.15% | ss_hot, 1.14 V | met (model against the extracted core) |
-| ripple | at most 1% | 0.90% | ss_cold | met (model; transistors 0.86%) |
-| supply_deviation_typical (stretch) | at most 2% | 4.05% | tt | printed |
-| temperature_drift (stretch) | at most 4% | 0.36% | tt | printed |
+| trim_error | at most 2% | 0.78% | ff_hot (code 3) | met |
+| trim_step | at most 3% | 2.19% | ff_cold, code 0 to 1 | met |
+| trim_error_mismatch | at most 2% | 0.82% | tt, sample 9 | met |
+| trim_step_mismatch | at most 3% | 2.12% | tt, sample 3 | met |
+| supply_deviation | at most 5% | 3.62% | ff_cold, 1.32 V | met |
+| startup | at most 40 ns | 27.6 ns | ss_cold, code 0 | met |
+| supply_current | at most 120 uA | 110.4 uA | tt, code 15 | met |
+| powerdown_current | at most 100 nA | 81.4 nA | ff_hot | met |
+| duty | 45 to 55% | 48.13% | ss_hot | met |
+| duty_mismatch | 45 to 55% | 47.71% | tt, sample 9 | met |
+| clock_typical | 180 to 220 MHz | 201.2 MHz | tt, code 2 | met |
+| clock_swing | at least 90% | 102.9% | ff_hot | met |
+| model_error | at most 2% | 0.10% | ss_hot | met (model against the extracted core) |
+| ripple | at most 1% | 0.49% | ff_cold | met (model) |
+| supply_deviation_typical (stretch) | at most 2% | 1.66% | tt | printed, met |
+| temperature_drift (stretch) | at most 4% | 1.65% | tt | printed, met |
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| trim_window_low | code 13 at least 200 MHz | 170.9 MHz | ss_cold | open |
-| trim_window_high | code 0 at most 200 MHz | 189.3 MHz | ff_cold | met |
-| trim_reach_mismatch | at most 2% | 14.22% | ss_cold, sample 6 | open |
-| droop | at most 1% | 2.24% | ff_cold | open |
-| disable_pulse | at least 45% of the period | 47.12% | ss_hot | met |
-| disable_stop | at most 2 periods | 1.04 | ss_hot | met |
-| disable_fine_pulse | at least 45% | 47.16% | ss_hot | met |
-| disable_fine_stop | at most 2 periods | 0.84 | ss_hot | met |
-| lockup_current | at most 100 nA | 99.6 nA | ff_hot | met |
+| trim_window_low | code 13 at least 200 MHz | 209.4 MHz | ss_hot | met |
+| trim_window_high | code 0 at most 200 MHz | 193.8 MHz | tt | met |
+| trim_reach_mismatch | at most 2% | 0.72% | ss_cold, sample 10 | met |
+| ramp_start | at most 10% of vdd from the reset rail | -0.13% | ff_hot | met |
+| trim_monotonic | no step against the sense of the law | 0 | every corner | met |
+| droop | at most 1% | 2.81% | tt | open |
+| disable_pulse | at least 45% of the period | 48.62% | ss_hot | met |
+| disable_stop | at most 2 periods | 0.98 | ss_cold | met |
+| disable_fine_pulse | at least 45% | 48.65% | ss_hot | met |
+| disable_fine_stop | at most 2 periods | 0.87 | ss_hot | met |
+| lockup_current | at most 100 nA | 92.0 nA | ff_hot | met |
 | lockup_clk | at most 10% of vdd | 0.0002% | ff_hot | met |
+| bias_ratio | at most 0.5% | 0.57% | ss_hot, code 15 | open (schematic bias cell) |
+| bias_compliance | at most 0.6 V | 0.47 V | ss_cold | met (schematic bias cell) |
 
 `signoff run signoff/brc_core.toml` (kind analog) gives zero DRC errors in the kit's
 deck, an LVS match (Magic and netgen against `cells/brc_core.sp`), and its row
-`core_clock` (n1 at the default code, 171.1 to 227.9 MHz over the corners, within 150 to
-250 MHz). The project's own rule figures (`make rules`) are LU.b 14.4 um against 20 um
-and no wide-metal violation; signoff does not run them (a `tool:` row in
-`signoff/pending`). The planted faults are `forced_reset_polarity` (the forced-reset
-pull-up on the wrong enable phase, in the cell and in the drawn core, caught by
-`lockup_clk`), `swapped_starving_bias` (the starving pmos of S4 on vbn, in the cell and
-in the drawn core, caught by the model's `ripple`) and `sparse_substrate_ties`
-(substrate ties under every second vss rail, caught by the kit's LU.b in `drc`).
+`core_clock` (n1 at the default code, within 150 to 250 MHz at every corner). The
+project's own rule figures (`make rules`) are LU.b 18.9 um against 20 um and no
+wide-metal violation; signoff does not run them (a `tool:` row in `signoff/pending`).
+The planted faults are `forced_reset_polarity` (the forced-reset pull-up on the wrong
+enable phase, in the cell and in the drawn core), `swapped_starving_bias` (the starving
+pmos of S2 on vbn, in the cell and in the drawn core, caught by the model's `ripple`)
+and `sparse_substrate_ties` (substrate ties under every second vss rail, caught by the
+kit's LU.b in `drc`). `forced_reset_polarity` is no longer caught: the present ring never
+stalls with n1 low in the lock-up cases, so no bench needs the forced reset, and the
+fault stands on the open list.
 
 The block has no synthesisable logic: the enable latch is a transistor cell. No RTL
 bench, reset test, OpenROAD flow or logic fault applies.
@@ -138,6 +142,7 @@ failing item is on the open list `signoff/pending`, which CI prints.
 | `brc/measure.py` | frequency, duty, swing, settle time and current from ngspice waveforms |
 | `brc/benches.py`, `brc/post.py` | the command benches and the post-processing of the decks |
 | `brc/sim.py`, `brc/sweep.py` | deck generation, and schematic runs at any corner, code and supply |
+| `sizing/target_wiring.txt` | the wiring table stated for the compact drawing before it was drawn, which the first sizing runs took |
 | `brc/sizing.py` | the sizing run: the core cells on post-layout devices with the wiring table of the drawn core (`make sizing`), and the pre-layout slow bound of the extracted core (`make slow-bound`) |
 | `brc/daccheck.py` | dac currents of the extracted core against the schematic (`make dac-check`) |
 | `layout/brc_core.py`, `layout/pcells.py` | the drawn core from the kit's PCells (`make layout`) |

@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv pex-venv typical test unit model rules signoff tables sizing slow-bound crossings crossings-table mismatch ripple drift jitter plots extract dac-check layout layout-plot clean
+.PHONY: all venv pex-venv typical test unit model rules signoff tables sizing slow-bound crossings crossings-table mismatch ripple drift jitter compare plots extract dac-check layout layout-plot clean
 
 all: typical
 
@@ -97,6 +97,32 @@ ripple: venv extract model
 # temperature drift at every process corner; only tt is a row
 drift: venv extract model
 	signoff sim $(SWEEPS) drift --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/drift
+
+# the settings of the frequency runs against converged references at tt and ss_cold (5 ps steps, 15 cycles
+# from 45 ns), and merged fingers against every finger a device at ss_cold and ff_hot; fails above 0.1% or
+# 0.1 points, and writes the tables of the benches note
+COMPARE := build/compare
+STEP_CORNERS := tt,ss_cold
+MERGE_CORNERS := ss_cold,ff_hot
+TRIM_CORNERS := tt,ss_cold,ff_hot
+
+define compare_run
+signoff sim $(SWEEPS) $(1) --corner $(2) --samples 0 --out $(COMPARE)/$(1) > $(COMPARE)/$(1).log 2>&1 || { tail -5 $(COMPARE)/$(1).log; exit 1; }
+
+endef
+
+compare: venv extract model
+	rm -rf $(COMPARE)
+	mkdir -p $(COMPARE)
+	$(call compare_run,trim,$(TRIM_CORNERS))
+	$(foreach bench,supply trim_converged supply_converged,$(call compare_run,$(bench),$(STEP_CORNERS)))
+	$(call compare_run,trim_fingers,$(MERGE_CORNERS))
+	$(PYTHON) -m brc.compare --run $(COMPARE)/trim --reference $(COMPARE)/trim_converged --reference-bench trim_converged \
+		--bench trim --corners $(STEP_CORNERS) --caption "trim bench against 5 ps steps and 15 cycles" --out doc/generated/compare_trim.rst
+	$(PYTHON) -m brc.compare --run $(COMPARE)/supply --reference $(COMPARE)/supply_converged --reference-bench supply_converged \
+		--bench supply --corners $(STEP_CORNERS) --caption "supply bench against 5 ps steps and 15 cycles" --out doc/generated/compare_supply.rst
+	$(PYTHON) -m brc.compare --run $(COMPARE)/trim --reference $(COMPARE)/trim_fingers --reference-bench trim_fingers \
+		--bench trim --corners $(MERGE_CORNERS) --caption "trim bench, merged fingers against every finger a device" --out doc/generated/compare_merge.rst
 
 # period jitter estimate from .noise on the extracted core, at three corners
 jitter: venv extract

@@ -6,8 +6,11 @@ import numpy as np
 from brc import measure, sim
 from brc.sim import DEFAULT_CODE, TARGET_HZ, Setup
 
-RUN_NS = 125e-9
-REACH_NS = 160e-9
+# frequency runs: the window opens 35 ns after en, where ten cycles of the slow corners at code 0 lie within 0.03%
+# of later ones, and the run ends once it holds ten cycles of the period expected from an earlier run
+WINDOW = 35e-9
+CYCLES = 10
+SLOWEST = 1 / 170e6
 SUPPLIES = (1.08, 1.14, 1.20, 1.26, 1.32)
 
 # droop run: 60 mV rail steps with 3 ns edges, down to the bottom of the range, up to the top and back
@@ -16,6 +19,15 @@ STEP_HOLD = 35e-9
 STEP_LEVELS = (1.14, 1.08, 1.14, 1.20, 1.26, 1.32, 1.26, 1.20)
 STEPS = tuple((60e-9 + index * STEP_HOLD, volts) for index, volts in enumerate(STEP_LEVELS))
 STEP_RUN = 60e-9 + len(STEP_LEVELS) * STEP_HOLD
+
+# lock-up by phase: the reference run ends on settled cycles at every corner, and the run goes on past the
+# 100 ns that the hub waits for a park. en falls 200 ns after the reference is removed, because the ring
+# still crawls on the decaying bias for more than 100 ns and only then stalls. A 100 ps step times a park
+# of tens of ns closely enough
+PHASE_REFERENCE = 45e-9
+PHASE_DISABLE = 200e-9
+PHASE_PARK = 110e-9
+PHASE_STEP = 100e-12
 
 # ramp nodes of the starved stages S2 and S4, with the rail each one is reset to
 RAMPS = (("v(xdut.xcore.xring.n2)", "vss"), ("v(xdut.xcore.n4)", "vdd"))
@@ -26,11 +38,34 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def frequency(setup, code, supply, tag, temp=None, stop=RUN_NS, ramps=False):
-    probes = {"probes": RAMP_PROBES} if ramps else {}
-    data = sim.run(setup.folder / tag, sim.deck(setup, code=code, supply=supply, stop=stop, temp=temp,
-                                                title=f"{tag} code {code}", **probes))
-    figures = sim.clock(data, supply)
+def run_stop(period):
+    """End of a run whose window holds ten cycles of the period, with a cycle and 3% in hand."""
+    return sim.EN_RISE + WINDOW + (CYCLES + 1) * period * 1.03
+
+
+def settled(setup, code, supply, tag, period=SLOWEST, **options):
+    """A run of CYCLES settled cycles and its waveforms. A run that holds fewer, because the clock is slower than
+    the period expected, is made once more for the period that it showed."""
+    probes = options.pop("probes", ("v(clk)", "v(en)"))
+    title = options.pop("title", f"{tag} code {code}")
+    for attempt in range(2):
+        data = sim.run(setup.folder / tag, sim.deck(setup, code=code, supply=supply, stop=run_stop(period),
+                                                    probes=probes, title=title, **options))
+        time, clk = data["time"], measure.column(data, "v(clk)")
+        enable = measure.enable_time(time, measure.column(data, "v(en)"), supply)
+        rises = measure.crossings(time, clk, supply / 2, "rise")
+        if len(rises[rises >= enable + WINDOW]) > CYCLES:
+            return data
+        late = rises[rises >= enable + WINDOW / 2]
+        if attempt or len(late) < 2:
+            raise measure.MeasureError(f"{tag}: {max(len(late) - 1, 0)} clk cycles after {WINDOW / 2e-9:g} ns")
+        period = float(np.mean(np.diff(late))) * 1.1
+
+
+def frequency(setup, code, supply, tag, temp=None, period=SLOWEST, ramps=False):
+    probes = RAMP_PROBES if ramps else ("v(clk)", "v(en)")
+    data = settled(setup, code, supply, tag, period, temp=temp, probes=probes)
+    figures = sim.clock(data, supply, WINDOW)
     if ramps:
         figures["ramps"] = ramp_figures(data, supply, figures["enable"])
     return figures
@@ -39,7 +74,7 @@ def frequency(setup, code, supply, tag, temp=None, stop=RUN_NS, ramps=False):
 def ramp_figures(data, supply, enable):
     """Rail and start distance of each ramp node over the cycles of clk that the frequency is taken on."""
     time = data["time"]
-    edges = measure.settled_edges(time, measure.column(data, "v(clk)"), supply, enable)
+    edges = measure.settled_edges(time, measure.column(data, "v(clk)"), supply, enable, WINDOW)
     found = []
     for probe, rail in RAMPS:
         values = measure.column(data, probe)
@@ -48,14 +83,20 @@ def ramp_figures(data, supply, enable):
     return found
 
 
-def nearest_code(setup, supply, temp=None, stop=RUN_NS):
+def expected_period(found, code):
+    """Period of the nearest lower code already run: the frequency rises with the code, so no longer than that."""
+    lower = [known for known in found if known < code]
+    return 1 / found[max(lower)] if lower else SLOWEST
+
+
+def nearest_code(setup, supply, temp=None):
     """Bisection for the code whose frequency is nearest the target. The end codes give the sense of the trim
     law, and the search narrows a pair of codes that lie on either side of the target."""
     found = {}
 
     def at(code):
         if code not in found:
-            value = frequency(setup, code, supply, f"search_{code:02d}", temp, stop)["freq"]
+            value = frequency(setup, code, supply, f"search_{code:02d}", temp, expected_period(found, code))["freq"]
             if not isinstance(value, (int, float)) or not np.isfinite(value):
                 raise measure.MeasureError(f"code {code} at {supply:g} V gave no frequency")
             found[code] = value
@@ -83,7 +124,8 @@ def nearest_code(setup, supply, temp=None, stop=RUN_NS):
 def trim(setup):
     frequencies = []
     for code in range(16):
-        figures = frequency(setup, code, setup.supply, f"code_{code:02d}", ramps=code in (0, 15))
+        period = 1 / frequencies[-1] if frequencies else SLOWEST
+        figures = frequency(setup, code, setup.supply, f"code_{code:02d}", period=period, ramps=code in (0, 15))
         frequencies.append(figures["freq"])
         show("freq_mhz", figures["freq"] / 1e6)
         show("duty_pct", figures["duty"])
@@ -103,8 +145,7 @@ def trim(setup):
 
 def reach(setup):
     """The code nearest the target by bisection, for mismatch samples where a whole trim sweep costs too much."""
-    # samples at ss_cold run near 130 MHz at code 0, where 125 ns leaves fewer than ten whole cycles
-    code, found = nearest_code(setup, setup.supply, stop=REACH_NS)
+    code, found = nearest_code(setup, setup.supply)
     show("code", code)
     show("error_pct", abs(found[code] / TARGET_HZ - 1) * 100)
 
@@ -118,7 +159,7 @@ def supply(setup):
     for volts in SUPPLIES:
         if volts == 1.2:
             continue
-        value = frequency(setup, code, volts, f"supply_{volts:.2f}")["freq"]
+        value = frequency(setup, code, volts, f"supply_{volts:.2f}", period=1.1 / nominal)["freq"]
         settled[volts] = value
         show("freq_mhz", value / 1e6)
         show("deviation_pct", abs(value / nominal - 1) * 100)
@@ -152,7 +193,7 @@ def drift(setup):
     show("nominal_mhz", nominal / 1e6)
     worst = 0.0
     for temp in (0, 85):
-        value = frequency(setup, code, setup.supply, f"temp_{temp}", temp)["freq"]
+        value = frequency(setup, code, setup.supply, f"temp_{temp}", temp, 1.1 / nominal)["freq"]
         show("freq_mhz", value / 1e6)
         worst = max(worst, abs(value / nominal - 1) * 100)
     show("drift_pct", worst)
@@ -208,13 +249,55 @@ def disable_fine(setup):
         _disable_run(setup, f"offset_{step + 5:02d}", closing + 2 * period + offset, period)
 
 
+def lockup_phase(setup):
+    """The hub removes ibias at four phases of one period, one of them early in the n2 ramp where n1 and n4
+    are low and the reset window of the enable latch is shut, and en falls 200 ns later."""
+    probes = ("v(clk)", "v(en)", "v(xdut.n1)")
+    data = sim.run(setup.folder / "reference", sim.deck(setup, code=DEFAULT_CODE, supply=setup.supply, stop=PHASE_REFERENCE,
+                                                        probes=(*probes, "v(xdut.xcore.n4)"), step=PHASE_STEP,
+                                                        title="lock-up reference"))
+    time, n1 = data["time"], measure.column(data, "v(xdut.n1)")
+    falls = measure.crossings(time, n1, setup.supply / 2, "fall")
+    falls = falls[falls >= PHASE_REFERENCE - 15e-9]
+    if len(falls) < 2:
+        raise measure.MeasureError(f"n1 falls {len(falls)} times in the last 15 ns of the reference run, need 2")
+    first, period = float(falls[0]), float(falls[1] - falls[0])
+    early = first + 0.1 * period / 4
+    if max(np.interp(early, time, n1), np.interp(early, time, measure.column(data, "v(xdut.xcore.n4)"))) > setup.supply / 2:
+        raise measure.MeasureError(f"n1 or n4 is high at {early * 1e9:.3f} ns, so no phase lies in the n2 ramp")
+    show("period_ns", period * 1e9)
+    for phase in range(4):
+        removal = first + (phase + 0.1) * period / 4
+        fall = removal + PHASE_DISABLE
+        stop = fall + PHASE_PARK
+        data = sim.run(setup.folder / f"phase_{phase}", sim.deck(
+            setup, code=DEFAULT_CODE, supply=setup.supply, stop=stop, ibias_off=removal, en_fall=fall, probes=probes,
+            step=PHASE_STEP, title=f"ibias removed at {removal * 1e9:.4f} ns, en falls at {fall * 1e9:.4f} ns"))
+        time = data["time"]
+        level = float(np.interp(fall, time, measure.column(data, "v(xdut.n1)")))
+        park, parked = measure.park_time(time, measure.column(data, "v(clk)"), measure.column(data, "v(xdut.n1)"),
+                                         setup.supply, fall)
+        if not parked:
+            print(f"phase {phase}: clk and n1 are not parked {park * 1e9:.1f} ns after en falls, the end of the run",
+                  file=sys.stderr)
+        show("n1_at_disable_pct", level / setup.supply * 100)
+        show("park_ns", park * 1e9)
+
+
 def main(argv=None):
-    benches = {"trim": trim, "reach": reach, "supply": supply, "drift": drift, "disable": disable, "disable_fine": disable_fine}
+    benches = {"trim": trim, "reach": reach, "supply": supply, "drift": drift, "disable": disable, "disable_fine": disable_fine,
+               "lockup_phase": lockup_phase}
     parser = argparse.ArgumentParser(prog="python3 -m brc.benches")
     parser.add_argument("bench", choices=sorted(benches))
+    parser.add_argument("--converged", action="store_true",
+                        help="5 ps steps and 15 cycles from 45 ns after en, the reference that the runs are compared with")
+    parser.add_argument("--fingers", action="store_true", help="every extracted finger a device of its own at a corner too")
     arguments = parser.parse_args(argv)
+    if arguments.converged:
+        global WINDOW, CYCLES
+        sim.STEP, WINDOW, CYCLES = 5e-12, 45e-9, 15
     try:
-        benches[arguments.bench](Setup.from_signoff())
+        benches[arguments.bench](Setup.from_signoff(merged=not arguments.fingers))
     except (sim.SimError, measure.MeasureError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

@@ -331,3 +331,22 @@ def sense_reversals(frequencies, codes=16):
     if sense == 0:
         raise MeasureError(f"code 0 and code {codes - 1} give the same frequency, so the trim law has no sense")
     return int(np.count_nonzero(np.diff(values) * sense < 0))
+
+
+def park_time(time, clk, n1, vdd, start, margin=0.1):
+    """Time from start until clk stays below margin of the supply and n1 above 1 - margin for the rest of
+    the data. A run that ends unparked gives the whole span after start, a lower bound, and parked False."""
+    time, clk = _signal(time, clk)
+    _, n1 = _signal(time, n1)
+    vdd, start = _number("vdd", vdd), _number("start", start)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start * 1e9:.3f} ns lies outside the data")
+    after = time >= start
+    parked = (clk < margin * vdd) & (n1 > (1 - margin) * vdd)
+    if not parked[-1]:
+        return float(time[-1] - start), False
+    unparked = np.flatnonzero(after & ~parked)
+    if len(unparked) == 0:
+        return 0.0, True
+    last = unparked[-1]
+    return float(time[last + 1] - start), True

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from brc import benches, measure, sim
-from brc.benches import RUN_NS, show
+from brc.benches import SLOWEST, WINDOW, run_stop, show
 from brc.sim import Setup
 
 NOMINAL = 1.2
@@ -107,11 +107,10 @@ def card(parameters):
                                                     ("fn", "a1", "a2", "cn", "share", "m", "in0", "rib", "ceff")) + "\n"
 
 
-def transistors(setup, code, supply, tag, ibias_scale=1.0):
-    data = sim.run(setup.folder / tag, sim.deck(setup, code=code, supply=supply, stop=RUN_NS, ibias_scale=ibias_scale,
-                                                probes=MODEL_PROBES, title=f"{tag} code {code}"))
-    figures = sim.clock(data, supply)
-    start, stop = figures["enable"] + 45e-9, data["time"][-1]
+def transistors(setup, code, supply, tag, ibias_scale=1.0, period=SLOWEST):
+    data = benches.settled(setup, code, supply, tag, period, ibias_scale=ibias_scale, probes=MODEL_PROBES)
+    figures = sim.clock(data, supply, WINDOW)
+    start, stop = figures["enable"] + WINDOW, data["time"][-1]
     # the block's own supply current, without the bench reference that the model draws at its ibias port
     figures["idd"] = measure.mean_current(data["time"], measure.column(data, "i(vdd1)"), start, stop)
     figures["ibias"] = measure.mean_value(data["time"], measure.column(data, "i(vib)"), start, stop)
@@ -138,18 +137,20 @@ def fit(setup):
     code, found = benches.nearest_code(setup, NOMINAL)
     for end in (0, 15):
         if end not in found:
-            found[end] = benches.frequency(setup, end, NOMINAL, f"search_{end:02d}")["freq"]
+            found[end] = benches.frequency(setup, end, NOMINAL, f"search_{end:02d}",
+                                           period=benches.expected_period(found, end))["freq"]
     show("code", code)
-    runs = {NOMINAL: transistors(setup, code, NOMINAL, "trimmed")}
+    period = 1.1 / found[code]
+    runs = {NOMINAL: transistors(setup, code, NOMINAL, "trimmed", period=period)}
     for volts in sorted(set(FIT_SUPPLIES + CHECK_SUPPLIES) - {NOMINAL}):
-        runs[volts] = transistors(setup, code, volts, f"supply_{volts:.2f}")
+        runs[volts] = transistors(setup, code, volts, f"supply_{volts:.2f}", period=period)
     for volts in sorted(runs):
         show("transistor_mhz", runs[volts]["freq"] / 1e6)
 
     share = fit_share({**{end: found[end] for end in (0, 15)}, code: runs[NOMINAL]["freq"]}, code)
 
     # ibias steps of the transistors, at the currents that the bench mirror gave
-    steps = [transistors(setup, code, NOMINAL, f"ibias_{scale:.2f}", scale) for scale in IBIAS_STEPS]
+    steps = [transistors(setup, code, NOMINAL, f"ibias_{scale:.2f}", scale, period) for scale in IBIAS_STEPS]
     sensitivity = fit_sensitivity([(run["ibias"], run["freq"]) for run in steps])
     nominal = runs[NOMINAL]
     parameters = {"cn": code, "share": share, "m": sensitivity / share, "in0": nominal["ibias"],
@@ -178,13 +179,15 @@ def model(setup):
     code = parameters["cn"]
     for volts in CHECK_SUPPLIES:
         data = sim.run(setup.folder / f"model_{volts:.2f}",
-                       model_deck(setup, parameters, code, volts, RUN_NS, title=f"model at {volts} V"))
-        value = sim.clock(data, volts)["freq"]
+                       model_deck(setup, parameters, code, volts, run_stop(1.1 / runs[volts]["freq"]),
+                                  title=f"model at {volts} V"))
+        value = sim.clock(data, volts, WINDOW)["freq"]
         show("model_mhz", value / 1e6)
         show("error_pct", abs(value / runs[volts]["freq"] - 1) * 100)
 
-    data = sim.run(setup.folder / "model_nominal", model_deck(setup, parameters, code, NOMINAL, RUN_NS))
-    nominal = sim.clock(data, NOMINAL)["freq"]
+    data = sim.run(setup.folder / "model_nominal",
+                   model_deck(setup, parameters, code, NOMINAL, run_stop(1.1 / runs[NOMINAL]["freq"])))
+    nominal = sim.clock(data, NOMINAL, WINDOW)["freq"]
     show("nominal_mhz", nominal / 1e6)
     data = sim.run(setup.folder / "model_ripple",
                    model_deck(setup, parameters, code, NOMINAL, RIPPLE_NS, ripple=RIPPLE, title="model under ripple"))

@@ -4,7 +4,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from brc import measure
+from brc import measure, merge
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -17,6 +17,7 @@ DEFAULT_CODE = 2
 TARGET_HZ = 200e6
 EN_RISE = 5e-9
 EDGE = 100e-12
+STEP = 20e-12
 
 CORNERS = {
     "tt": ("tt", 1.20, 27, "typ"),
@@ -45,13 +46,14 @@ class Setup:
     temp: float
 
     @classmethod
-    def from_signoff(cls):
+    def from_signoff(cls, merged=True):
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise SimError(f"not run by signoff: {', '.join(missing)} unset")
-        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                   Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+        header, netlist, folder = (Path(os.environ[name]) for name in names[:3])
+        return cls(header, corner_netlist(header, netlist, folder, "brc_core") if merged else netlist, folder,
+                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
 
     @classmethod
     def for_corner(cls, folder, process, supply, temp, passive="typ", seed=None):
@@ -74,6 +76,20 @@ class Setup:
         return cls(header, netlist, folder, supply, temp)
 
 
+def corner_netlist(header, netlist, folder, cell):
+    """The netlist that the runs include: cell's fingers merged where the models draw no mismatch, since the kit
+    draws it once per instance and a merged device would carry less of it than its fingers do."""
+    try:
+        if merge.draws_mismatch(Path(header).read_text()):
+            return Path(netlist)
+        text, before, after = merge.merge_fingers(Path(netlist).read_text(), cell)
+    except (OSError, merge.MergeError) as error:
+        raise SimError(f"netlist of {cell}: {error}") from None
+    merged = Path(folder) / "merged.spice"
+    merged.write_text(f"* {cell} with its {before} MOS fingers merged into {after} devices\n" + text)
+    return merged
+
+
 def ties(code, prefix=""):
     if not 0 <= code <= 15:
         raise SimError(f"trim code {code} is outside 0 to 15")
@@ -86,7 +102,7 @@ TOP = "xdut vdd 0 en ibias t0 t1 t2 t3 clk brc_top"
 
 def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None, rail=None, ripple=None,
          ibias_scale=1.0, dut=(TOP,), probes=("v(clk)", "v(en)", "i(vdd1)", "i(vib)"),
-         output="wave.txt", title="babyringclock run"):
+         output="wave.txt", title="babyringclock run", step=None):
     """One brc_top (or the lines of dut in its place) in the testbench surroundings, writing its waveforms with wrdata.
     rail, a list of (time, volts), steps the shared supply of the block, the hub source, en and the trim ties;
     ripple, (peak volts, hertz), puts a sine on that supply instead."""
@@ -123,7 +139,7 @@ def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None, 
              ".control",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
              f"save {' '.join(probes)}",
-             f"tran 20p {stop:.6g}",
+             f"tran {(step or STEP) * 1e12:g}p {stop:.6g}",
              f"wrdata {output} {' '.join(probes)}",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -166,14 +182,14 @@ def run(folder, text, output="wave.txt"):
     return measure.load(Path(folder) / output)
 
 
-def clock(data, supply):
-    """Frequency (Hz), duty and swing (percent) of clk over the settled window."""
+def clock(data, supply, window=45e-9):
+    """Frequency (Hz), duty and swing (percent) of clk over the settled window, which opens window after en."""
     time = data["time"]
     enable = measure.enable_time(time, measure.column(data, "v(en)"), supply)
     clk = measure.column(data, "v(clk)")
-    return {"freq": measure.frequency(time, clk, supply, enable),
-            "duty": measure.duty(time, clk, supply, enable),
-            "swing": measure.swing(time, clk, supply, enable),
+    return {"freq": measure.frequency(time, clk, supply, enable, window),
+            "duty": measure.duty(time, clk, supply, enable, window),
+            "swing": measure.swing(time, clk, supply, enable, window),
             "enable": enable}
 
 

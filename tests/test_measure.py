@@ -6,7 +6,7 @@ import pytest
 from brc.measure import (
     MeasureError, column, cycle_extremes, duty, enable_time, frequency, high_pulses, largest_step_pct, load,
     mean_current, nearest_error_pct, periods, ramp_rail_pct, ramp_start_pct, ratio_move_pct, sense_reversals,
-    settle_time, settled_edges, starved_share, step_excess_pct, swing)
+    park_time, settle_time, settled_edges, starved_share, step_excess_pct, swing)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -423,3 +423,42 @@ def test_step_excess_needs_cycles_and_positive_settled_values():
         step_excess_pct(cycles, 0.0, 100e-9, 0.0, 200e6, 200e6)
     with pytest.raises(MeasureError):
         step_excess_pct(cycles, 0.0, 100e-9, float("nan"), 200e6, 200e6)
+
+
+def parking(park_at, clk_last, n1_last):
+    """clk toggling every 2.5 ns until park_at, then clk and n1 moving to their parked levels."""
+    time = np.arange(0, 100e-9, 10e-12)
+    clk = np.where((time // 2.5e-9) % 2 == 1, VDD, 0.0)
+    n1 = VDD - clk
+    clk = np.where(time >= park_at, clk_last, clk)
+    n1 = np.where(time >= park_at, n1_last, n1)
+    return time, clk, n1
+
+
+def test_park_time_known_answer():
+    # the last high pulse of clk is cut at 63.75 ns
+    time, clk, n1 = parking(63.75e-9, 0.0, VDD)
+    park, parked = park_time(time, clk, n1, VDD, 40e-9)
+    assert parked
+    assert park == pytest.approx(23.75e-9, abs=20e-12)
+
+
+def test_park_time_needs_both_nodes():
+    # clk low but n1 still low: not parked, so the span after start is a lower bound
+    time, clk, n1 = parking(61.25e-9, 0.0, 0.0)
+    park, parked = park_time(time, clk, n1, VDD, 40e-9)
+    assert not parked
+    assert park == pytest.approx(time[-1] - 40e-9)
+    time, clk, n1 = parking(61.25e-9, VDD, VDD)
+    assert not park_time(time, clk, n1, VDD, 40e-9)[1]
+
+
+def test_park_time_already_parked_and_bad_input():
+    time, clk, n1 = parking(10e-9, 0.0, VDD)
+    assert park_time(time, clk, n1, VDD, 40e-9) == (0.0, True)
+    with pytest.raises(MeasureError):
+        park_time(time, clk, n1, VDD, 200e-9)
+    with pytest.raises(MeasureError):
+        park_time(time, clk[:-1], n1, VDD, 40e-9)
+    with pytest.raises(MeasureError):
+        park_time(time, np.where(time > 50e-9, np.nan, clk), n1, VDD, 40e-9)

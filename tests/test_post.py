@@ -219,7 +219,7 @@ FALLING = [260e6 / 1.03 ** code for code in range(16)]
 def search(monkeypatch, table):
     calls = []
 
-    def fake(setup, code, supply, tag, temp=None, stop=None):
+    def fake(setup, code, supply, tag, temp=None, period=None):
         calls.append(code)
         return {"freq": table[code]}
 
@@ -307,11 +307,13 @@ def test_ramp_figures_without_a_node():
         benches.ramp_figures(ramp_data(with_n4=False), VDD, 5e-9)
 
 
-def fake_trim(monkeypatch, table):
+def fake_trim(monkeypatch, table, periods=None):
     asked = []
+    periods = [] if periods is None else periods
 
-    def fake(setup, code, supply, tag, temp=None, stop=None, ramps=False):
+    def fake(setup, code, supply, tag, temp=None, period=None, ramps=False):
         asked.append((code, ramps))
+        periods.append(period)
         figures = {"freq": table[code], "duty": 50.0, "swing": 99.0}
         if ramps:
             figures["ramps"] = [(12.0 + code, 3.0), (18.0, 1.0 + code)]
@@ -336,3 +338,63 @@ def test_trim_prints_ramps_and_sense(monkeypatch, capsys):
 def test_trim_with_a_flat_law_fails(monkeypatch):
     with pytest.raises(MeasureError, match="same frequency"):
         fake_trim(monkeypatch, [200e6 + (code % 3) * 1e6 for code in range(15)] + [200e6])
+
+
+def test_trim_expects_the_period_of_the_code_before(monkeypatch):
+    periods = []
+    fake_trim(monkeypatch, RISING, periods)
+    assert periods[0] == benches.SLOWEST
+    assert periods[1:] == pytest.approx([1 / value for value in RISING[:-1]])
+
+
+# runs that end on ten settled cycles
+
+def clock_wave(stop, period, supply=VDD):
+    time = np.arange(0, stop, 5e-12)
+    en = np.clip((time - sim.EN_RISE) / 100e-12, 0, 1) * supply
+    clk = square(time, period, period / 2, sim.EN_RISE + 2e-9)
+    return {"time": time, "v(clk)": clk, "v(en)": en}
+
+
+def fake_runs(monkeypatch, period):
+    stops = []
+
+    def run(folder, text):
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)", text).group(1))
+        stops.append(stop)
+        return clock_wave(stop, period)
+
+    monkeypatch.setattr(sim, "run", run)
+    return stops
+
+
+def test_settled_run_ends_after_ten_cycles_of_the_expected_period(monkeypatch):
+    stops = fake_runs(monkeypatch, 5e-9)
+    benches.settled(sim.Setup(None, None, Path("x"), VDD, 27), 2, VDD, "run", 5e-9)
+    assert stops == pytest.approx([sim.EN_RISE + benches.WINDOW + 11 * 5e-9 * 1.03])
+    # twice the period would leave the 95 ns run with six cycles, so a factor of 2 shows
+    assert stops[0] < sim.EN_RISE + benches.WINDOW + 10 * 10e-9
+
+
+def test_settled_run_slower_than_expected_runs_once_more(monkeypatch):
+    stops = fake_runs(monkeypatch, 7e-9)
+    data = benches.settled(sim.Setup(None, None, Path("x"), VDD, 27), 2, VDD, "run", 5e-9)
+    assert len(stops) == 2
+    assert stops[1] > stops[0]
+    figures = sim.clock(data, VDD, benches.WINDOW)
+    assert figures["freq"] == pytest.approx(1 / 7e-9, rel=1e-3)
+
+
+def test_settled_run_that_stays_short_fails(monkeypatch):
+    stops = []
+
+    def run(folder, text):
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)", text).group(1))
+        stops.append(stop)
+        # the clock slows down after the first run, so the second run is short as well
+        return clock_wave(stop, 7e-9 if len(stops) == 1 else 12e-9)
+
+    monkeypatch.setattr(sim, "run", run)
+    with pytest.raises(MeasureError, match="clk cycles"):
+        benches.settled(sim.Setup(None, None, Path("x"), VDD, 27), 2, VDD, "run", 5e-9)
+    assert len(stops) == 2

@@ -100,14 +100,15 @@ drift: venv extract model
 
 # the settings of the frequency runs against converged references at tt and ss_cold (5 ps steps, 15 cycles
 # from 45 ns), and merged fingers against every finger a device at ss_cold and ff_hot; fails above 0.1% or
-# 0.1 points, and writes the tables of the benches note
+# 0.1 points, and writes the tables of the benches note. signoff sim exits 1 where a row misses (droop), which
+# does not stop the comparison
 COMPARE := build/compare
 STEP_CORNERS := tt,ss_cold
 MERGE_CORNERS := ss_cold,ff_hot
 TRIM_CORNERS := tt,ss_cold,ff_hot
 
 define compare_run
-signoff sim $(SWEEPS) $(1) --corner $(2) --samples 0 --out $(COMPARE)/$(1) > $(COMPARE)/$(1).log 2>&1 || { tail -5 $(COMPARE)/$(1).log; exit 1; }
+signoff sim $(SWEEPS) $(1) --corner $(2) --samples 0 --out $(COMPARE)/$(1) > $(COMPARE)/$(1).log 2>&1 || test $$? -eq 1 || { tail -5 $(COMPARE)/$(1).log; exit 1; }
 
 endef
 

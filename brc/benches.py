@@ -90,8 +90,10 @@ def expected_period(found, code):
 
 
 def nearest_code(setup, supply, temp=None):
-    """Bisection for the code whose frequency is nearest the target. The end codes give the sense of the trim
-    law, and the search narrows a pair of codes that lie on either side of the target."""
+    """Search for the code whose frequency is nearest the target. The end codes give the sense of the trim
+    law, and the search narrows a pair of codes that lie on either side of the target, first at the code where
+    the line through the pair crosses the target and at its neighbour across the target, which closes a nearly
+    linear law in four runs, and by halves once two such guesses have not closed it."""
     found = {}
 
     def at(code):
@@ -111,12 +113,25 @@ def nearest_code(setup, supply, temp=None):
         return min((low, high), key=lambda code: abs(at(code) - TARGET_HZ)), found
 
     # low keeps the side of code 0, high the side of code 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        if above(middle) == above(0):
-            low = middle
+    def narrow(code):
+        nonlocal low, high
+        if above(code) == above(0):
+            low = code
         else:
-            high = middle
+            high = code
+
+    guesses = 2
+    while high - low > 1:
+        if not guesses:
+            narrow((low + high) // 2)
+            continue
+        guesses -= 1
+        crossing = low + (TARGET_HZ - at(low)) * (high - low) / (at(high) - at(low))
+        guess = min(max(round(crossing), low + 1), high - 1)
+        narrow(guess)
+        neighbour = guess + 1 if low == guess else guess - 1
+        if low < neighbour < high:
+            narrow(neighbour)
     best = min((low, high), key=lambda code: abs(at(code) - TARGET_HZ))
     return best, found
 

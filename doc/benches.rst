@@ -16,8 +16,11 @@ schematic with its estimated clk wire load.
 - ``clk`` drives 50 fF.
 
 Waveforms are written with ``wrdata`` and measured in Python (``brc/measure.py``).
-Frequency is the mean over whole cycles at vdd/2 on ``clk`` in a window that opens
-45 ns after ``en`` rises and holds at least 10 cycles. A run with fewer cycles fails.
+Frequency is the mean over whole cycles at vdd/2 on ``clk`` in a window that holds at least
+10 cycles. A run with fewer cycles fails. In the decks (function, power) the window opens
+45 ns after ``en`` rises. The commands (trim, reach, supply, drift, model) open it 35 ns
+after ``en`` and end each run once it holds ten cycles of the period expected from an
+earlier run, with one cycle and 3% in hand (section Run length and cost).
 Settle time runs from ``en`` at vdd/2 to the rising edge that starts the first period
 after which every period is within 5% of the mean of the last five.
 
@@ -38,20 +41,21 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
      - ``freq_mhz``, ``duty_pct``, ``idd_ua``
    * - trim
      - command
-     - all 16 codes at the corner's supply, 125 ns each, with n2 and n4 saved at codes 0
-       and 15 (below)
+     - all 16 codes at the corner's supply, each run ten cycles long after 35 ns, with n2
+       and n4 saved at codes 0 and 15 (below)
      - ``error_pct`` and ``sense_reversals`` once, ``step_pct`` for each adjacent pair,
        ``duty_pct`` and ``swing_pct`` for each code, ``ramp_rail_pct`` and
        ``ramp_start_pct`` for n2 and n4 at codes 0 and 15
    * - supply
      - command
-     - binary search for the code nearest 200 MHz at 1.2 V, then 1.08, 1.14, 1.26, 1.32 V,
+     - search for the code nearest 200 MHz at 1.2 V (below), then 1.08, 1.14, 1.26, 1.32 V,
        then the droop run at that code (below)
      - ``deviation_pct`` for each of the four supplies, ``excess_pct`` for each rail step
    * - reach
      - command
-     - binary search for the code nearest 200 MHz at the corner's own supply, at most six
-       runs; used for the mismatch samples at ss_cold, where a whole trim sweep costs too much
+     - search for the code nearest 200 MHz at the corner's own supply (four runs where the
+       law is nearly linear); used for the mismatch samples at ss_cold, where a whole trim
+       sweep costs too much
      - ``error_pct`` of that code
    * - startup
      - deck, post
@@ -73,6 +77,14 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
        en falls at 80 ns. Current is the mean over the last 500 ns, because the parked bias
        lines settle slowly through their followers.
      - ``ipd_na`` and ``clk_pct`` (clk at the end) for each case
+   * - lockup_phase
+     - command
+     - a reference run at the default code, then four runs whose hub reference is removed at
+       2.5, 27.5, 52.5 and 77.5% of a period after n1 falls (the first in the n2 ramp, with n1
+       and n4 low) and whose en falls 200 ns later, each 110 ns past the fall of en, at a
+       100 ps step
+     - ``park_ns`` for each phase (from en falling until clk stays below 10% of the supply
+       and n1 above 90%; a run that ends unparked prints its 110 ns), ``n1_at_disable_pct``
    * - disable
      - command
      - a reference run for the period, then en falling at eight phases of one cycle
@@ -89,7 +101,7 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
      - ``drift_pct``
    * - model
      - command
-     - binary search for the code nearest 200 MHz at 1.2 V on the transistors, that code at
+     - search for the code nearest 200 MHz at 1.2 V on the transistors, that code at
        1.08, 1.14, 1.26 and 1.32 V, code 0 and 15 at 1.2 V, ibias at 0.9 and 1.1 times the
        bench current; the Verilog-A model fitted on 1.08, 1.2 and 1.32 V is then run in the
        same surroundings at 1.14, 1.26 and 1.2 V, and under ripple (below)

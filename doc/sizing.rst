@@ -325,6 +325,67 @@ parked leakage, were left as they are, so the ss_cold curve carries no cost of t
 The lock-up cases end a few nA above the plain power-down case, which was not traced
 further.
 
+Lock-up after the reference is removed
+--------------------------------------
+
+The hub may take ibias away before it drops en, at any phase of the clock. The dac current
+then decays with the reference diode's gate charge, vbp drifts up and vbn down, and the
+ring slows down over about six cycles. It keeps switching for 110 to 180 ns after the
+removal at tt and ss_cold and then stops part way through a ramp. A ring that stops in the
+S4 ramp leaves n1 high, and the latch resets through its window (n1 and n4 high) as soon
+as en falls. A ring that stops in the n2 ramp leaves n1 and n4 low, so the window stays
+shut, and only the forced reset clears the latch: XPW, a weak pmos that needs no bias,
+charges the 54 fF MIM XCD on node d once en is low, and db then breaks the hold path of
+the latch.
+
+The ``lockup_phase`` bench removes the reference at four phases of one period (2.5, 27.5,
+52.5 and 77.5% of the period after n1 falls, the first in the n2 ramp, which the bench
+checks on its reference run), drops en 200 ns later and times the park (clk below 10% of
+the supply and n1 above 90% to the end of the run). The project row ``lockup_park`` allows
+100 ns. With a gap of 20 ns no phase at any corner needed the forced reset, since the ring
+was still running (park within 12.9 ns), so the bench waits until the ring has stalled.
+
+.. list-table:: Park time after en falls (ns), extracted core, ``signoff sim`` of ``lockup_phase``
+   :header-rows: 1
+
+   * - Phase
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0 (n2 ramp)
+     - 39.4
+     - 56.8
+     - 17.0
+     - 15.4
+     - 0
+   * - 1
+     - 4.9
+     - 28.6
+     - 0
+     - 0
+     - 32.8
+   * - 2
+     - 0
+     - 0
+     - 66.1
+     - 27.1
+     - 32.8
+   * - 3
+     - 39.4
+     - 56.9
+     - 58.1
+     - 27.1
+     - 8.4
+
+The forced reset sets the longest park times. The landed pull-up (0.15 um by 8 um) took
+66.7 ns at tt, 99.2 ns at ss_cold and more than 110 ns at ss_hot, so it is now 0.3 um wide
+(failure note "Forced reset too slow for a stalled ring"). At ff_cold it acts 27 ns after
+en falls, more than five periods after the window of a running ring, so a normal disable
+never meets it. With the planted fault ``forced_reset_polarity`` (XPW on enb) the ring
+is not parked within the 110 ns of the run at tt, ss_cold, ss_hot and ff_cold.
+
 Droop
 -----
 

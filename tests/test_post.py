@@ -266,19 +266,28 @@ def test_nearest_code_simulation_count(monkeypatch, table, shift):
 
 
 def test_nearest_code_not_monotonic(monkeypatch):
-    # code 7 is nearer 200 MHz, but only a code of the last pair has its neighbour across the target run
-    table = [190e6, 191e6, 192e6, 194e6, 196e6, 201e6, 199e6, 200.1e6, 205e6, 206e6, 207e6, 208e6, 209e6, 210e6,
-             211e6, 212e6]
+    # code 3 is nearer 200 MHz, but the search closes the pair 6 and 7 and never runs it
+    table = [190e6 + code * 1.45e6 for code in range(16)]
+    table[3] = 199.98e6
     code, found, _ = search(monkeypatch, table)
-    assert code == 5
-    assert 4 in found and 6 not in found
+    assert code == 7
+    assert 6 in found and 3 not in found
+
+
+def test_nearest_code_linear_law_in_four_runs(monkeypatch):
+    table = [180e6 + code * 2.9e6 for code in range(16)]
+    code, found, calls = search(monkeypatch, table)
+    assert code == 7
+    assert sorted(calls) == [0, 6, 7, 15]
 
 
 @pytest.mark.parametrize("bad", [float("nan"), None])
-def test_nearest_code_without_a_frequency(monkeypatch, bad):
+@pytest.mark.parametrize("where", [11, 12])
+def test_nearest_code_without_a_frequency(monkeypatch, bad, where):
+    # the search runs code 11, where the line through the ends crosses 200 MHz, and then its neighbour 12
     table = list(RISING)
-    table[7] = bad
-    with pytest.raises(MeasureError, match="code 7"):
+    table[where] = bad
+    with pytest.raises(MeasureError, match=f"code {where}"):
         search(monkeypatch, table)
 
 

@@ -18,6 +18,7 @@ xsp108_0 dsp108_0 vbp108_0 vdd108_0 vdd108_0 sg13_lv_pmos w=1u l=1u ng=1
 vsp108_0 dsp108_0 0 0.54
 xsn108_0 dsn108_0 vbn108_0 0 0 sg13_lv_nmos w=1u l=2u ng=1
 vsn108_0 dsn108_0 0 0.54
+.nodeset v(ibias108_0)=0.40 v(xb108_0.aid)=0.40 v(vbp108_0)=0.49 v(xb108_0.dp)=0.49 v(xb108_0.dc)=0.45 v(xb108_0.cm)=0.75 v(xb108_0.vcn)=0.58 v(xb108_0.ds)=0.24 v(xb108_0.l1)=0.00 v(xb108_0.l2)=0.00 v(xb108_0.l3)=0.00 v(xb108_0.l4)=0.00 v(xb108_0.pm)=0.71 v(vbn108_0)=0.41 v(xb108_0.dn)=0.41 v(xb108_0.bn)=0.40 v(xib108_0.g)=0.46 v(xib108_0.vcas)=0.33 v(xib108_0.x1)=0.94 v(xib108_0.x2)=0.94
 
 * 1.08 V, code 15
 vdd108_15 vdd108_15 0 1.08
@@ -31,6 +32,7 @@ xsp108_15 dsp108_15 vbp108_15 vdd108_15 vdd108_15 sg13_lv_pmos w=1u l=1u ng=1
 vsp108_15 dsp108_15 0 0.54
 xsn108_15 dsn108_15 vbn108_15 0 0 sg13_lv_nmos w=1u l=2u ng=1
 vsn108_15 dsn108_15 0 0.54
+.nodeset v(ibias108_15)=0.40 v(xb108_15.aid)=0.40 v(vbp108_15)=0.44 v(xb108_15.dp)=0.44 v(xb108_15.dc)=0.40 v(xb108_15.cm)=0.79 v(xb108_15.vcn)=0.63 v(xb108_15.ds)=0.27 v(xb108_15.l1)=0.27 v(xb108_15.l2)=0.27 v(xb108_15.l3)=0.27 v(xb108_15.l4)=0.27 v(xb108_15.pm)=0.75 v(vbn108_15)=0.45 v(xb108_15.dn)=0.45 v(xb108_15.bn)=0.45 v(xib108_15.g)=0.46 v(xib108_15.vcas)=0.33 v(xib108_15.x1)=0.94 v(xib108_15.x2)=0.94
 
 * 1.20 V, code 0
 vdd120_0 vdd120_0 0 1.20
@@ -44,6 +46,7 @@ xsp120_0 dsp120_0 vbp120_0 vdd120_0 vdd120_0 sg13_lv_pmos w=1u l=1u ng=1
 vsp120_0 dsp120_0 0 0.60
 xsn120_0 dsn120_0 vbn120_0 0 0 sg13_lv_nmos w=1u l=2u ng=1
 vsn120_0 dsn120_0 0 0.60
+.nodeset v(ibias120_0)=0.40 v(xb120_0.aid)=0.40 v(vbp120_0)=0.61 v(xb120_0.dp)=0.61 v(xb120_0.dc)=0.57 v(xb120_0.cm)=0.75 v(xb120_0.vcn)=0.58 v(xb120_0.ds)=0.24 v(xb120_0.l1)=0.00 v(xb120_0.l2)=0.00 v(xb120_0.l3)=0.00 v(xb120_0.l4)=0.00 v(xb120_0.pm)=0.71 v(vbn120_0)=0.41 v(xb120_0.dn)=0.41 v(xb120_0.bn)=0.40 v(xib120_0.g)=0.58 v(xib120_0.vcas)=0.45 v(xib120_0.x1)=1.06 v(xib120_0.x2)=1.06
 
 * 1.20 V, code 15
 vdd120_15 vdd120_15 0 1.20
@@ -57,6 +60,7 @@ xsp120_15 dsp120_15 vbp120_15 vdd120_15 vdd120_15 sg13_lv_pmos w=1u l=1u ng=1
 vsp120_15 dsp120_15 0 0.60
 xsn120_15 dsn120_15 vbn120_15 0 0 sg13_lv_nmos w=1u l=2u ng=1
 vsn120_15 dsn120_15 0 0.60
+.nodeset v(ibias120_15)=0.40 v(xb120_15.aid)=0.40 v(vbp120_15)=0.56 v(xb120_15.dp)=0.56 v(xb120_15.dc)=0.52 v(xb120_15.cm)=0.79 v(xb120_15.vcn)=0.63 v(xb120_15.ds)=0.27 v(xb120_15.l1)=0.27 v(xb120_15.l2)=0.27 v(xb120_15.l3)=0.27 v(xb120_15.l4)=0.27 v(xb120_15.pm)=0.75 v(vbn120_15)=0.45 v(xb120_15.dn)=0.45 v(xb120_15.bn)=0.45 v(xib120_15.g)=0.58 v(xib120_15.vcas)=0.45 v(xib120_15.x1)=1.06 v(xib120_15.x2)=1.06
 
 * 1.32 V, code 0
 vdd132_0 vdd132_0 0 1.32
@@ -70,6 +74,7 @@ xsp132_0 dsp132_0 vbp132_0 vdd132_0 vdd132_0 sg13_lv_pmos w=1u l=1u ng=1
 vsp132_0 dsp132_0 0 0.66
 xsn132_0 dsn132_0 vbn132_0 0 0 sg13_lv_nmos w=1u l=2u ng=1
 vsn132_0 dsn132_0 0 0.66
+.nodeset v(ibias132_0)=0.40 v(xb132_0.aid)=0.40 v(vbp132_0)=0.73 v(xb132_0.dp)=0.73 v(xb132_0.dc)=0.69 v(xb132_0.cm)=0.75 v(xb132_0.vcn)=0.58 v(xb132_0.ds)=0.24 v(xb132_0.l1)=0.00 v(xb132_0.l2)=0.00 v(xb132_0.l3)=0.00 v(xb132_0.l4)=0.00 v(xb132_0.pm)=0.71 v(vbn132_0)=0.41 v(xb132_0.dn)=0.41 v(xb132_0.bn)=0.40 v(xib132_0.g)=0.70 v(xib132_0.vcas)=0.57 v(xib132_0.x1)=1.18 v(xib132_0.x2)=1.18
 
 * 1.32 V, code 15
 vdd132_15 vdd132_15 0 1.32
@@ -83,8 +88,9 @@ xsp132_15 dsp132_15 vbp132_15 vdd132_15 vdd132_15 sg13_lv_pmos w=1u l=1u ng=1
 vsp132_15 dsp132_15 0 0.66
 xsn132_15 dsn132_15 vbn132_15 0 0 sg13_lv_nmos w=1u l=2u ng=1
 vsn132_15 dsn132_15 0 0.66
+.nodeset v(ibias132_15)=0.40 v(xb132_15.aid)=0.40 v(vbp132_15)=0.68 v(xb132_15.dp)=0.68 v(xb132_15.dc)=0.64 v(xb132_15.cm)=0.79 v(xb132_15.vcn)=0.63 v(xb132_15.ds)=0.27 v(xb132_15.l1)=0.27 v(xb132_15.l2)=0.27 v(xb132_15.l3)=0.27 v(xb132_15.l4)=0.27 v(xb132_15.pm)=0.75 v(vbn132_15)=0.45 v(xb132_15.dn)=0.45 v(xb132_15.bn)=0.45 v(xib132_15.g)=0.70 v(xib132_15.vcas)=0.57 v(xib132_15.x1)=1.18 v(xib132_15.x2)=1.18
 
-* a short transient stands in for the operating point, and the post reads its last row
+* the post reads the last row of a short transient from the operating point
 .control
 set wr_singlescale
 set wr_vecnames

@@ -160,6 +160,40 @@ by 2 um on vbn, drains held at vdd/2) give ``starve_p_move_pct`` and
 the replicas add their own channel-length modulation (about 0.4% for the pmos and 2% for
 the nmos over the supply range) and that belongs to the ring's supply balance.
 
+The figures are the last point of a 4 ns transient from the operating point. Each copy has a
+``.nodeset`` of its cell and hub source nodes, typed out by ``benches/bias_deck.py``, at the
+middle of their levels over the five corners, except the cascode gate ``vcn`` and the node
+``cm`` above it, which start from their slow-corner levels. Without it, Newton's method
+failed from zero at every corner. The operating point then took source stepping at tt,
+ss_hot and ff_cold and dynamic gmin stepping at ff_hot, and at ss_cold source stepping
+failed as well and ngspice fell back to a transient operating point. Two loops need the
+start, and each converged directly once it was replaced by an ideal source: the cascode
+gate loop of the cell (vbp, XCM, the diode XCG and the cascode, which also holds a state
+with almost no current) and the cascoded mirror of the hub source (its gates ``g`` and
+``vcas`` and the two cascode sources). The park node ``bn``, which only leakage defines
+while the block is enabled, is not the cause: with XBNU and XBND removed, or with a nodeset
+of bn alone, every corner still stepped. At ss_cold the transient fallback had left bn at
+0.11 V, against 0.43 to 0.46 V at the converged point. With vcn and cm started at the middle
+levels ss_cold falls back again, and started 0.03 to 0.12 V above them every corner
+converged directly.
+
+The transient adds nothing to the operating point. All 24 printed figures were compared with
+the same deck run with a 40 ns transient and with the operating point alone, at tt and
+ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``ratio_move_pct``, code 15: 4 ns, 40 ns, operating point
+     - Largest difference of any printed figure
+   * - tt
+     - 0.29022, 0.29022, 0.29022
+     - none in the six printed digits
+   * - ss_hot
+     - 0.57360, 0.57360, 0.57358
+     - 0.00013 points (``starve_n_move_pct``)
+
 Rail steps
 ----------
 

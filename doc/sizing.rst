@@ -308,6 +308,14 @@ sits 0.08 V below its vdsat at 1.08 V and code 15 moves 0.57% (bias bench, schem
 cell; failure note 18). The bias rows are ``bias_ratio`` (at most 0.5%) and
 ``bias_compliance`` (pin at most 0.6 V).
 
+The bias bench's operating point converges without gmin or source stepping at every corner,
+because each copy of the cell starts from a nodeset of its levels (Testbenches, section
+Bias input, gives the cause: the cascode gate loop and the hub source's cascoded mirror, not
+the park node bn). Its figures moved by at most 0.0003 points from those of the stepped
+operating point (ss_cold, code 15: 0.34272 to 0.34296%, where the old point was a transient
+one), and a ten times longer transient or the operating point alone gives the same figures
+within 0.00013 points at tt and ss_hot.
+
 Current and leakage
 -------------------
 

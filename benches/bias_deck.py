@@ -9,8 +9,8 @@ PROBES = ("v(ibias{t})", "i(vib{t})", "@n.xb{t}.xcs.nsg13_lv_nmos[ids]", "i(vsp{
 
 # operating point start of each copy: node, rail the level is taken from, volts at code 0 and at code 15
 # without it every corner needs gmin or source stepping, and ss_cold falls back to a transient operating point.
-# The levels are the middle of the five corners. vcn and cm start from their slow-corner levels, because
-# from the middle ones ss_cold falls back again
+# The levels are the middle of the five corners. vcn and cm start higher, at or above their slow-corner
+# levels, because from the middle ones ss_cold falls back again
 START = (
     ("ibias{t}", "vss", 0.40, 0.40), ("xb{t}.aid", "vss", 0.40, 0.40),
     ("vbp{t}", "vdd", 0.59, 0.64), ("xb{t}.dp", "vdd", 0.59, 0.64), ("xb{t}.dc", "vdd", 0.63, 0.68),

@@ -19,14 +19,14 @@ XCA aid vss cap_cmim w=7.5u l=9.0u                       ; 100 fF, lands below t
 * from its power-down park near vss); the switch opens the branch in power-down
 XCM cm vbp vdd vdd sg13_lv_pmos w=1.00u l=1.00u ng=1    ; an eighth of the dac current
 XCW vcn enqb cm vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
-XCG vcn vcn vss vss sg13_lv_nmos w=0.30u l=1.30u ng=1   ; puts ds at 0.23 to 0.26 V at tt, just above the unit vdsat
+XCG vcn vcn vss vss sg13_lv_nmos w=0.30u l=0.95u ng=1   ; puts ds at 0.23 to 0.26 V at tt, just above the unit vdsat
 
 * dac cascode
 * the unit drains sit below vbp and would follow vdd without it
-* at ss, 85 C, 1.08 V the stack leaves the cascode below its vdsat, so every mV that the switch drops comes off
-* the cascode; 4 um dropped 28 mV there at code 15
-XCS dp enq dc vss sg13_lv_nmos w=16.0u l=0.13u ng=2    ; off in power-down, 0.13 um for the least leakage
-XCAS dc vcn ds vss sg13_lv_nmos w=32.0u l=0.50u ng=4   ; wide for a low vdsat, 0.14 V at ss, 85 C
+XCS dp enq dc vss sg13_lv_nmos w=4.00u l=0.13u ng=1    ; off in power-down, 0.13 um for the least leakage
+* at ss, 85 C, 1.08 V the stack leaves the cascode below its vdsat (0.14 V), and ds follows dc there by
+* 0.17 of its change at 32 um, 0.14 at 64 um
+XCAS dc vcn ds vss sg13_lv_nmos w=64.0u l=0.50u ng=8
 
 * dac units, the binary legs behind their switches
 * unit 0.3u/2.5u at 0.67 uA: 0.15 um units needed 0.29 V across them at ss, 85 C, more than the stack has

@@ -163,7 +163,7 @@ the nmos over the supply range) and that belongs to the ring's supply balance.
 The figures are the last point of a 4 ns transient from the operating point. Each copy has a
 ``.nodeset`` of its cell and hub source nodes, typed out by ``benches/bias_deck.py``, at the
 middle of their levels over the five corners, except the cascode gate ``vcn`` and the node
-``cm`` above it, which start from their slow-corner levels. Without it, Newton's method
+``cm`` above it, which start higher, at or above their slow-corner levels. Without it, Newton's method
 failed from zero at every corner. The operating point then took source stepping at tt,
 ss_hot and ff_cold and dynamic gmin stepping at ff_hot, and at ss_cold source stepping
 failed as well and ngspice fell back to a transient operating point. Two loops need the
@@ -179,7 +179,7 @@ converged directly.
 
 The transient adds nothing to the operating point. All 24 printed figures were compared with
 the same deck run with a 40 ns transient and with the operating point alone, at tt and
-ss_hot:
+ss_hot, on the bias cell with its earlier 32 um cascode:
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,7 @@ extracted netlist, and ``make layout-plot`` the picture in
 Floorplan
 ---------
 
-The core is 63.9 um by 130.5 um (8,346 um2). Devices are placed in rows of PCells,
+The core is 67.5 um by 130.5 um (8,806 um2). Devices are placed in rows of PCells,
 nmos and pmos rows sharing wide Metal1 rails, with a substrate tie under each vss rail
 and a 1 um n-well tie in each well. Outside the ring, every source, drain and gate is
 brought by a Metal2 stub to a Metal3 track of its net, and nets that run between rows
@@ -168,9 +168,10 @@ turns its output into the netlist that every row simulates
   probe (n3, n4, n5, enq, enqb, qb, vbp, vbn) get their names from the
   terminals of matched devices.
 
-The result holds 152 transistor fingers, 4 MIM capacitors and 391 wiring capacitors of
-447 fF in all. Magic's extraction of the same GDS, which signoff makes for its own
-comparison, holds 522 fF, so the netlist holds 85% of it.
+The result holds 156 transistor fingers, 4 MIM capacitors and 388 wiring capacitors of
+456 fF in all. Magic's extraction, which signoff makes for its own comparison, held 522 fF
+for the drawing before the dac cascode was widened to 64 um (447 fF in the netlist then, or
+85%). It was not run again for the present drawing.
 
 ``make extract`` ends with the wiring table of the ring nodes, the bias lines and the
 inner nodes of the starved stages: the sum of every wiring capacitor of the extracted
@@ -193,9 +194,9 @@ wiring``), also written to ``build/pex/wiring.txt``. For this drawing it prints:
    * - n5
      - 1.768
    * - vbp
-     - 48.423
+     - 50.125
    * - vbn
-     - 40.314
+     - 41.165
    * - xring.p2
      - 0.448
    * - xring.p3
@@ -223,20 +224,20 @@ wide device per leg differed by 9 to 13% and failed this check.
      - Extracted, no wiring (uA)
      - Difference (%)
    * - 0
-     - 22.853
-     - 22.853
+     - 22.855
+     - 22.855
      - 0.000
    * - 7
-     - 27.436
-     - 27.436
+     - 27.420
+     - 27.420
      - 0.000
    * - 8
-     - 28.086
-     - 28.086
+     - 28.068
+     - 28.068
      - 0.000
    * - 15
-     - 32.694
-     - 32.694
+     - 32.656
+     - 32.656
      - 0.000
 
 Sign-off of the layout

@@ -302,11 +302,64 @@ cascode of the hub source keeps 0.27 V above its vdsat at ss_cold, 1.08 V. The d
 0.3 um by 2.5 um (vdsat 0.18 to 0.23 V at ss), because under vbp at ss, 1.08 V the stack of
 cascode switch, cascode and units has only 0.39 V. The cascode gate is a diode fed by one
 pmos unit on vbp, an eighth of the dac current, so it follows the dac current and is up
-within a few ns of enable. The ratio of the dac current to the current into ibias then
-moves by 0.26 to 0.34% from 1.08 to 1.32 V at every corner except ss_hot, where the cascode
-sits 0.08 V below its vdsat at 1.08 V and code 15 moves 0.57% (bias bench, schematic bias
-cell; failure note 18). The bias rows are ``bias_ratio`` (at most 0.5%) and
+within a few ns of enable. The bias rows are ``bias_ratio`` (at most 0.5%) and
 ``bias_compliance`` (pin at most 0.6 V).
+
+At ss, 85 C, 1.08 V, code 15 the stack leaves the cascode below its vdsat, and the unit
+drains then follow vbp and the supply. With a 32 um cascode and a 1.3 um gate diode this
+moved the ratio of the dac current to the current into ibias by 0.57% there (failure note
+18). The cascode is now 64 um (vdsat 0.14 V against 0.15 V) with its gate diode at 0.95 um,
+which puts the unit drains where they were at tt. It still sits 0.07 V below its vdsat
+there, but the unit drains follow the cascode drain by 0.14 of its change in place of 0.17.
+The dac current at tt, 1.2 V moved by less than 0.12% at codes 0 and 15, and the dac check
+of the extracted core agrees with the schematic at 0.000%. The ratio moves as follows
+(bias bench, schematic bias cell, ``signoff sim signoff/babyringclock.toml bias`` at the
+five corners), and the pin stays at 0.47 V at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0, 32 um cascode (%)
+     - Code 15, 32 um cascode (%)
+     - Code 0, present (%)
+     - Code 15, present (%)
+   * - tt
+     - 0.275
+     - 0.290
+     - 0.261
+     - 0.278
+   * - ss_cold
+     - 0.287
+     - 0.343
+     - 0.269
+     - 0.319
+   * - ss_hot
+     - 0.297
+     - 0.574
+     - 0.283
+     - 0.461
+   * - ff_cold
+     - 0.278
+     - 0.258
+     - 0.260
+     - 0.248
+   * - ff_hot
+     - 0.260
+     - 0.256
+     - 0.255
+     - 0.250
+
+The wider cascode has a cost in start-up, because its gate doubles the load that the
+eighth-current branch charges at enable. At ss_cold the startup bench gave 30.2 to 32.3 ns
+on the extracted core (27.6 ns in the last whole signoff run), and 22.6 to 26.0 ns against 17.5 to 19.1 ns on the
+schematic core, where the gate diode's length alone made no difference. Power-down at ff_hot
+rose by 0.1 nA on the schematic core (powerdown bench) and was 81.9 nA on the extracted core.
+A cascode switch of 16 um in place of the wider cascode met the ratio row too (0.47%), but
+took power-down at ff_hot to 104.7 nA (failure note 21). Other runs of the schematic bias
+cell outside signoff showed no better lever. A shorter cascode (32 um by 0.25 or 0.35 um)
+moved the dac current by 1 to 4%, and a lower cascode gate alone (a gate diode of 1.0 or
+0.8 um) moved it by about 1% and at 0.8 um took the units of code 0 below their vdsat.
 
 The bias bench's operating point converges without gmin or source stepping at every corner,
 because each copy of the cell starts from a nodeset of its levels (Testbenches, section
@@ -351,9 +404,9 @@ on it; it was not tried here.
 Open rows
 ---------
 
-Two project rows are missed on the extracted core and stand in signoff/pending:
-``droop`` (2.81% at tt) and ``bias_ratio`` (0.57% at ss_hot, schematic bias cell).
-Every row of the specification is met at every corner. The planted fault
+One project row is missed on the extracted core and stands in signoff/pending:
+``droop`` (2.81% at tt). ``bias_ratio`` is met at 0.46% (ss_hot, code 15, schematic bias
+cell). Every row of the specification is met at every corner. The planted fault
 ``forced_reset_polarity`` is no longer caught, because no lock-up case of the present ring
 stalls with n1 low, so no bench needs the forced reset; it stands on the open list too.
 

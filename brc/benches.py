@@ -217,11 +217,13 @@ def drift(setup):
 def _reference(setup):
     """A run with en held high: the clock period and the edges that the disable runs are timed against."""
     probes = ("v(clk)", "v(en)", "v(xdut.n1)", "v(xdut.xcore.n4)")
-    data = sim.run(setup.folder / "reference", sim.deck(setup, code=DEFAULT_CODE, supply=setup.supply, stop=75e-9, probes=probes))
+    opening = sim.EN_RISE + WINDOW
+    data = sim.run(setup.folder / "reference", sim.deck(setup, code=DEFAULT_CODE, supply=setup.supply,
+                                                        stop=opening + 5 * SLOWEST, probes=probes))
     time, half = data["time"], setup.supply / 2
-    cycles = measure.periods(time, measure.column(data, "v(clk)"), setup.supply, 45e-9)
+    cycles = measure.periods(time, measure.column(data, "v(clk)"), setup.supply, opening)
     if len(cycles) < 4:
-        raise measure.MeasureError(f"{len(cycles)} clock periods after 45 ns, need at least 4")
+        raise measure.MeasureError(f"{len(cycles)} clock periods after {opening * 1e9:g} ns, need at least 4")
     rise, _ = cycles[0]
     period = float(np.mean([length for _, length in cycles]))
     n4 = measure.crossings(time, measure.column(data, "v(xdut.xcore.n4)"), half, "fall")
@@ -232,12 +234,14 @@ def _reference(setup):
 
 
 def _disable_run(setup, tag, fall, period):
-    data = sim.run(setup.folder / tag, sim.deck(setup, code=DEFAULT_CODE, supply=setup.supply, stop=fall + 5 * period,
+    # four periods after en falls hold the two that the stop row allows, with two in hand
+    data = sim.run(setup.folder / tag, sim.deck(setup, code=DEFAULT_CODE, supply=setup.supply, stop=fall + 4 * period,
                                                 en_fall=fall, title=f"disable at {fall * 1e9:.4f} ns"))
     time, clk = data["time"], measure.column(data, "v(clk)")
-    pulses = measure.high_pulses(time, clk, setup.supply, 45e-9, time[-1])
+    opening = sim.EN_RISE + WINDOW
+    pulses = measure.high_pulses(time, clk, setup.supply, opening, time[-1])
     if not pulses:
-        raise measure.MeasureError(f"{tag}: no clock pulse after 45 ns")
+        raise measure.MeasureError(f"{tag}: no clock pulse after {opening * 1e9:g} ns")
     shortest = min(width for _, width in pulses)
     falls = measure.crossings(time, clk, setup.supply / 2, "fall")
     rises = measure.crossings(time, clk, setup.supply / 2, "rise")

@@ -15,7 +15,8 @@ MODEL_OSDI = ROOT / "build/model/brc_osc.osdi"
 
 DEFAULT_CODE = 2
 TARGET_HZ = 200e6
-EN_RISE = 5e-9
+# the operating point holds the block parked, so en can rise 1 ns into the run
+EN_RISE = 1e-9
 EDGE = 100e-12
 STEP = 20e-12
 

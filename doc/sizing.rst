@@ -328,17 +328,104 @@ further.
 Droop
 -----
 
-The droop run steps the rail by 60 mV with 3 ns edges. The excess of the worst single
-cycle over the span of the settled frequencies is 1.45 to 2.81% over the corners, worst at
-tt (project row, limit 1%). After each step the first cycle carries most of the excess,
-and the period then approaches its settled value over about four cycles. A run of the
-extracted core at tt, code 3, made before the last centring of the ramp widths, with the
-bias lines probed and averaged over one period (outside CI) gave the decay constants of
-the lines after a step: vbp 1.8 to 2.3 ns, the dac cascode gate and source 2.9 to 3.1 ns,
-and vbn 6.4 to 7.5 ns. vbn is the node that sets the decay: its diode XND carries
-half of the dac current into 150 fF of MIM, 40 fF of wiring and the gates of XN3S (14
-um by 2 um) and XN4S. A shorter XN3S, which only sets a current limit, is the next lever
-on it; it was not tried here.
+The droop run steps the rail by 60 mV with 3 ns edges while the clock runs. Its figure is
+the excess of the worst single cycle over the span of the settled frequencies, in percent
+of nominal (project row, limit 1%). The starving current holds only while vbp follows vdd
+and vbn follows vss, so each line should have its capacitance to its own rail and a short
+settling time after a step.
+
+``layout/pex.py split NET`` splits a net's capacitance in the extracted netlist by the net at
+the other end, counting wiring capacitors and MIM devices (the MIM at the kit's typical
+1.5 fF/um2 and 0.04 fF/um of edge). The gate capacitance of the devices on each line is
+not in the netlist. It was read from an operating point of the extracted core (tt, 1.2 V,
+code 2, en high, ring at its DC point), where the starving devices of S3 sit in their
+linear region with the drain at the rail. For the extracted core of the rebalanced ring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Part
+     - To its rail (fF)
+     - To the other rail (fF)
+     - To other nets (fF)
+   * - vbp
+     - wiring
+     - 41.0
+     - 3.4
+     - 4.0 (1.7 to dp)
+   * - vbp
+     - MIM XCP
+     - 151.6
+     - 0
+     - 0
+   * - vbp
+     - gates of XP2S, XP3S, XPM, XCM and XPD
+     - 184.2 (source and well)
+     - 0
+     - 69.2 (64.4 to p3, 4.5 to p2)
+   * - vbn
+     - wiring
+     - 35.8
+     - 0.8
+     - 3.7 (1.4 to dn, 0.8 to s3)
+   * - vbn
+     - MIM XCN
+     - 151.6
+     - 0
+     - 0
+   * - vbn
+     - gates of XN3S, XN4S and XND
+     - 225.6 (source and substrate)
+     - 0
+     - 137.8 (126.5 to s3, 11.3 to s4)
+
+p3 and s3 sit at their rail through the channel of XP3S and XN3S, so vbp has 454 fF of which
+3.4 fF goes to vss, and vbn 555 fF of which 0.8 fF goes to vdd. XN3S alone puts 276 fF on
+vbn, half of the line, for a device that only limits the current of S3.
+
+The split by itself does not explain the lag of vbp. In a small-signal run of the same
+operating point, vdd minus vbp moves by 12.6% of a ripple on vdd at 100 MHz and by 0.5% at
+100 kHz. Most of it comes through the dac current: the drain of the cascode (dc, behind the
+switch XCS) and the diode node dp follow vbp, the overlap of XCAS couples them to the cascode
+gate vcn, and vcn, held only by the small diode XCG, moves the cascode source and with it the
+dac current. 10 pF on vcn cut the response at 100 MHz to 8.4%, and the junctions of dp and dc
+account for about 2 points.
+
+The droop run of the supply bench at tt, code 2, on the extracted core, with each line held
+to its rail by 10 pF from 50 ns on (a script outside the project, the signoff header and
+netlist of the supply bench, the bench's own measurement). The steps fall 35 ns apart,
+7.04 periods, so all eight land at nearly the same phase of the clock, and the figure
+depends on where the 3 ns edge falls within a cycle. The runs were therefore repeated with
+every step moved by 1.25, 2.5 and 3.75 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Droop, bench timing (%)
+     - Worst of four step phases (%)
+   * - extracted core as it is
+     - 2.81
+     - 3.03
+   * - vbp held to vdd
+     - 1.60
+     - 2.29
+   * - vbn held to vss
+     - 2.50
+     - 2.69
+   * - both held
+     - 1.99
+     - 2.57
+
+The cycle that holds the rising or falling edge carries most of the excess, and the next one
+up to a third of it. A line held by 10 pF no longer follows its own settled value either,
+which leaves each step's tail up to 0.5% off the settled frequency with vbn held. The hub
+source's share was checked with the hub mirror on a fixed supply: 2.94% against 2.81%, so
+it plays no part. With both lines held, at least 2% is left at the worst phase. That is the
+ring itself: a ramp that starts from its rail at the old supply runs to the threshold of the
+next stage at the new one, and the ramp nodes follow the rail only through the share of
+their load that goes to it.
 
 Open rows
 ---------

@@ -370,6 +370,54 @@ def wiring(text, cell, nets):
     return {net: totals[net.lower()] for net in nets}
 
 
+# the kit's cap_cmim at its typical corner: area and edge terms of cmim_core
+MIM_AREA = 1.5e-3       # F/m2
+MIM_EDGE = 40e-12       # F/m
+
+
+def mim_value(parameters):
+    """Capacitance of one cap_cmim from its w and l, at the typical corner."""
+    given = dict(token.lower().split("=", 1) for token in parameters if "=" in token)
+    if "w" not in given or "l" not in given:
+        raise ExtractError(f"cap_cmim without w and l: {' '.join(parameters)}")
+    width, length = spice_number(given["w"]), spice_number(given["l"])
+    return MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
+
+
+def split(text, cell, net):
+    """{other net: (wiring, mim)} in farads: the capacitance of net in the cell by the net at its other end.
+
+    Wiring is every plain capacitor, MIM every cap_cmim device. Transistor capacitance is not in the
+    netlist and is left out.
+    """
+    _, body = subckt(logical_lines(text), cell)
+    net = net.lower()
+    found = {}
+    for line in body:
+        tokens = line.split()
+        kind = tokens[0][0].lower()
+        if kind == "c":
+            if len(tokens) < 4:
+                raise ExtractError(f"capacitor line without a value: {line}")
+            ends, value, slot = tokens[1:3], spice_number(tokens[3]), 0
+        elif kind == "x" and instance_nodes(tokens)[1].lower() == "cap_cmim":
+            nodes, _ = instance_nodes(tokens)
+            if len(nodes) != 2:
+                raise ExtractError(f"cap_cmim with {len(nodes)} nodes: {line}")
+            ends, value, slot = nodes, mim_value(tokens[3:]), 1
+        else:
+            continue
+        ends = [end.lower() for end in ends]
+        if ends[0] == ends[1] or net not in ends:
+            continue
+        other = ends[1] if ends[0] == net else ends[0]
+        totals = found.setdefault(other, [0.0, 0.0])
+        totals[slot] += value
+    if not found:
+        raise ExtractError(f"no capacitor on {net} in {cell}")
+    return {other: tuple(totals) for other, totals in sorted(found.items(), key=lambda item: -sum(item[1]))}
+
+
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15, "a": 1e-18}
 
@@ -379,6 +427,17 @@ def spice_number(text):
     if not match:
         raise ExtractError(f"not a number: {text}")
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def split_table(found, net, source):
+    width = max(len(other) for other in [*found, "total"])
+    lines = [f"# capacitance of {net} in {source} by the net at the other end (fF, MIM at its typical value)",
+             f"{'net':<{width}}  {'wiring':>8}  {'mim':>8}  {'total':>8}"]
+    for other, (wire, mim) in found.items():
+        lines.append(f"{other:<{width}}  {wire * 1e15:8.3f}  {mim * 1e15:8.3f}  {(wire + mim) * 1e15:8.3f}")
+    wire, mim = (sum(values[index] for values in found.values()) for index in (0, 1))
+    lines.append(f"{'total':<{width}}  {wire * 1e15:8.3f}  {mim * 1e15:8.3f}  {(wire + mim) * 1e15:8.3f}")
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -404,6 +463,10 @@ def main():
     step.add_argument("netlist")
     step.add_argument("nets", nargs="+")
     step.add_argument("--cell", required=True)
+    step = steps.add_parser("split", help="capacitance of one net of the extracted netlist by the net at the other end")
+    step.add_argument("netlist")
+    step.add_argument("net")
+    step.add_argument("--cell", required=True)
     arguments = parser.parse_args()
 
     try:
@@ -422,6 +485,12 @@ def main():
             print(f"# wiring capacitance of {arguments.netlist}, couplings counted on both nets")
             for net, value in totals.items():
                 print(f"{net:<{width}}  {value * 1e15:7.3f} fF")
+        elif arguments.step == "split":
+            try:
+                text = Path(arguments.netlist).read_text()
+            except FileNotFoundError:
+                raise ExtractError(f"{arguments.netlist}: no such file") from None
+            print(split_table(split(text, arguments.cell, arguments.net), arguments.net, arguments.netlist), end="")
         else:
             try:
                 raw = Path(arguments.raw).read_text()

@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from layout import pex
+
+CASES = Path(__file__).parent / "cases" / "pex"
 
 SCHEMATIC = """* cell
 .subckt cell vdd vss a y
@@ -186,6 +190,70 @@ def test_wiring_garbled_capacitor_fails():
         pex.wiring(EXTRACTED.replace("C1 n1 vss 0.5f", "C1 n1 vss"), "ring", ["n1"])
     with pytest.raises(pex.ExtractError, match="not a number"):
         pex.wiring(EXTRACTED.replace("0.5f", "0.5ff5"), "ring", ["n1"])
+
+
+SPLIT = """* extracted
+.subckt bias vdd vss vbp vbn
+XBIAS.XCP vbp vdd cap_cmim w=1e-05 l=1e-05 m=1
+XBIAS.XCN vbn vss cap_cmim w=1e-05 l=1e-05 m=1
+XBIAS.XPD_0 dp vbp vdd vdd sg13_lv_pmos w=1e-06 l=1e-06 ng=1
+C1 vbp vdd 40f
+C2 VDD vbp 1f
+C3 vbp vss 3f
+C4 vbp vbn 0.5f
+C5 vbn vss 30f
+C6 vbp vbp 9f
+.ends bias
+"""
+
+
+def test_split_known_answer():
+    found = pex.split(SPLIT, "bias", "vbp")
+    assert list(found) == ["vdd", "vss", "vbn"]
+    wiring, mim = found["vdd"]
+    assert wiring == pytest.approx(41e-15)
+    assert mim == pytest.approx(150e-15 + 1.6e-15)
+    assert found["vss"] == pytest.approx((3e-15, 0.0))
+    assert found["vbn"] == pytest.approx((0.5e-15, 0.0))
+    assert pex.split(SPLIT, "bias", "vbn")["vbp"] == pytest.approx((0.5e-15, 0.0))
+
+
+def test_split_table_totals():
+    table = pex.split_table(pex.split(SPLIT, "bias", "vbp"), "vbp", "netlist")
+    assert table.splitlines()[-1].split() == ["total", "44.500", "151.600", "196.100"]
+
+
+def test_split_missing_net_fails():
+    with pytest.raises(pex.ExtractError, match="no capacitor on vcn"):
+        pex.split(SPLIT, "bias", "vcn")
+
+
+def test_split_garbled_input_fails():
+    with pytest.raises(pex.ExtractError, match="without w and l"):
+        pex.split(SPLIT.replace("w=1e-05 l=1e-05 m=1\nXBIAS.XCN", "m=1\nXBIAS.XCN"), "bias", "vbp")
+    with pytest.raises(pex.ExtractError, match="not a number"):
+        pex.split(SPLIT.replace("40f", "4o0f"), "bias", "vbp")
+    with pytest.raises(pex.ExtractError, match="without a value"):
+        pex.split(SPLIT.replace("C3 vbp vss 3f", "C3 vbp vss"), "bias", "vbp")
+
+
+def test_split_command_missing_netlist_fails(monkeypatch, capsys):
+    CASES.mkdir(parents=True, exist_ok=True)
+    gone = CASES / "gone.spice"
+    gone.unlink(missing_ok=True)
+    monkeypatch.setattr("sys.argv", ["pex.py", "split", str(gone), "vbp", "--cell", "bias"])
+    with pytest.raises(SystemExit, match="no such file"):
+        pex.main()
+
+
+def test_split_command_prints_table(monkeypatch, capsys):
+    CASES.mkdir(parents=True, exist_ok=True)
+    netlist = CASES / "split.spice"
+    netlist.write_text(SPLIT)
+    monkeypatch.setattr("sys.argv", ["pex.py", "split", str(netlist), "vbp", "--cell", "bias"])
+    pex.main()
+    rows = {line.split()[0]: line.split()[1:] for line in capsys.readouterr().out.splitlines()[2:]}
+    assert rows["vdd"] == ["41.000", "151.600", "192.600"]
 
 
 def test_flatten_keeps_parameters():

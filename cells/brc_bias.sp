@@ -44,7 +44,7 @@ XTPN dp enq vbp vss sg13_lv_nmos w=1.50u l=0.13u ng=1  ; closes the diode while 
 XTPP dp enqb vbp vdd sg13_lv_pmos w=0.30u l=0.18u ng=1
 * vbp parks one threshold above vss in power-down, so the starving pmos stay on with less gate leakage
 XBPD vss enq vbp vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
-XCP vbp vdd cap_cmim w=10.0u l=10.0u                    ; 150 fF, to vdd so that vbp follows supply steps
+XCP vbp vdd cap_cmim w=20.0u l=20.0u                    ; 600 fF, to vdd so that vbp follows supply steps
 
 * vbn mirror and diode
 XPM pm vbp vdd vdd sg13_lv_pmos w=4.00u l=1.00u ng=4    ; 4 pmos units, half the dac current

@@ -427,6 +427,47 @@ ring itself: a ramp that starts from its rail at the old supply runs to the thre
 next stage at the new one, and the ramp nodes follow the rail only through the share of
 their load that goes to it.
 
+Attempts on the droop row
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was drawn, extracted (``make extract``) and run with ``signoff sim`` on the
+extracted core: the supply bench at tt and ss_cold (droop, the largest ``excess_pct``, and
+``supply_deviation``) and the startup bench at ss_cold. The worst of four step phases comes
+from the script of the table above, at tt, code 2, with the settled frequencies of the same
+supply run. The drawing of every attempt gave zero DRC errors and an LVS match
+(``signoff run signoff/brc_core.toml --only drc,lvs``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Droop tt (%)
+     - Droop tt, four phases (%)
+     - Droop ss_cold (%)
+     - Deviation tt (%)
+     - Deviation ss_cold (%)
+     - Start-up ss_cold (ns)
+   * - rebalanced ring as drawn
+     - 2.81
+     - 3.03
+     - 2.79
+     - 1.65
+     - 3.14
+     - 27.6
+   * - 1. XCP 20 um by 20 um (600 fF)
+     - 2.14
+     - 2.70
+     - 2.26
+     - 1.72
+     - 3.11
+     - 24.8
+
+Attempt 1 quadruples the MIM from vbp to vdd. The MIM spreads the error of vbp over more
+cycles but does not remove its charge, so the worst phase drops by only 0.3 points while the
+bench's own timing shows 0.7. Start-up is shorter, because the larger share of vbp's
+capacitance to vdd lifts vbp towards its final value as soon as the park switch opens. The
+drawing keeps its outline, since XCP lies over the bias rows.
+
 Open rows
 ---------
 

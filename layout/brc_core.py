@@ -83,7 +83,7 @@ SIZES = {
     "XRING.XP5": ("pmos", 1.25, 0.80, 1),
     "XEN.XCD": ("cmim", 6.0, 6.0, 1),
     "XBIAS.XCA": ("cmim", 7.5, 9.0, 1),
-    "XBIAS.XCP": ("cmim", 10.0, 10.0, 1),
+    "XBIAS.XCP": ("cmim", 20.0, 20.0, 1),
     "XBIAS.XCN": ("cmim", 10.0, 10.0, 1),
 }
 

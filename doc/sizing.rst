@@ -461,12 +461,23 @@ supply run. The drawing of every attempt gave zero DRC errors and an LVS match
      - 1.72
      - 3.11
      - 24.8
+   * - 2. as 1, with XN3S 5.2 um by 0.75 um in two fingers
+     - 2.89
+     - 2.89
+     - 2.59 (code 4)
+     - 1.93
+     - 3.21
+     - 24.5
 
 Attempt 1 quadruples the MIM from vbp to vdd. The MIM spreads the error of vbp over more
 cycles but does not remove its charge, so the worst phase drops by only 0.3 points while the
-bench's own timing shows 0.7. Start-up is shorter, because the larger share of vbp's
-capacitance to vdd lifts vbp towards its final value as soon as the park switch opens. The
-drawing keeps its outline, since XCP lies over the bias rows.
+bench's own timing shows 0.7. Start-up became shorter (24.8 against 27.6 ns), which was not
+traced further. The drawing keeps its outline, since XCP lies over the bias rows.
+
+Attempt 2 keeps the W/L of XN3S (14 units) at a seventh of its gate area, which takes about
+240 fF off vbn. The starving gate contacts of the ring may then stand up to 1.6 um beside
+their device, because XN4S moves under its switch, where the metal2 lines of the ring leave
+no room closer in.
 
 Open rows
 ---------

@@ -13,7 +13,7 @@ XN2W n2 n1 vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ; unstarved reset
 XP3S p3 vbp vdd vdd sg13_lv_pmos w=14.0u l=1.00u ng=4 ; 14 units, 11 times the ramp current, only a limit
 XP3W n3 n2 p3 vdd sg13_lv_pmos w=1.36u l=0.50u ng=1  ; with XN3W, sets the S3 threshold near vdd/2 and the n2 load
 XN3W n3 n2 s3 vss sg13_lv_nmos w=1.08u l=0.50u ng=1
-XN3S s3 vbn vss vss sg13_lv_nmos w=5.20u l=0.75u ng=2 ; W/L of 14 units at a seventh of the gate area on vbn, only a limit
+XN3S s3 vbn vss vss sg13_lv_nmos w=14.0u l=2.00u ng=4 ; 14 units
 
 * S4 ramps n4 down on its starving nmos and resets it to vdd at once
 XP4W n4 n3 vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1  ; unstarved reset

@@ -134,8 +134,8 @@ Bias lines and supplies
 -----------------------
 
 vbp has vdd on both sides along every track and riser, and vbn has vss, so that the
-wiring capacitance of vbp is to vdd and that of vbn to vss. Together with the 150 fF
-MIMs (vbp to vdd, vbn to vss) this keeps vbp on vdd and vbn on vss through a fast
+wiring capacitance of vbp is to vdd and that of vbn to vss. Together with the MIMs
+(600 fF from vbp to vdd, 150 fF from vbn to vss) this keeps vbp on vdd and vbn on vss through a fast
 supply step. The Metal2 stubs of both lines are not shielded. Both lines reach the
 starving devices on the outer tracks of the ring's row, and the vbn riser runs up well
 to the right of the ring group, with vss on both sides.
@@ -168,8 +168,8 @@ turns its output into the netlist that every row simulates
   probe (n3, n4, n5, enq, enqb, qb, vbp, vbn) get their names from the
   terminals of matched devices.
 
-The result holds 152 transistor fingers, 4 MIM capacitors and 391 wiring capacitors of
-447 fF in all. Magic's extraction of the same GDS, which signoff makes for its own
+The result holds 152 transistor fingers, 4 MIM capacitors and 395 wiring capacitors of
+454 fF in all. Magic's extraction of the same GDS, which signoff makes for its own
 comparison, holds 522 fF, so the netlist holds 85% of it.
 
 ``make extract`` ends with the wiring table of the ring nodes, the bias lines and the
@@ -193,9 +193,9 @@ wiring``), also written to ``build/pex/wiring.txt``. For this drawing it prints:
    * - n5
      - 1.768
    * - vbp
-     - 48.423
+     - 50.080
    * - vbn
-     - 40.314
+     - 40.327
    * - xring.p2
      - 0.448
    * - xring.p3

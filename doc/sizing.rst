@@ -479,11 +479,21 @@ Attempt 2 keeps the W/L of XN3S (14 units) at a seventh of its gate area, which 
 their device, because XN4S moves under its switch, where the metal2 lines of the ring leave
 no room closer in.
 
+Attempt 1 is the product. Attempt 2 made the droop worse at every phase that was run (failure
+note 21) and was taken out. No third attempt was drawn, because the runs with both lines held
+to their rails by 10 pF already left 2.57% at the worst phase (table above): the bias lines
+can at best remove the part above that, and the rest belongs to the ring. A ramp that starts
+from its rail at the old supply runs to the threshold of the next stage at the new one, so a
+3 ns edge shifts the end of the ramp that it overlaps by up to half the step over the ramp's
+slew (about 0.1 ns of a 5 ns period at tt) unless the share of the ramp node's load that goes
+to the rail matches the threshold's share of the supply. That balance of the ring nodes was
+not measured. The droop row stays open.
+
 Open rows
 ---------
 
 Two project rows are missed on the extracted core and stand in signoff/pending:
-``droop`` (2.81% at tt) and ``bias_ratio`` (0.57% at ss_hot, schematic bias cell).
+``droop`` (2.14% at tt and 2.26% at ss_cold in the runs of attempt 1) and ``bias_ratio`` (0.57% at ss_hot, schematic bias cell).
 Every row of the specification is met at every corner. The planted fault
 ``forced_reset_polarity`` is no longer caught, because no lock-up case of the present ring
 stalls with n1 low, so no bench needs the forced reset; it stands on the open list too.

@@ -75,7 +75,7 @@ SIZES = {
     "XRING.XP3S": ("pmos", 14.0, 1.00, 4),
     "XRING.XP3W": ("pmos", 1.36, 0.50, 1),
     "XRING.XN3W": ("nmos", 1.08, 0.50, 1),
-    "XRING.XN3S": ("nmos", 5.20, 0.75, 2),
+    "XRING.XN3S": ("nmos", 14.0, 2.00, 4),
     "XRING.XP4W": ("pmos", 0.60, 0.13, 1),
     "XRING.XN4W": ("nmos", 0.30, 0.13, 1),
     "XRING.XN4S": ("nmos", 1.72, 2.00, 1),
@@ -579,7 +579,7 @@ class Layout:
             for starving in starving_rows[row]:
                 middle = (starving.active[0] + starving.active[2]) / 2
                 fingers = sorted(((box[0][0] + box[1][0]) / 2 for box in starving.gates), key=lambda x: abs(x - middle))
-                candidates = fingers + [x for step in (0.6, 1.1, 1.6) for x in (starving.active[0] - step, starving.active[2] + step)]
+                candidates = fingers + [starving.active[0] - 0.6, starving.active[2] + 0.6]
                 others = [other for other in starving_rows[row] if other is not starving]
                 for x in candidates:
                     inner = starving.active[0] < x < starving.active[2]

@@ -474,13 +474,15 @@ cycles but does not remove its charge, so the worst phase drops by only 0.3 poin
 bench's own timing shows 0.7. Start-up became shorter (24.8 against 27.6 ns), which was not
 traced further. The drawing keeps its outline, since XCP lies over the bias rows.
 
-Attempt 2 keeps the W/L of XN3S (14 units) at a seventh of its gate area, which takes about
-240 fF off vbn. The starving gate contacts of the ring may then stand up to 1.6 um beside
-their device, because XN4S moves under its switch, where the metal2 lines of the ring leave
-no room closer in.
+Attempt 2 kept the W/L of XN3S (14 units) at a seventh of its gate area, which takes about
+240 fF off vbn. 3.5 um by 0.5 um, tried first on a copy of the extracted netlist with the
+device replaced (tt, code 2), moved the supply deviation at tt to 2.06%, more than the
+balance allows, so 0.75 um was drawn. Its drawing let the starving gate contacts of the ring
+stand up to 1.6 um beside their device, because XN4S moved under its switch, where the
+metal2 lines of the ring leave no room closer in.
 
-Attempt 1 is the product. Attempt 2 made the droop worse at every phase that was run (failure
-note 21) and was taken out. No third attempt was drawn, because the runs with both lines held
+Attempt 1 is the product. Attempt 2 made the droop worse at the bench's timing, at both
+corners, and at the worst of the four phases (failure note 21), and was taken out. No third attempt was drawn, because the runs with both lines held
 to their rails by 10 pF already left 2.57% at the worst phase (table above): the bias lines
 can at best remove the part above that, and the rest belongs to the ring. A ramp that starts
 from its rail at the old supply runs to the threshold of the next stage at the new one, so a

@@ -134,8 +134,8 @@ Bias lines and supplies
 -----------------------
 
 vbp has vdd on both sides along every track and riser, and vbn has vss, so that the
-wiring capacitance of vbp is to vdd and that of vbn to vss. Together with the 150 fF
-MIMs (vbp to vdd, vbn to vss) this keeps vbp on vdd and vbn on vss through a fast
+wiring capacitance of vbp is to vdd and that of vbn to vss. Together with the MIMs
+(600 fF from vbp to vdd, 150 fF from vbn to vss) this keeps vbp on vdd and vbn on vss through a fast
 supply step. The Metal2 stubs of both lines are not shielded. Both lines reach the
 starving devices on the outer tracks of the ring's row, and the vbn riser runs up well
 to the right of the ring group, with vss on both sides.

@@ -356,7 +356,7 @@ on the extracted core (27.6 ns in the last whole signoff run), and 22.6 to 26.0 
 schematic core, where the gate diode's length alone made no difference. Power-down at ff_hot
 rose by 0.1 nA on the schematic core (powerdown bench) and was 81.9 nA on the extracted core.
 A cascode switch of 16 um in place of the wider cascode met the ratio row too (0.47%), but
-took power-down at ff_hot to 104.7 nA (failure note 21). Other runs of the schematic bias
+took power-down at ff_hot to 104.7 nA (failure note "Bias ratio: a wider dac cascode switch"). Other runs of the schematic bias
 cell outside signoff showed no better lever. A shorter cascode (32 um by 0.25 or 0.35 um)
 moved the dac current by 1 to 4%, and a lower cascode gate alone (a gate diode of 1.0 or
 0.8 um) moved it by about 1% and at 0.8 um took the units of code 0 below their vdsat.
@@ -450,26 +450,177 @@ is not parked within the 110 ns of the run at tt, ss_cold, ss_hot and ff_cold.
 Droop
 -----
 
-The droop run steps the rail by 60 mV with 3 ns edges. The excess of the worst single
-cycle over the span of the settled frequencies is 1.45 to 2.81% over the corners, worst at
-tt (project row, limit 1%). After each step the first cycle carries most of the excess,
-and the period then approaches its settled value over about four cycles. A run of the
-extracted core at tt, code 3, made before the last centring of the ramp widths, with the
-bias lines probed and averaged over one period (outside CI) gave the decay constants of
-the lines after a step: vbp 1.8 to 2.3 ns, the dac cascode gate and source 2.9 to 3.1 ns,
-and vbn 6.4 to 7.5 ns. vbn is the node that sets the decay: its diode XND carries
-half of the dac current into 150 fF of MIM, 40 fF of wiring and the gates of XN3S (14
-um by 2 um) and XN4S. A shorter XN3S, which only sets a current limit, is the next lever
-on it; it was not tried here.
+The droop run steps the rail by 60 mV with 3 ns edges while the clock runs. Its figure is
+the excess of the worst single cycle over the span of the settled frequencies, in percent
+of nominal (project row, limit 1%). The starving current holds only while vbp follows vdd
+and vbn follows vss, so each line should have its capacitance to its own rail and a short
+settling time after a step.
+
+``layout/pex.py split NET`` splits a net's capacitance in the extracted netlist by the net at
+the other end, counting wiring capacitors and MIM devices (the MIM at the kit's typical
+1.5 fF/um2 and 0.04 fF/um of edge). The gate capacitance of the devices on each line is
+not in the netlist. It was read from an operating point of the extracted core (tt, 1.2 V,
+code 2, en high, ring at its DC point), where the starving devices of S3 sit in their
+linear region with the drain at the rail. For the extracted core of the rebalanced ring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Part
+     - To its rail (fF)
+     - To the other rail (fF)
+     - To other nets (fF)
+   * - vbp
+     - wiring
+     - 41.0
+     - 3.4
+     - 4.0 (1.7 to dp)
+   * - vbp
+     - MIM XCP
+     - 151.6
+     - 0
+     - 0
+   * - vbp
+     - gates of XP2S, XP3S, XPM, XCM and XPD
+     - 184.2 (source and well)
+     - 0
+     - 69.2 (64.4 to p3, 4.5 to p2)
+   * - vbn
+     - wiring
+     - 35.8
+     - 0.8
+     - 3.7 (1.4 to dn, 0.8 to s3)
+   * - vbn
+     - MIM XCN
+     - 151.6
+     - 0
+     - 0
+   * - vbn
+     - gates of XN3S, XN4S and XND
+     - 225.6 (source and substrate)
+     - 0
+     - 137.8 (126.5 to s3, 11.3 to s4)
+
+p3 and s3 sit at their rail through the channel of XP3S and XN3S, so vbp has 454 fF of which
+3.4 fF goes to vss, and vbn 555 fF of which 0.8 fF goes to vdd. XN3S alone puts 276 fF on
+vbn, half of the line, for a device that only limits the current of S3.
+
+The split by itself does not explain the lag of vbp. In a small-signal run of the same
+operating point, vdd minus vbp moves by 12.6% of a ripple on vdd at 100 MHz and by 0.5% at
+100 kHz. Most of it comes through the dac current: the drain of the cascode (dc, behind the
+switch XCS) and the diode node dp follow vbp, the overlap of XCAS couples them to the cascode
+gate vcn, and vcn, held only by the small diode XCG, moves the cascode source and with it the
+dac current. 10 pF on vcn cut the response at 100 MHz to 8.4%, and the junctions of dp and dc
+account for about 2 points.
+
+The droop run of the supply bench at tt, code 2, on the extracted core, with each line held
+to its rail by 10 pF from 50 ns on (a script outside the project, the signoff header and
+netlist of the supply bench, the bench's own measurement). The steps fall 35 ns apart,
+7.04 periods, so all eight land at nearly the same phase of the clock, and the figure
+depends on where the 3 ns edge falls within a cycle. The runs were therefore repeated with
+every step moved by 1.25, 2.5 and 3.75 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Droop, bench timing (%)
+     - Worst of four step phases (%)
+   * - extracted core as it is
+     - 2.81
+     - 3.03
+   * - vbp held to vdd
+     - 1.60
+     - 2.29
+   * - vbn held to vss
+     - 2.50
+     - 2.69
+   * - both held
+     - 1.99
+     - 2.57
+
+The cycle that holds the rising or falling edge carries most of the excess, and the next one
+up to a third of it. A line held by 10 pF no longer follows its own settled value either,
+which leaves each step's tail up to 0.5% off the settled frequency with vbn held. The hub
+source's share was checked with the hub mirror on a fixed supply: 2.94% against 2.81%, so
+it plays no part. With both lines held, at least 2% is left at the worst phase. That is the
+ring itself: a ramp that starts from its rail at the old supply runs to the threshold of the
+next stage at the new one, and the ramp nodes follow the rail only through the share of
+their load that goes to it.
+
+Attempts on the droop row
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was drawn, extracted (``make extract``) and run with ``signoff sim`` on the
+extracted core: the supply bench at tt and ss_cold (droop, the largest ``excess_pct``, and
+``supply_deviation``) and the startup bench at ss_cold. The worst of four step phases comes
+from the script of the table above, at tt, code 2, with the settled frequencies of the same
+supply run. The drawing of every attempt gave zero DRC errors and an LVS match
+(``signoff run signoff/brc_core.toml --only drc,lvs``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Droop tt (%)
+     - Droop tt, four phases (%)
+     - Droop ss_cold (%)
+     - Deviation tt (%)
+     - Deviation ss_cold (%)
+     - Start-up ss_cold (ns)
+   * - rebalanced ring as drawn
+     - 2.81
+     - 3.03
+     - 2.79
+     - 1.65
+     - 3.14
+     - 27.6
+   * - 1. XCP 20 um by 20 um (600 fF)
+     - 2.14
+     - 2.70
+     - 2.26
+     - 1.72
+     - 3.11
+     - 24.8
+   * - 2. as 1, with XN3S 5.2 um by 0.75 um in two fingers
+     - 2.89
+     - 2.89
+     - 2.59 (code 4)
+     - 1.93
+     - 3.21
+     - 24.5
+
+Attempt 1 quadruples the MIM from vbp to vdd. The MIM spreads the error of vbp over more
+cycles but does not remove its charge, so the worst phase drops by only 0.3 points while the
+bench's own timing shows 0.7. Start-up became shorter (24.8 against 27.6 ns), which was not
+traced further. The drawing keeps its outline, since XCP lies over the bias rows.
+
+Attempt 2 kept the W/L of XN3S (14 units) at a seventh of its gate area, which takes about
+240 fF off vbn. 3.5 um by 0.5 um, tried first on a copy of the extracted netlist with the
+device replaced (tt, code 2), moved the supply deviation at tt to 2.06%, more than the
+balance allows, so 0.75 um was drawn. Its drawing let the starving gate contacts of the ring
+stand up to 1.6 um beside their device, because XN4S moved under its switch, where the
+metal2 lines of the ring leave no room closer in.
+
+Attempt 1 is the product. Attempt 2 made the droop worse at the bench's timing, at both
+corners, and at the worst of the four phases (failure note "Short starving nmos of S3 on vbn"), and was taken out. No third attempt was drawn, because the runs with both lines held
+to their rails by 10 pF already left 2.57% at the worst phase (table above): the bias lines
+can at best remove the part above that, and the rest belongs to the ring. A ramp that starts
+from its rail at the old supply runs to the threshold of the next stage at the new one, so a
+3 ns edge shifts the end of the ramp that it overlaps by up to half the step over the ramp's
+slew (about 0.1 ns of a 5 ns period at tt) unless the share of the ramp node's load that goes
+to the rail matches the threshold's share of the supply. That balance of the ring nodes was
+not measured. The droop row stays open.
 
 Open rows
 ---------
 
-One project row is missed on the extracted core and stands in signoff/pending:
-``droop`` (2.81% at tt). ``bias_ratio`` is met at 0.46% (ss_hot, code 15, schematic bias
-cell). Every row of the specification is met at every corner. The planted fault
-``forced_reset_polarity`` is no longer caught, because no lock-up case of the present ring
-stalls with n1 low, so no bench needs the forced reset; it stands on the open list too.
+One project row is missed on the extracted core and stands in signoff/pending: ``droop``
+(section Droop). ``bias_ratio`` is met at 0.46% (ss_hot, code 15, schematic bias cell).
+Every row of the specification is met at every corner. The planted fault
+``forced_reset_polarity`` is caught by ``lockup_park`` (section Lock-up after the reference
+is removed).
 
 Rebalancing attempts
 --------------------

@@ -1,6 +1,7 @@
 * lockup: power-down is reached after a supply ramp with en low, from a latch that powered up set, and after ibias is removed before en
 * uic: the ramp starts from a dead supply, whose operating point does not converge at ss, 0 C
-* the 300 ns ramp and the 0.5 ns step: with 100 ns and 1 ns, ngspice stopped on a timestep too small at ff, 0 C
+* the 300 ns ramp and the 0.5 ns print step: with 100 ns and 1 ns, ngspice stopped on a timestep too small at ff, 0 C
+* steps of up to 2 ns once the blocks are parked gave the same currents at ff_cold and ff_hot in two thirds of the time
 .include ../cells/brc_top.sp
 .include surround.inc
 
@@ -47,7 +48,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(clk_ramp) v(clk_lock) v(clk_late) i(vdd_ramp) i(vib_ramp) i(vdd_lock) i(vib_lock) i(vdd_late) i(vib_late)
-tran 0.5n 4u uic
+tran 0.5n 4u 0 2n uic
 wrdata wave.txt v(clk_ramp) v(clk_lock) v(clk_late) i(vdd_ramp) i(vib_ramp) i(vdd_lock) i(vib_lock) i(vdd_late) i(vib_late)
 .endc
 .end

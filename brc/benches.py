@@ -13,9 +13,10 @@ CYCLES = 10
 SLOWEST = 1 / 170e6
 SUPPLIES = (1.08, 1.14, 1.20, 1.26, 1.32)
 
-# droop run: 60 mV rail steps with 3 ns edges, down to the bottom of the range, up to the top and back
+# droop run: 60 mV rail steps with 3 ns edges, down to the bottom of the range, up to the top and back. Each
+# step is held 35 ns and an eighth of the 5 ns period, so that the eight steps land at eight phases of the clock
 STEP_EDGE = 3e-9
-STEP_HOLD = 35e-9
+STEP_HOLD = 35.625e-9
 STEP_LEVELS = (1.14, 1.08, 1.14, 1.20, 1.26, 1.32, 1.26, 1.20)
 STEPS = tuple((60e-9 + index * STEP_HOLD, volts) for index, volts in enumerate(STEP_LEVELS))
 STEP_RUN = 60e-9 + len(STEP_LEVELS) * STEP_HOLD

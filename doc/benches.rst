@@ -213,8 +213,12 @@ A radio or DSP burst on the shared rail pulls it down by some tens of mV within 
 and it recovers as fast. The droop run therefore steps the rail (block, hub source, en
 driver and trim ties together) in 60 mV steps with 3 ns edges from 1.2 V down to 1.08 V,
 up to 1.32 V and back to 1.2 V (1.14, 1.08, 1.14, 1.20, 1.26, 1.32, 1.26, 1.20 V), each held
-for 35 ns, from 60 ns after the start. 60 mV is half the distance from nominal to either
-end of the supply range, so each step stays within it.
+for 35.625 ns, from 60 ns after the start. 60 mV is half the distance from nominal to either
+end of the supply range, so each step stays within it. The hold is 35 ns and an eighth of
+the 5 ns period, so the eight steps land at eight phases of the clock. With a hold of 35 ns
+(7.04 periods) every step fell at nearly the same phase, and the figure moved between
+1.81 and 3.03% at tt with nothing but the phase (runs of the extracted core with every step
+moved by 1.25, 2.5 and 3.75 ns, a script outside the project).
 
 The figure is taken cycle by cycle. Each period whose end falls between one step and the
 next is compared with the span between the settled frequencies before and after that

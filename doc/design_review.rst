@@ -13,8 +13,11 @@ attempt that was not adopted (sizing note, section Rebalancing attempts). The pr
 the bias of G4, the compact drawing of G6 without ramp capacitors, and the linear trim law
 in place of the two-sided law of G1 and G2, whose window the rebalanced ring no longer
 needs. The first rebalancing attempt and the plan for the next one were
-read once more, which gave H1 to H8 (H1 to H3 from the attempt itself). The figures quoted
-for the failing cases are hand estimates unless the row says otherwise.
+read once more, which gave H1 to H8 (H1 to H3 from the attempt itself). The plan for the
+verification cost and the faster variant was read in the same way, and the landed netlists,
+waveforms and sign-off logs with runs of the extracted core gave J4 to J8 (J1 to J3 belong to
+the faster variant, which is not built yet). The figures quoted for the failing cases are
+hand estimates unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -308,3 +311,52 @@ for the failing cases are hand estimates unless the row says otherwise.
      - Each ring or bias step regenerates both circuit fault patches. The fault now puts the
        gate of XP2S, the starving pmos of S2, on vbn.
      - the faults check of the signoff run
+   * - J4
+     - A transient costs about the same for every simulated nanosecond, since the 20 ps
+       print step caps ngspice's step, so merging and shorter windows alone would leave the
+       block near its 197 CPU minutes, past what a 2-core machine finishes within CI's 120
+       minutes.
+     - high
+     - Each bench is costed as runs, simulated ns and CPU seconds per ns (benches note,
+       section Run length and cost). The command runs end on ten cycles from 35 ns after en,
+       en rises 1 ns into the run, the code search closes a nearly linear law in four runs,
+       and the forced-reset fault reruns the short ``lockup_phase`` bench. A 50 ps step cut
+       a merged run by only 4 to 12% and moved the frequency by 0.07%, so the step stays at
+       20 ps.
+     - the bench times of the clean-clone CI run in the benches note; ``make compare``
+   * - J5
+     - The kit draws its dw and dl mismatch once per instance, so a merged finger group
+       carries less mismatch than its fingers do, and a merged netlist gives every
+       fixed-seed sample other draws.
+     - medium
+     - Corner runs of the commands merge the fingers that share model, length, finger
+       width and nets, with their junction areas summed on the net each finger puts them
+       on. A run whose header loads a mismatch section keeps every finger a device.
+     - ``make compare``: the trim bench merged against every finger a device at ss_cold and
+       ff_hot; ``tests/test_merge.py``
+   * - J6
+     - A 60 mV rail step gives single cycles 1.5 to 3% beyond the settled curve.
+     - high
+     - The bias lines' capacitance is split by the rail it goes to (``layout/pex.py split``),
+       the droop is run with each line held, and three attempts are recorded: a vbp MIM of
+       600 fF (adopted), a shorter starving nmos of S3 (taken out) and a third in the sizing
+       note. The steps now land at eight phases of the clock. The row stays open, because
+       with both lines held by 10 pF at least 2% is left by the ring itself.
+     - ``droop`` at every corner, sizing note section Droop
+   * - J7
+     - The bias bench's operating point converged only by source stepping, and its
+       figures were read 4 ns into a transient from that point.
+     - low
+     - The cause is the cascode gate loop of the cell and the cascoded hub mirror, not the
+       park node bn. A nodeset of each copy's nodes, typed out by the deck's generator,
+       makes the operating point converge directly at every corner, and a 40 ns run and the
+       operating point alone give the same figures.
+     - ``bias_ratio`` and ``bias_compliance``, and the bench's run log
+   * - J8
+     - No lock-up case stalled the ring with n1 low, so the forced reset was never needed
+       and its planted fault passed every row.
+     - medium
+     - ``lockup_phase`` removes ibias at four phases of a period and drops en 200 ns later,
+       when the ring has stalled; with a 20 ns gap the ring was still running. The forced
+       reset was too slow for the 100 ns row at ss_hot and is now twice as strong.
+     - ``lockup_park`` and the faults check (``forced_reset_polarity``)

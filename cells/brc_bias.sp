@@ -58,5 +58,5 @@ XTNP dn enqb vbn vdd sg13_lv_pmos w=0.30u l=0.18u ng=1
 * than at vdd. Both devices are 0.13 um, the highest threshold of sg13_lv; longer ones park vbn higher
 XBNU vdd enqb bn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XBND bn bn vbn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XCN vbn vss cap_cmim w=16.0u l=16.0u                    ; 385 fF, to vss so that vbn stays put on supply steps
+XCN vbn vss cap_cmim w=10.0u l=10.0u                    ; 150 fF, to vss so that vbn stays put on supply steps
 .ends brc_bias

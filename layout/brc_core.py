@@ -84,7 +84,7 @@ SIZES = {
     "XEN.XCD": ("cmim", 6.0, 6.0, 1),
     "XBIAS.XCA": ("cmim", 7.5, 9.0, 1),
     "XBIAS.XCP": ("cmim", 20.0, 20.0, 1),
-    "XBIAS.XCN": ("cmim", 16.0, 16.0, 1),
+    "XBIAS.XCN": ("cmim", 10.0, 10.0, 1),
 }
 
 # nets of each device: left strip, gate, right strip; the strips of a multi-finger device alternate

@@ -310,12 +310,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m brc.benches")
     parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--converged", action="store_true",
-                        help="5 ps gear steps and 15 cycles from 45 ns after en, the reference that the runs are compared with")
+                        help="5 ps steps and 15 cycles from 45 ns after en, the reference that the runs are compared with")
     parser.add_argument("--fingers", action="store_true", help="every extracted finger a device of its own at a corner too")
     arguments = parser.parse_args(argv)
     if arguments.converged:
         global WINDOW, CYCLES
-        sim.STEP, sim.METHOD, WINDOW, CYCLES = 5e-12, "gear", 45e-9, 15
+        sim.STEP, WINDOW, CYCLES = 5e-12, 45e-9, 15
     try:
         benches[arguments.bench](Setup.from_signoff(merged=not arguments.fingers))
     except (sim.SimError, measure.MeasureError) as error:

@@ -477,7 +477,7 @@ def _spice(folder, text, outputs):
 def _surroundings(setup, core, supply, title):
     """brc.sim's deck around the flattened core up to its control block, with en held high."""
     text = sim.deck(setup, code=sim.DEFAULT_CODE, supply=supply, stop=STOP, dut=core.dut, probes=("v(en)",),
-                    title=title, **sim.GEAR_STEPS)
+                    title=title)
     head, found, _ = text.partition(".control")
     head, count = re.subn(r"(?m)^venb enb_in 0 .*$", "venb enb_in 0 0", head)
     if not found or count != 1:
@@ -486,10 +486,9 @@ def _surroundings(setup, core, supply, title):
 
 
 def _fine_steps(text):
-    text, count = re.subn(r"(?m)^tran \S+ ", f"tran {TIME_STEP:g} ", text)
-    text, methods = re.subn(r"(?m)^\.option method=\S+$", ".option method=gear", text)
-    if count != 1 or methods != 1:
-        raise JitterError("brc.sim deck has no tran line or integration method to refine")
+    text, count = re.subn(r"(?m)^tran 20p ", f"tran {TIME_STEP:g} ", text)
+    if count != 1:
+        raise JitterError("brc.sim deck has no tran line to refine")
     return text
 
 
@@ -590,7 +589,7 @@ def bias_noise(setup, core, folder, supply, levels, sensitivity):
 def nudged_frequency(setup, core, folder, supply, lines, stop):
     """Frequency of clk with vbp and vbn held by sources at the given volts."""
     text = sim.deck(setup, code=sim.DEFAULT_CODE, supply=supply, stop=stop, dut=core.dut,
-                    title="babyringclock bias line sensitivity", **sim.GEAR_STEPS)
+                    title="babyringclock bias line sensitivity")
     held = "".join(f"vhold{name} {core.nodes[name]} 0 {volts:.6f}\n" for name, volts in lines.items())
     text = text.replace(".control", held + ".control", 1)
     try:

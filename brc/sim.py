@@ -1,7 +1,6 @@
 import os
 import re
 import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,13 +18,7 @@ TARGET_HZ = 200e6
 # the operating point holds the block parked, so en can rise 1 ns into the run
 EN_RISE = 1e-9
 EDGE = 100e-12
-# trapezoidal steps of up to 50 ps hold the frequency within 0.05% of 5 ps gear steps in three quarters of the
-# time of 20 ps gear steps; a run that stops on a timestep too small is made again with gear at 20 ps
-STEP = 50e-12
-METHOD = "trap"
-FALLBACK = ("gear", 20e-12)
-# the steps of the sizing, sweep and jitter runs, whose figures in the notes were made with them
-GEAR_STEPS = {"step": 20e-12, "method": "gear"}
+STEP = 20e-12
 
 CORNERS = {
     "tt": ("tt", 1.20, 27, "typ"),
@@ -110,7 +103,7 @@ TOP = "xdut vdd 0 en ibias t0 t1 t2 t3 clk brc_top"
 
 def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None, rail=None, ripple=None,
          ibias_scale=1.0, dut=(TOP,), probes=("v(clk)", "v(en)", "i(vdd1)", "i(vib)"),
-         output="wave.txt", title="babyringclock run", step=None, method=None):
+         output="wave.txt", title="babyringclock run", step=None):
     """One brc_top (or the lines of dut in its place) in the testbench surroundings, writing its waveforms with wrdata.
     rail, a list of (time, volts), steps the shared supply of the block, the hub source, en and the trim ties;
     ripple, (peak volts, hertz), puts a sine on that supply instead."""
@@ -130,7 +123,6 @@ def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None, 
         current += [f"{ibias_off:.6g} {ibias_scale:.6g}", f"{ibias_off + EDGE:.6g} 0"]
     lines = [f"* {title}",
              f".include {setup.header}",
-             f".option method={method or METHOD}",
              *([f".temp {temp}"] if temp is not None else []),
              f".include {setup.netlist}",
              f".include {ROOT}/cells/brc_top.sp",
@@ -187,17 +179,7 @@ def ngspice(folder, text, outputs=("wave.txt",), timeout=1800, trouble=None):
 
 def run(folder, text, output="wave.txt"):
     """Runs ngspice on the deck in its own folder and returns the waveforms."""
-    try:
-        ngspice(folder, text, (output,))
-    except SimError as error:
-        if "timestep too small" not in str(error).lower() or not re.search(r"(?m)^\.option method=trap$", text):
-            raise
-        method, step = FALLBACK
-        print(f"{folder}: timestep too small with trapezoidal steps, run again with {method} steps of "
-              f"{step * 1e12:g} ps", file=sys.stderr)
-        text = re.sub(r"(?m)^\.option method=trap$", f".option method={method}", text)
-        text = re.sub(r"(?m)^tran \S+ ", f"tran {step * 1e12:g}p ", text)
-        ngspice(folder, text, (output,))
+    ngspice(folder, text, (output,))
     return measure.load(Path(folder) / output)
 
 

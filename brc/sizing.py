@@ -162,7 +162,7 @@ def one_run(job):
     folder, corner, code, supply, core, source = job
     run = setup(folder, corner, core, source)
     data = sim.run(folder / "run", sim.deck(run, code=code, supply=supply, stop=sim.EN_RISE + 130e-9, probes=PROBES,
-                                            title=f"sizing run {corner} code {code} {supply:g} V", **sim.GEAR_STEPS))
+                                            title=f"sizing run {corner} code {code} {supply:g} V"))
     figures = sim.clock(data, supply)
     start = figures["enable"] + 45e-9
     n2 = ramp_levels(data, "v(xdut.xcore.xring.n2)", start)

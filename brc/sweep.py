@@ -24,7 +24,7 @@ def one(job):
     setup = sim.Setup.for_corner(folder, process, supply, temp, passive)
     probes = ("v(clk)", "v(en)", "i(vdd1)", "i(vib)") + (RING if stages else ())
     try:
-        data = sim.run(folder, sim.deck(setup, code=code, supply=supply, stop=125e-9, probes=probes, **sim.GEAR_STEPS))
+        data = sim.run(folder, sim.deck(setup, code=code, supply=supply, stop=125e-9, probes=probes))
         figures = sim.clock(data, supply)
         current = sim.supply_current(data, figures["enable"] + 45e-9, data["time"][-1])
         share = (f" starved share {measure.starved_share(data['time'], measure.column(data, RING[0]), measure.column(data, RING[2]), supply, figures['enable'] + 45e-9):.2f}"

@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import pytest
 
 from brc import merge
@@ -98,58 +96,3 @@ def test_corner_runs_merge_and_samples_keep_fingers():
     assert sim.corner_netlist(sample, netlist, folder, "brc_core") == netlist
     with pytest.raises(sim.SimError):
         sim.corner_netlist(folder / "absent.spice", netlist, folder, "brc_core")
-
-
-# integration method of the command runs
-
-def test_deck_takes_trapezoidal_steps_of_50_ps():
-    from brc import sim
-    text = sim.deck(sim.Setup("header.spice", "cells.spice", None, 1.2, 27), code=2, supply=1.2, stop=100e-9)
-    lines = text.splitlines()
-    assert lines[1:3] == [".include header.spice", ".option method=trap"]
-    assert "tran 50p 1e-07" in lines
-    gear = sim.deck(sim.Setup("header.spice", "cells.spice", None, 1.2, 27), code=2, supply=1.2, stop=100e-9,
-                    **sim.GEAR_STEPS).splitlines()
-    assert ".option method=gear" in gear and "tran 20p 1e-07" in gear
-
-
-def fake_ngspice(monkeypatch, failures):
-    from brc import sim
-    decks = []
-
-    def ngspice(folder, text, outputs):
-        decks.append(text)
-        if failures:
-            raise sim.SimError(f"ngspice failed in {folder}: {failures.pop(0)}")
-        (Path(folder) / outputs[0]).write_text("time v(clk)\n0 0\n1e-9 1.2\n")
-
-    monkeypatch.setattr(sim, "ngspice", ngspice)
-    return decks
-
-
-def test_timestep_too_small_runs_again_with_gear_at_20_ps(monkeypatch, capsys):
-    from brc import sim
-    folder = Path(__file__).parent / "cases" / "fallback"
-    folder.mkdir(parents=True, exist_ok=True)
-    decks = fake_ngspice(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 1e-08"])
-    text = sim.deck(sim.Setup("header.spice", "cells.spice", None, 1.2, 27), code=2, supply=1.2, stop=100e-9)
-    data = sim.run(folder, text)
-    assert len(decks) == 2
-    assert ".option method=gear" in decks[1].splitlines() and "tran 20p 1e-07" in decks[1].splitlines()
-    assert list(data["time"]) == [0, 1e-9]
-    assert "run again with gear" in capsys.readouterr().err
-
-
-def test_other_failures_and_a_second_timestep_failure_raise(monkeypatch):
-    from brc import sim
-    folder = Path(__file__).parent / "cases" / "fallback"
-    folder.mkdir(parents=True, exist_ok=True)
-    text = sim.deck(sim.Setup("header.spice", "cells.spice", None, 1.2, 27), code=2, supply=1.2, stop=100e-9)
-    decks = fake_ngspice(monkeypatch, ["Error: unknown subckt"])
-    with pytest.raises(sim.SimError, match="unknown subckt"):
-        sim.run(folder, text)
-    assert len(decks) == 1
-    decks = fake_ngspice(monkeypatch, ["Timestep too small", "Timestep too small"])
-    with pytest.raises(sim.SimError, match="too small"):
-        sim.run(folder, text)
-    assert len(decks) == 2

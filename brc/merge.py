@@ -55,10 +55,11 @@ def _finger(line):
     return name, drain, gate, source, bulk, model, parameters
 
 
-def merge_fingers(text, cell):
+def merge_fingers(text, cell, keep=()):
     """The netlist with the MOS fingers of cell that share model, length, finger width, gate, bulk and the pair
     of channel nets joined into one device of that many fingers. Junction areas and perimeters are summed on
-    the net that each finger puts them on, which is exact where the extraction holds capacitance only."""
+    the net that each finger puts them on, which is exact where the extraction holds capacitance only. Fingers
+    whose name starts with one of keep stay devices of their own."""
     lines = _joined(text)
     start = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)]
     if len(start) != 1:
@@ -70,7 +71,7 @@ def merge_fingers(text, cell):
     groups, kept = {}, []
     for line in lines[start[0] + 1:end]:
         finger = _finger(line) if line[:1].lower() == "x" else None
-        if finger is None or finger[1] == finger[3]:
+        if finger is None or finger[1] == finger[3] or finger[0].startswith(tuple(keep)):
             kept.append(line)
             continue
         _, drain, gate, source, bulk, model, parameters = finger

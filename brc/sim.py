@@ -77,13 +77,18 @@ class Setup:
         return cls(header, netlist, folder, supply, temp)
 
 
+# the dac cascode sits at the edge of saturation at ss, 1.08 V, where the model's finger count moves its current:
+# merged, its eight fingers moved the trim frequencies at ss_cold by up to 0.11%
+KEEP_FINGERS = ("XBIAS.XCAS",)
+
+
 def corner_netlist(header, netlist, folder, cell):
     """The netlist that the runs include: cell's fingers merged where the models draw no mismatch, since the kit
     draws it once per instance and a merged device would carry less of it than its fingers do."""
     try:
         if merge.draws_mismatch(Path(header).read_text()):
             return Path(netlist)
-        text, before, after = merge.merge_fingers(Path(netlist).read_text(), cell)
+        text, before, after = merge.merge_fingers(Path(netlist).read_text(), cell, KEEP_FINGERS)
     except (OSError, merge.MergeError) as error:
         raise SimError(f"netlist of {cell}: {error}") from None
     merged = Path(folder) / "merged.spice"

@@ -244,6 +244,59 @@ cycles from 45 ns after enable, about two ripple periods.
 ``make ripple`` runs the same ripple on the transistors at tt and ss_cold (bench ``ripple``
 in the sweeps configuration), against the settled frequency at the trimmed code.
 
+Run length and cost
+-------------------
+
+CI must finish within its 120 minutes on a machine of two cores, so the whole ``.ci/run``
+is held to 120 CPU minutes (user time). A transient costs about the same for every
+simulated nanosecond, because ngspice caps its step at the print step, so each bench is
+costed as runs times simulated ns times CPU seconds per ns, fault reruns included.
+``brc_top`` with the extracted core costs about 0.15 CPU s per ns with every finger a device
+of its own and 0.09 s with the fingers merged, at gear steps of 20 ps (function deck at tt,
+115 ns: 17.4 and 9.9 CPU s, runs outside the project on an idle machine), and 0.2 and 0.1 s
+with eight runs at once on eight cores, as in CI.
+
+The command runs (trim, reach, supply, drift, model, disable, disable_fine) use these
+levers:
+
+- Window. en rises 1 ns into the run, since the operating point holds the block parked (a
+  rise at 1 ns gave the same frequency as one at 5 ns within 0.0004% at tt, ss_cold and
+  ff_cold). The frequency window opens 35 ns after en, where ten cycles of code 0 and code
+  15 lie within 0.03% of cycles taken after 100 ns at tt, ss_cold and ff_hot, and a run ends
+  once it holds ten cycles of the period expected from an earlier run, with one cycle and
+  3% in hand. The trim sweep expects the period of the code before, the code search that of
+  the nearest lower code already run, and the supply, drift and model runs 1.1 times the
+  nominal period. A run that holds fewer cycles is made once more for the period that it
+  showed, and fails if it is still short. A run is about 90 ns long in place of 125 ns
+  (160 ns for reach).
+- Step. Trapezoidal steps of up to 40 ps in place of gear steps of 20 ps. On the function
+  deck (45 ns window) they moved the frequency by -0.023% at tt and +0.008% at ss_cold
+  against gear steps of 5 ps, and took 6.1 and 6.6 CPU s against 9.9 and 12.3 s for gear at
+  20 ps. Gear at 50 ps took 8.7 s at tt and moved it by +0.06%, and gear at 40 ps cost more
+  than at 20 ps in one run. A run that stops on a timestep too small is made again with gear
+  at 20 ps, and says so in its log.
+- Merged fingers at the corners. A corner run merges the extracted fingers that share model,
+  length, finger width, gate, bulk and channel nets into one device with their junction
+  areas and perimeters summed on the net that each finger puts them on (152 fingers become
+  70 devices). The kit draws its mismatch once per instance, so a run whose model header
+  loads a mismatch section keeps every finger a device of its own.
+- Search. The code search closes a nearly linear trim law in four runs (the reach row of
+  the table above).
+- Faults. ``forced_reset_polarity`` reruns ``lockup_phase`` (about 40 s a corner) in place
+  of the 4 us lock-up deck. The lock-up deck takes steps of up to 2 ns once the blocks are
+  parked, which gave the same currents at ff_cold and ff_hot in two thirds of the time.
+
+The decks (function, startup, power, powerdown, lockup, bias) keep gear steps of 20 ps and
+every finger, since signoff hands them the extracted netlist as it is.
+
+``make compare`` shows the settings against references at tt and ss_cold: the trim and
+supply benches against the same benches with gear steps of 5 ps and fifteen cycles from
+45 ns after en, and the trim bench with merged fingers against every finger a device at
+ss_cold and ff_hot. It fails where a frequency moves by more than 0.1% or a percentage
+figure by more than 0.1 points.
+
+COMPARISON
+
 Runs outside CI
 ---------------
 

@@ -168,10 +168,11 @@ turns its output into the netlist that every row simulates
   probe (n3, n4, n5, enq, enqb, qb, vbp, vbn) get their names from the
   terminals of matched devices.
 
-The result holds 156 transistor fingers, 4 MIM capacitors and 388 wiring capacitors of
-456 fF in all. Magic's extraction, which signoff makes for its own comparison, held 522 fF
-for the drawing before the dac cascode was widened to 64 um (447 fF in the netlist then, or
-85%). It was not run again for the present drawing.
+The result holds 156 transistor fingers, 4 MIM capacitors and 391 wiring capacitors of
+464 fF in all (``make extract`` of the drawing with the 600 fF vbp MIM, the 64 um dac cascode
+and the 0.3 um forced-reset pull-up). Magic's extraction, which signoff makes for its own
+comparison, held 522 fF for the drawing before the dac cascode was widened (447 fF in the
+netlist then, or 85%). It was not run again for the present drawing.
 
 ``make extract`` ends with the wiring table of the ring nodes, the bias lines and the
 inner nodes of the starved stages: the sum of every wiring capacitor of the extracted
@@ -194,9 +195,9 @@ wiring``), also written to ``build/pex/wiring.txt``. For this drawing it prints:
    * - n5
      - 1.768
    * - vbp
-     - 50.125
+     - 51.758
    * - vbn
-     - 41.165
+     - 41.178
    * - xring.p2
      - 0.448
    * - xring.p3

@@ -372,19 +372,23 @@ within 0.00013 points at tt and ss_hot.
 Current and leakage
 -------------------
 
-The supply current at tt, reference included, is 85.5 uA at code 0 and 110.4 uA at code
+The supply current at tt, reference included, is 85.5 uA at code 0 and 110.3 uA at code
 15 (power bench), 8% below the 120 uA limit at code 15, so the aim of 5% in hand holds
 at both codes.
 
-Power-down draws 81.4 nA at ff_hot (powerdown bench), within the aim of 90 nA. The lock-up
+Power-down draws 82.0 nA at ff_hot (powerdown bench), within the aim of 90 nA. The lock-up
 bench, which reaches power-down from a supply ramp, a locked state and a running clock,
-gives 90.8 to 92.0 nA at ff_hot, within its 100 nA row but up to 2 nA over the aim. The
-cut that reached it is in the bias: vbn parks two thresholds below vdd through two stacked
-0.13 um followers, the cascode resistor path is gone, and the dac cascode switch is 0.13
-um long (before: 97.0 nA). The 0.5 um switches of S3, which hold about half of the ring's
-parked leakage, were left as they are, so the ss_cold curve carries no cost of the cut.
-The lock-up cases end a few nA above the plain power-down case, which was not traced
-further.
+gives 95.6 to 97.3 nA at ff_hot, within its 100 nA row but over the aim. The cut that
+reached 92.0 nA before is in the bias: vbn parks two thresholds below vdd through two
+stacked 0.13 um followers, the cascode resistor path is gone, and the dac cascode switch
+is 0.13 um long (before: 97.0 nA). The lock-up cases end above the plain power-down case
+because the followers that park vbp and vbn are in subthreshold near their park levels, so
+4 us after the park they still charge the bias lines with a current of about C n kT/q over
+the time since, whatever their width. The 600 fF vbp MIM of the droop section added about
+5 nA of it, and a 385 fF vbn MIM would have added 4 nA more (failure note "Larger vbn MIM
+raised the lock-up current"). The 0.5 um switches of S3, which hold about half of the
+ring's parked leakage, were left as they are, so the ss_cold curve carries no cost of the
+cut.
 
 Lock-up after the reference is removed
 --------------------------------------

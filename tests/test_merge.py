@@ -42,6 +42,13 @@ def test_fingers_join_with_areas_on_their_nets():
     assert "XU_1" not in text and "XU_2" not in text
 
 
+def test_kept_fingers_stay_devices():
+    text, before, after = merge.merge_fingers(CORE, "brc_core", keep=("XU_",))
+    assert (before, after) == (2, 2)
+    assert all(name in text for name in ("XU_0 ", "XU_1 ", "XU_2 "))
+    assert "ng=3" not in text
+
+
 def test_other_gate_and_other_cells_stay_apart():
     text, _, _ = merge.merge_fingers(CORE, "brc_core")
     assert device(text, "XL_0")[1]["ng"] == "1"

@@ -269,31 +269,117 @@ levers:
   nominal period. A run that holds fewer cycles is made once more for the period that it
   showed, and fails if it is still short. A run is about 90 ns long in place of 125 ns
   (160 ns for reach).
-- Step. Trapezoidal steps of up to 40 ps in place of gear steps of 20 ps. On the function
-  deck (45 ns window) they moved the frequency by -0.023% at tt and +0.008% at ss_cold
-  against gear steps of 5 ps, and took 6.1 and 6.6 CPU s against 9.9 and 12.3 s for gear at
-  20 ps. Gear at 50 ps took 8.7 s at tt and moved it by +0.06%, and gear at 40 ps cost more
-  than at 20 ps in one run. A run that stops on a timestep too small is made again with gear
-  at 20 ps, and says so in its log.
+- Step. The runs keep gear steps of 20 ps. Gear at 50 ps took 8.7 CPU s on the function
+  deck at tt against 9.9 s and moved the frequency by +0.06% against gear at 5 ps, and gear
+  at 40 ps cost more than at 20 ps in one run. Trapezoidal steps took 5.1 to 6.6 CPU s at 40
+  and 50 ps and stayed within 0.04% on the function deck, but in the trim bench at ss_cold
+  they moved a frequency by 0.10% at 50 ps (commit 83e7819) and by 0.12%, with a duty cycle
+  0.14 points off, at 40 ps against the converged runs (``make compare`` of each), so they
+  were taken back.
 - Merged fingers at the corners. A corner run merges the extracted fingers that share model,
   length, finger width, gate, bulk and channel nets into one device with their junction
-  areas and perimeters summed on the net that each finger puts them on (152 fingers become
-  70 devices). The kit draws its mismatch once per instance, so a run whose model header
-  loads a mismatch section keeps every finger a device of its own.
+  areas and perimeters summed on the net that each finger puts them on (148 of the 156
+  fingers become 69 devices). The eight fingers of the dac cascode XCAS stay devices of their
+  own: the cascode sits at the edge of saturation at ss, 1.08 V, where the model's finger
+  count moves its current, and merged it moved the trim frequency at ss_cold, code 9, by
+  0.11% (208.635 against 208.407 MHz, and 208.447 MHz with only the cascode unmerged). The
+  kit draws its mismatch once per instance, so a run whose model header loads a mismatch
+  section keeps every finger a device of its own.
 - Search. The code search closes a nearly linear trim law in four runs (the reach row of
   the table above).
 - Faults. ``forced_reset_polarity`` reruns ``lockup_phase`` (about 40 s a corner) in place
   of the 4 us lock-up deck. The lock-up deck takes steps of up to 2 ns once the blocks are
   parked, which gave the same currents at ff_cold and ff_hot in two thirds of the time.
 
-The decks (function, startup, power, powerdown, lockup, bias) keep gear steps of 20 ps and
-every finger, since signoff hands them the extracted netlist as it is.
+The decks (function, startup, power, powerdown, lockup, bias) keep every finger, since
+signoff hands them the extracted netlist as it is.
 
 ``make compare`` shows the settings against references at tt and ss_cold: the trim and
 supply benches against the same benches with gear steps of 5 ps and fifteen cycles from
 45 ns after en, and the trim bench with merged fingers against every finger a device at
 ss_cold and ff_hot. It fails where a frequency moves by more than 0.1% or a percentage
 figure by more than 0.1 points.
+
+The clean-clone ``.ci/run`` of commit 309d69a (empty HOME, 8 cores) took 136.0 CPU minutes
+of user time and 22.9 minutes, against 197 CPU minutes and 32.1 minutes before these
+levers. That is still 16 minutes over the 120 that a 2-core machine needs. The table gives
+each bench's share, as the sum over its run folders of the time from the first file
+written to the last, which is its CPU time since every run is one ngspice thread (eight at
+once on eight cores).
+
+.. list-table:: CPU minutes of the clean-clone CI run, extracted core
+   :header-rows: 1
+
+   * - Bench
+     - Runs at each corner or sample
+     - Corners and samples
+     - CPU minutes
+   * - trim, corners (merged fingers)
+     - 16, about 95 ns each
+     - 5
+     - 13.0
+   * - trim, mismatch samples (every finger)
+     - 16, about 90 ns each
+     - 10 at tt
+     - 44.1
+   * - model
+     - 11 transistor runs of about 95 ns, 4 model runs
+     - 5
+     - 13.3
+   * - reach (every finger)
+     - 4 or 5 of about 100 ns
+     - 10 at ss_cold
+     - 11.7
+   * - supply
+     - 8 or 9 of about 95 ns, the droop run of 345 ns
+     - 5
+     - 9.6
+   * - disable_fine
+     - a reference run and 11 of about 70 ns
+     - 5
+     - 7.1
+   * - disable
+     - a reference run and 8 of about 70 ns
+     - 5
+     - 5.9
+   * - startup (deck, every finger)
+     - 2 blocks for 125 ns
+     - 5
+     - 4.1
+   * - lockup_phase
+     - a reference run and 4 of about 345 ns at 100 ps
+     - 5
+     - 3.2
+   * - lockup (deck)
+     - 3 blocks for 4 us
+     - 5
+     - 2.5
+   * - drift, power, function, bias, powerdown
+     -
+     - 1 to 5
+     - 2.5
+   * - fault ``swapped_starving_bias`` (model bench again, and its build)
+     -
+     - 5
+     - 11.2
+   * - fault ``forced_reset_polarity`` (lockup_phase again, and its build)
+     -
+     - 5
+     - 4.0
+   * - ``signoff/brc_core.toml`` (DRC, LVS, core bench, layout fault)
+     -
+     - 5
+     - 2.5
+   * - venvs, extraction, model, tests and rules
+     -
+     -
+     - about 1.5
+
+The mismatch samples of the trim bench are a third of the run. They keep every finger, and
+each of their 160 runs spends 36 of its 90 ns waiting for the bias lines to settle after en.
+A trim sweep that steps the code within one run would still wait about 30 ns for vbn after
+each step, so it was not built. The model bench runs its transistors twice, once for the
+fit and once more under ``swapped_starving_bias``.
 
 COMPARISON
 

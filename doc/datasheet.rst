@@ -13,7 +13,8 @@ The ring follows Biabanifard et al., "Combined Skewed CMOS Ring Oscillator", sec
 
 Unless a figure says otherwise, it comes from the whole ``signoff run`` of
 ``signoff/babyringclock.toml`` named under Verification, on the core extracted from its
-layout by klayout-pex (wiring capacitance, every finger a device) with the buffer as its
+layout by klayout-pex (wiring capacitance, every finger a device, with the fingers of
+each device merged in the corner runs of the command benches) with the buffer as its
 schematic. signoff's own table calls these rows "on the schematic" because the buffer
 and the kit cells of the testbench stay schematics.
 
@@ -138,50 +139,50 @@ The figures that matter most to a user, from the same run:
      - Status
    * - Frequency at the default code 2
      - corner's own supply
-     - 201.2 MHz
-     - 184.7 MHz (ss_hot) to 199.6 MHz (ff_cold)
+     - 200.9 MHz
+     - 184.3 MHz (ss_hot) to 198.9 MHz (ff_cold)
      - 180 to 220 MHz at tt
      - met at tt
    * - Trim step
      - adjacent codes
-     - 1.24 to 1.91%
+     - 1.24 to 1.90%
      - 2.19% (ff_cold, code 0 to 1)
      - at most 3%
      - met
    * - Error of the code nearest 200 MHz
      - corner's own supply
-     - 0.59% (code 2)
-     - 0.78% (ff_hot, code 3)
+     - 0.45% (code 2)
+     - 0.78% (ff_hot, code 4)
      - at most 2%
      - met
    * - Supply deviation, 1.08 to 1.32 V
      - code trimmed at 1.2 V
-     - 1.66%
-     - 3.62% (ff_cold, 1.32 V)
+     - 1.70%
+     - 3.72% (ff_cold, 1.32 V)
      - at most 5%
      - met
    * - Start-up, en to settled period
      - codes 0 and 15
-     - 7.2 ns
-     - 27.6 ns (ss_cold, code 0)
+     - 15.0 ns
+     - 32.5 ns (ss_cold, code 0)
      - at most 40 ns
      - met
    * - Supply current
      - codes 0 and 15, reference included
-     - 85.5 to 110.4 uA (88.8 uA at code 2)
+     - 85.5 to 110.3 uA
      -
      - at most 120 uA at tt
      - met
    * - Power-down current
      - en low, reference off
      -
-     - 81.4 nA (ff_hot)
+     - 82.0 nA (ff_hot)
      - at most 100 nA at ff, 85 C
      - met
    * - Duty cycle
      - every code
      - 48.4 to 48.9%
-     - 48.13% (ss_hot), 47.71% over the mismatch samples
+     - 48.11% (ss_hot), 47.76% over the mismatch samples
      - 45 to 55%
      - met
    * - Swing, mean cycle maximum less minimum
@@ -193,30 +194,30 @@ The figures that matter most to a user, from the same run:
    * - Shortest clk high pulse at disable
      - en falling at any phase
      - 48.7%
-     - 48.62% (ss_hot)
+     - 48.51% (ss_hot)
      - at least 45% of the period
      - met
    * - Clock stop after en falls
      -
      - 0.97 periods
-     - 0.98 periods (ss_cold)
+     - 0.99 periods (ss_cold)
      - at most 2 periods
      - met
    * - Rail step excess (droop)
      - 60 mV steps, 3 ns edges
-     - 2.81%
-     - 2.81% (tt)
+     - 2.66%
+     - 2.79% (ss_cold)
      - at most 1%
      - missed at every corner
    * - Ripple, 20 mV peak at 1 MHz
      - model
-     - 0.12%
-     - 0.49% (ff_cold)
+     - 0.13%
+     - 0.51% (ff_cold)
      - at most 1%
      - met
    * - Temperature drift, 0 to 85 C
      - code trimmed at 27 C
-     - 1.65%
+     - 1.72%
      -
      - at most 4% at tt (stretch)
      - met
@@ -241,7 +242,7 @@ The code is static: set it before en rises.
 To choose a code, measure clk at the operating supply and temperature with the code at 2,
 then step the code by the frequency error over the local step (1.5 to 2.2% per code near
 200 MHz) and measure again. The nearest code is within 0.8% of 200 MHz at every corner.
-Code 13 reaches at least 209.4 MHz (ss_hot) and code 0 stays at or below 193.8 MHz (tt), so
+Code 13 reaches at least 209.0 MHz (ss_hot) and code 0 stays at or below 193.5 MHz (tt), so
 the window keeps two codes in hand at the slow corners and room to trim down at the fast
 ones.
 
@@ -255,12 +256,13 @@ The supply bench trims to the code nearest 200 MHz at 1.2 V and then runs that c
 
 At the slow corners the frequency falls at the bottom of the range and is flat above
 1.2 V; at the fast corners it falls as the supply rises. The deviation from nominal is
-1.66% at tt, 3.14% at ss_cold and 3.54% at ss_hot (both at 1.08 V), and 3.62% at ff_cold
-and 3.58% at ff_hot (both at 1.32 V), at codes 2, 3, 5, 0 and 2. The sizing note, section
+1.70% at tt, 3.18% at ss_cold and 3.56% at ss_hot (both at 1.08 V), and 3.72% at ff_cold
+and 3.63% at ff_hot (both at 1.32 V), at codes 2, 3, 5, 0 and 2. The sizing note, section
 Balance, gives what sets each end of the curve.
 
 Rail steps. The droop run of the supply bench steps the whole rail in 60 mV steps with
-3 ns edges between 1.08 and 1.32 V while the clock runs, and each cycle is compared with
+3 ns edges between 1.08 and 1.32 V while the clock runs, at eight phases of the clock, and
+each cycle is compared with
 the settled frequencies before and after its step (testbench note, section Rail steps):
 
 .. image:: figures/droop.png
@@ -268,8 +270,9 @@ the settled frequencies before and after its step (testbench note, section Rail 
 After each step the first cycle overshoots the new settled frequency, because a ramp that
 started at the old supply runs to a threshold at the new one, and the period then settles
 over about four cycles as vbn follows. The largest excess over the span of the settled
-frequencies is 2.81% of nominal at tt, 2.79% at ss_cold and ff_cold, 2.42% at ss_hot and
-1.45% at ff_hot, over the project's own limit of 1% (open row ``droop``).
+frequencies is 2.66% of nominal at tt, 2.79% at ss_cold, 1.98% at ss_hot, 2.03% at ff_cold
+and 2.24% at ff_hot, over the project's own limit of 1% (open row ``droop``, out of reach
+for this ring after three attempts; sizing note, section Droop).
 
 Ripple. A 20 mV peak sine at 1 MHz on 1.2 V moves the clock as follows:
 
@@ -279,15 +282,15 @@ Ripple. A 20 mV peak sine at 1 MHz on 1.2 V moves the clock as follows:
    * - Corner
      - Model (signoff run)
    * - tt
-     - 0.12%
+     - 0.13%
    * - ss_cold
      - 0.33%
    * - ss_hot
-     - 0.38%
+     - 0.39%
    * - ff_cold
-     - 0.49%
+     - 0.51%
    * - ff_hot
-     - 0.49%
+     - 0.50%
 
 The figure is the largest distance of one cycle's frequency from the settled frequency at a
 flat 1.2 V, over about two ripple periods, at the code trimmed at 1.2 V. The model row is
@@ -301,31 +304,38 @@ Start-up and disable
 
 At enable the start-up aid shares its charge onto the ibias pin, the bias lines vbp and vbn move from
 their parked levels, and the ring starts at once. The period settles within 5% of its final
-value in 7.0 to 7.2 ns at tt and in 27.6 ns at the slowest, ss_cold at code 0 (limit
-40 ns), as vbp and vbn settle on their 150 fF capacitors. The clock runs while they
-settle.
+value in 10.1 to 15.0 ns at tt and in 32.5 ns at the slowest, ss_cold at code 0 (limit
+40 ns), as vbp and vbn settle on their 600 fF and 150 fF capacitors and the dac cascode gate
+on the 64 um cascode. The clock runs while they settle.
 
 When en falls, the latch lets the current high pulse of clk finish, so no pulse is shorter
-than 48.6% of the period, and the clock stops within 0.98 periods. en falling at eight
+than 48.5% of the period, and the clock stops within 0.99 periods. en falling at eight
 phases of a cycle and in eleven 30 ps steps around the latch window were run at every
-corner. With en low and the reference off the block draws 81.4 nA at ff_hot, the corner of
+corner. With en low and the reference off the block draws 82.0 nA at ff_hot, the corner of
 that row. The lock-up bench, which powers the block down from a supply ramp, a locked state
-and a running clock, gives 8.8 to 21.3 nA at the other corners and 92.0 nA at ff_hot.
+and a running clock, gives 16.4 to 25.6 nA at the other corners and 97.3 nA at ff_hot, 4 us
+after the park, while the bias lines still settle on their park followers.
+
+If the hub takes ibias away before it drops en, the ring slows down on the decaying bias
+and stops part way through a ramp after 100 to 200 ns. When en then falls, clk and n1 are
+parked within 66.2 ns at every corner (ss_hot worst, project row ``lockup_park``, at most
+100 ns), through the latch window where the ring stopped with n1 high, and through the
+forced reset of the latch where it stopped in the n2 ramp.
 
 Reference current and temperature
 ---------------------------------
 
 The frequency moves by 0.59 to 0.74% for each percent of the reference current (model
 bench, ibias at 0.9 and 1.1 times the bench current on the extracted core at the trimmed
-code and 1.2 V): tt 0.672, ss_cold 0.650, ss_hot 0.587, ff_cold 0.735, ff_hot 0.687. A
+code and 1.2 V): tt 0.673, ss_cold 0.650, ss_hot 0.585, ff_cold 0.734, ff_hot 0.685. A
 static error of the reference is trimmed out with the frequency, but any change of the
 reference with supply or temperature after trimming reaches the clock at this ratio. In the
 testbench the reference comes from a mirror on the same rail, whose own change with the
 supply is part of every supply figure above.
 
 Temperature drift, with the code trimmed at 27 C and the block then run at 0 and 85 C at the
-same process and supply (drift bench of the signoff run): at tt, code 2, 202.47 MHz at 0 C
-and 197.87 MHz at 85 C against 201.19 MHz, a drift of 1.65% (stretch row, at most 4%). The
+same process and supply (drift bench of the signoff run): at tt, code 2, 202.26 MHz at 0 C
+and 197.45 MHz at 85 C against 200.90 MHz, a drift of 1.72% (stretch row, at most 4%). The
 frequency falls with temperature. ``make drift`` runs the bench at the other process
 corners; it was not run on the present ring.
 
@@ -375,12 +385,12 @@ left out of the fit, and under ripple.
 
 .. include:: generated/model_table.rst
 
-The model meets the transistors within 0.10% at 1.14 and 1.26 V at every corner (limit 2%,
-row ``model_error``), and its ripple figure is at most 0.49% (limit 1%, row ``ripple``).
+The model meets the transistors within 0.14% at 1.14 and 1.26 V at every corner (limit 2%,
+row ``model_error``), and its ripple figure is at most 0.51% (limit 1%, row ``ripple``).
 The planted fault ``swapped_starving_bias`` (the starving pmos of S2 on vbn) raises the
 model's ripple figure above the limit; signoff's fault check in the CI run applied it to a
 copy, remade the extraction and the model, and found the ripple row failed at three of the
-five corners, worst 3.18% at ss_cold (0.69% at the least affected corner).
+five corners, worst 3.18% at ss_cold (0.70% at the least affected corner).
 
 Using the model in a system deck::
 
@@ -409,18 +419,19 @@ Runs behind this datasheet:
   tt for the trim error and step and the duty cycle, and at ss_cold for the code reach.
 - ``signoff/brc_core.toml``: zero DRC errors in the kit's deck, an LVS match, the
   extraction, and the core's own clock at every corner.
-- Planted faults: ``swapped_starving_bias`` (caught by ``ripple``) and
-  ``sparse_substrate_ties`` (caught by the kit's LU.b rule). ``forced_reset_polarity``
-  (forced-reset pull-up on the wrong enable phase) is no longer caught and stands on the
-  open list.
+- Planted faults: ``forced_reset_polarity`` (forced-reset pull-up on the wrong enable
+  phase, caught by ``lockup_park``: 110 ns, the whole run, at ss_cold),
+  ``swapped_starving_bias`` (caught by ``ripple``) and ``sparse_substrate_ties`` (caught by
+  the kit's LU.b rule).
 - The crossings of the ranges (``make crossings``; crossings note).
 
 Not run on the present ring: ``make mismatch``, ``make ripple`` (transistors under ripple),
 ``make drift`` at the corners other than tt, and ``make jitter``. The model was compared
 with the transistors only at the trimmed code of each corner, at 1.14 and 1.26 V.
 
-Open rows, with their best figures: ``droop`` (2.81% at tt) and ``bias_ratio`` (0.57% at
-ss_hot, schematic bias cell). The rules LU.b and wide-metal spacing of brc_core are judged
+Open row, with its best figure: ``droop`` (2.79% at ss_cold), out of reach for this ring
+after three recorded attempts (sizing note, section Droop). The rules LU.b and wide-metal
+spacing of brc_core are judged
 by ``make rules`` because signoff does not take a command that reads the GDS only.
 
 Logic

@@ -320,9 +320,10 @@ hand estimates unless the row says otherwise.
      - Each bench is costed as runs, simulated ns and CPU seconds per ns (benches note,
        section Run length and cost). The command runs end on ten cycles from 35 ns after en,
        en rises 1 ns into the run, the code search closes a nearly linear law in four runs,
-       and the forced-reset fault reruns the short ``lockup_phase`` bench. A 50 ps step cut
-       a merged run by only 4 to 12% and moved the frequency by 0.07%, so the step stays at
-       20 ps.
+       corner runs merge their fingers, and the forced-reset fault reruns the short
+       ``lockup_phase`` bench. Gear steps of 50 ps saved little and moved the frequency by
+       0.06%, and trapezoidal steps of 40 and 50 ps moved the ss_cold trim figures by up to
+       0.12%, so the step stays at 20 ps.
      - the bench times of the clean-clone CI run in the benches note; ``make compare``
    * - J5
      - The kit draws its dw and dl mismatch once per instance, so a merged finger group

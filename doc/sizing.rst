@@ -352,7 +352,7 @@ five corners), and the pin stays at 0.47 V at ss_cold:
 
 The wider cascode has a cost in start-up, because its gate doubles the load that the
 eighth-current branch charges at enable. At ss_cold the startup bench gave 30.2 to 32.3 ns
-on the extracted core (27.6 ns in the last whole signoff run), and 22.6 to 26.0 ns against 17.5 to 19.1 ns on the
+on the extracted core (27.6 ns before; 32.5 ns in the clean-clone CI run, with the 600 fF vbp MIM of the section Droop as well), and 22.6 to 26.0 ns against 17.5 to 19.1 ns on the
 schematic core, where the gate diode's length alone made no difference. Power-down at ff_hot
 rose by 0.1 nA on the schematic core (powerdown bench) and was 81.9 nA on the extracted core.
 A cascode switch of 16 um in place of the wider cascode met the ratio row too (0.47%), but
@@ -410,7 +410,7 @@ the supply and n1 above 90% to the end of the run). The project row ``lockup_par
 100 ns. With a gap of 20 ns no phase at any corner needed the forced reset, since the ring
 was still running (park within 12.9 ns), so the bench waits until the ring has stalled.
 
-.. list-table:: Park time after en falls (ns), extracted core, ``signoff sim`` of ``lockup_phase``
+.. list-table:: Park time after en falls (ns), extracted core, ``lockup_phase`` in the clean-clone CI run
    :header-rows: 1
 
    * - Phase
@@ -420,36 +420,39 @@ was still running (park within 12.9 ns), so the bench waits until the ring has s
      - ff_cold
      - ff_hot
    * - 0 (n2 ramp)
-     - 39.4
-     - 56.8
-     - 17.0
-     - 15.4
      - 0
+     - 56.9
+     - 32.1
+     - 0
+     - 32.8
    * - 1
-     - 4.9
-     - 28.6
-     - 0
+     - 39.4
+     - 56.9
+     - 3.7
      - 0
      - 32.8
    * - 2
-     - 0
-     - 0
-     - 66.1
-     - 27.1
-     - 32.8
-   * - 3
      - 39.4
-     - 56.9
-     - 58.1
+     - 34.4
+     - 66.2
      - 27.1
-     - 8.4
+     - 6.7
+   * - 3
+     - 3.0
+     - 0
+     - 62.4
+     - 27.1
+     - 0
 
 The forced reset sets the longest park times. The landed pull-up (0.15 um by 8 um) took
 66.7 ns at tt, 99.2 ns at ss_cold and more than 110 ns at ss_hot, so it is now 0.3 um wide
 (failure note "Forced reset too slow for a stalled ring"). At ff_cold it acts 27 ns after
 en falls, more than five periods after the window of a running ring, so a normal disable
-never meets it. With the planted fault ``forced_reset_polarity`` (XPW on enb) the ring
-is not parked within the 110 ns of the run at tt, ss_cold, ss_hot and ff_cold.
+never meets it. Where the ring stops at a phase of the removal is set by how the bias
+decays, so the phase that needs the forced reset moves with the corner. With the planted
+fault ``forced_reset_polarity`` (XPW on enb) the ring crawls on by leakage alone, and the
+faults check of the same CI run found it parked only after 102.3 ns at tt and not within
+the 110 ns of the run at ss_cold (97.7 ns at ss_hot, 92.4 ns at ff_cold).
 
 Droop
 -----

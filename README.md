@@ -46,41 +46,46 @@ attempts behind it.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| trim_error | at most 2% | 0.78% | ff_hot (code 3) | met |
+| trim_error | at most 2% | 0.78% | ff_hot (code 4) | met |
 | trim_step | at most 3% | 2.19% | ff_cold, code 0 to 1 | met |
-| trim_error_mismatch | at most 2% | 0.82% | tt, sample 9 | met |
-| trim_step_mismatch | at most 3% | 2.12% | tt, sample 3 | met |
-| supply_deviation | at most 5% | 3.62% | ff_cold, 1.32 V | met |
-| startup | at most 40 ns | 27.6 ns | ss_cold, code 0 | met |
-| supply_current | at most 120 uA | 110.4 uA | tt, code 15 | met |
-| powerdown_current | at most 100 nA | 81.4 nA | ff_hot | met |
-| duty | 45 to 55% | 48.13% | ss_hot | met |
-| duty_mismatch | 45 to 55% | 47.71% | tt, sample 9 | met |
-| clock_typical | 180 to 220 MHz | 201.2 MHz | tt, code 2 | met |
+| trim_error_mismatch | at most 2% | 0.90% | tt, sample 6 | met |
+| trim_step_mismatch | at most 3% | 2.13% | tt, sample 3 | met |
+| supply_deviation | at most 5% | 3.72% | ff_cold | met |
+| startup | at most 40 ns | 32.5 ns | ss_cold, code 0 | met |
+| supply_current | at most 120 uA | 110.3 uA | tt, code 15 | met |
+| powerdown_current | at most 100 nA | 82.0 nA | ff_hot | met |
+| duty | 45 to 55% | 48.11% | ss_hot | met |
+| duty_mismatch | 45 to 55% | 47.76% | tt, sample 8 | met |
+| clock_typical | 180 to 220 MHz | 201.0 MHz | tt, code 2 | met |
 | clock_swing | at least 90% | 102.9% | ff_hot | met |
-| model_error | at most 2% | 0.10% | ss_hot | met (model against the extracted core) |
-| ripple | at most 1% | 0.49% | ff_cold | met (model) |
-| supply_deviation_typical (stretch) | at most 2% | 1.66% | tt | printed, met |
-| temperature_drift (stretch) | at most 4% | 1.65% | tt | printed, met |
+| model_error | at most 2% | 0.14% | ss_hot | met (model against the extracted core) |
+| ripple | at most 1% | 0.51% | ff_cold | met (model) |
+| supply_deviation_typical (stretch) | at most 2% | 1.70% | tt | printed, met |
+| temperature_drift (stretch) | at most 4% | 1.72% | tt | printed, met |
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| trim_window_low | code 13 at least 200 MHz | 209.4 MHz | ss_hot | met |
-| trim_window_high | code 0 at most 200 MHz | 193.8 MHz | tt | met |
-| trim_reach_mismatch | at most 2% | 0.72% | ss_cold, sample 10 | met |
-| ramp_start | at most 10% of vdd from the reset rail | -0.13% | ff_hot | met |
+| trim_window_low | code 13 at least 200 MHz | 209.0 MHz | ss_hot | met |
+| trim_window_high | code 0 at most 200 MHz | 193.5 MHz | tt | met |
+| trim_reach_mismatch | at most 2% | 0.64% | ss_cold, sample 6 | met |
+| ramp_start | at most 10% of vdd from the reset rail | -0.12% | ff_hot | met |
 | trim_monotonic | no step against the sense of the law | 0 | every corner | met |
-| droop | at most 1% | 2.81% | tt | open |
-| disable_pulse | at least 45% of the period | 48.62% | ss_hot | met |
-| disable_stop | at most 2 periods | 0.98 | ss_cold | met |
-| disable_fine_pulse | at least 45% | 48.65% | ss_hot | met |
-| disable_fine_stop | at most 2 periods | 0.87 | ss_hot | met |
-| lockup_current | at most 100 nA | 92.0 nA | ff_hot | met |
+| droop | at most 1% | 2.79% | ss_cold | open, out of reach after three attempts |
+| disable_pulse | at least 45% of the period | 48.51% | ss_hot | met |
+| disable_stop | at most 2 periods | 0.99 | ss_cold | met |
+| disable_fine_pulse | at least 45% | 48.52% | ss_hot | met |
+| disable_fine_stop | at most 2 periods | 0.86 | ss_hot | met |
+| lockup_current | at most 100 nA | 97.3 nA | ff_hot | met |
 | lockup_clk | at most 10% of vdd | 0.0002% | ff_hot | met |
-| bias_ratio | at most 0.5% | 0.57% | ss_hot, code 15 | open (schematic bias cell) |
+| lockup_park | at most 100 ns | 66.2 ns | ss_hot | met |
+| bias_ratio | at most 0.5% | 0.46% | ss_hot, code 15 | met (schematic bias cell) |
 | bias_compliance | at most 0.6 V | 0.47 V | ss_cold | met (schematic bias cell) |
+
+The clean-clone `.ci/run` behind these figures took 22.9 minutes on 8 cores and 136 CPU
+minutes (user time). `doc/benches.rst`, section Run length and cost, gives each bench's
+share and the levers behind it.
 
 `signoff run signoff/brc_core.toml` (kind analog) gives zero DRC errors in the kit's
 deck, an LVS match (Magic and netgen against `cells/brc_core.sp`), and its row
@@ -88,12 +93,11 @@ deck, an LVS match (Magic and netgen against `cells/brc_core.sp`), and its row
 project's own rule figures (`make rules`) are LU.b 18.9 um against 20 um and no
 wide-metal violation; signoff does not run them (a `tool:` row in `signoff/pending`).
 The planted faults are `forced_reset_polarity` (the forced-reset pull-up on the wrong
-enable phase, in the cell and in the drawn core), `swapped_starving_bias` (the starving
-pmos of S2 on vbn, in the cell and in the drawn core, caught by the model's `ripple`)
-and `sparse_substrate_ties` (substrate ties under every second vss rail, caught by the
-kit's LU.b in `drc`). `forced_reset_polarity` is no longer caught: the present ring never
-stalls with n1 low in the lock-up cases, so no bench needs the forced reset, and the
-fault stands on the open list.
+enable phase, in the cell and in the drawn core, caught by `lockup_park`: a ring that
+stalled after the hub removed ibias is then never parked), `swapped_starving_bias` (the
+starving pmos of S2 on vbn, in the cell and in the drawn core, caught by the model's
+`ripple`) and `sparse_substrate_ties` (substrate ties under every second vss rail, caught
+by the kit's LU.b in `drc`).
 
 The block has no synthesisable logic: the enable latch is a transistor cell. No RTL
 bench, reset test, OpenROAD flow or logic fault applies.
@@ -142,6 +146,8 @@ failing item is on the open list `signoff/pending`, which CI prints.
 | `brc/measure.py` | frequency, duty, swing, settle time and current from ngspice waveforms |
 | `brc/benches.py`, `brc/post.py` | the command benches and the post-processing of the decks |
 | `brc/sim.py`, `brc/sweep.py` | deck generation, and schematic runs at any corner, code and supply |
+| `brc/merge.py` | the corner runs' netlist with the extracted fingers of each device merged |
+| `brc/compare.py` | the bench settings against converged runs and merged fingers against every finger (`make compare`) |
 | `sizing/target_wiring.txt` | the wiring table stated for the compact drawing before it was drawn, which the first sizing runs took |
 | `brc/sizing.py` | the sizing run: the core cells on post-layout devices with the wiring table of the drawn core (`make sizing`), and the pre-layout slow bound of the extracted core (`make slow-bound`) |
 | `brc/daccheck.py` | dac currents of the extracted core against the schematic (`make dac-check`) |
@@ -152,7 +158,7 @@ failing item is on the open list `signoff/pending`, which CI prints.
 | `model/brc_osc.va` | the Verilog-A model for OpenVAF (`make model` builds `build/model/brc_osc.osdi`) |
 | `brc/model.py` | the model bench: transistor runs, the fit, and the model runs; the transistor ripple run (`make ripple`) |
 | `brc/jitter.py` | the period jitter estimate from `.noise` (`make jitter`) |
-| `sweeps/` | the configuration of the runs outside CI (`make crossings`, `make mismatch`, `make ripple`, `make drift`) |
+| `sweeps/` | the configuration of the runs outside CI (`make crossings`, `make mismatch`, `make ripple`, `make drift`, `make compare`) |
 | `brc/crossings.py` | the benches and crossings of `make crossings`, and its tables in `doc/generated` (`make crossings-table`) |
 | `brc/tables.py` | gm/ID and stage delay tables (`make tables`) |
 | `brc/figures.py` | the datasheet's curves in `doc/figures` and tables in `doc/generated`, from the last whole signoff run (`make plots`) |

@@ -6,9 +6,10 @@ import numpy as np
 from brc import measure, sim
 from brc.sim import DEFAULT_CODE, TARGET_HZ, Setup
 
-# frequency runs: the window opens 35 ns after en, where ten cycles of the slow corners at code 0 lie within 0.03%
-# of later ones, and the run ends once it holds ten cycles of the period expected from an earlier run
-WINDOW = 35e-9
+# frequency runs: the window opens 45 ns after en, where ten cycles at tt and ss_cold lie within 0.05% of cycles after
+# 100 ns (at 35 ns they were 0.14% low at ss_cold, since the wide dac cascode and the 600 fF vbp MIM settle slowly),
+# and the run ends once it holds ten cycles of the period expected from an earlier run
+WINDOW = 45e-9
 CYCLES = 10
 SLOWEST = 1 / 170e6
 SUPPLIES = (1.08, 1.14, 1.20, 1.26, 1.32)

@@ -18,8 +18,8 @@ schematic with its estimated clk wire load.
 Waveforms are written with ``wrdata`` and measured in Python (``brc/measure.py``).
 Frequency is the mean over whole cycles at vdd/2 on ``clk`` in a window that holds at least
 10 cycles. A run with fewer cycles fails. In the decks (function, power) the window opens
-45 ns after ``en`` rises. The commands (trim, reach, supply, drift, model) open it 35 ns
-after ``en`` and end each run once it holds ten cycles of the period expected from an
+45 ns after ``en`` rises. The commands (trim, reach, supply, drift, model) open it 45 ns
+after ``en`` too and end each run once it holds ten cycles of the period expected from an
 earlier run, with one cycle and 3% in hand (section Run length and cost).
 Settle time runs from ``en`` at vdd/2 to the rising edge that starts the first period
 after which every period is within 5% of the mean of the last five.
@@ -41,7 +41,7 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
      - ``freq_mhz``, ``duty_pct``, ``idd_ua``
    * - trim
      - command
-     - all 16 codes at the corner's supply, each run ten cycles long after 35 ns, with n2
+     - all 16 codes at the corner's supply, each run ten cycles long after 45 ns, with n2
        and n4 saved at codes 0 and 15 (below)
      - ``error_pct`` and ``sense_reversals`` once, ``step_pct`` for each adjacent pair,
        ``duty_pct`` and ``swing_pct`` for each code, ``ramp_rail_pct`` and
@@ -261,13 +261,17 @@ levers:
 
 - Window. en rises 1 ns into the run, since the operating point holds the block parked (a
   rise at 1 ns gave the same frequency as one at 5 ns within 0.0004% at tt, ss_cold and
-  ff_cold). The frequency window opens 35 ns after en, where ten cycles of code 0 and code
-  15 lie within 0.03% of cycles taken after 100 ns at tt, ss_cold and ff_hot, and a run ends
-  once it holds ten cycles of the period expected from an earlier run, with one cycle and
-  3% in hand. The trim sweep expects the period of the code before, the code search that of
+  ff_cold). The frequency window opens 45 ns after en, and a run ends once it holds ten
+  cycles of the period expected from an earlier run, with one cycle and 3% in hand. A
+  window from 35 ns held ten cycles within 0.03% of cycles after 100 ns on the core before
+  the dac cascode was widened and the vbp MIM raised to 600 fF, but on the final core they
+  settle more slowly, and ten cycles from 35 ns were 0.14% low at ss_cold and 0.25% at
+  ss_hot, code 0 (the CI run of commit 309d69a took that window). From 45 ns they are
+  within 0.05% at tt and ss_cold (0.006% and 0.045% at ss_cold, codes 0 and 15; 0.020% at
+  tt, code 0) and 0.07% low at ss_hot, code 0 (runs of 200 ns outside the project). The trim sweep expects the period of the code before, the code search that of
   the nearest lower code already run, and the supply, drift and model runs 1.1 times the
   nominal period. A run that holds fewer cycles is made once more for the period that it
-  showed, and fails if it is still short. A run is about 90 ns long in place of 125 ns
+  showed, and fails if it is still short. A run is about 100 ns long in place of 125 ns
   (160 ns for reach).
 - Step. The runs keep gear steps of 20 ps. Gear at 50 ps took 8.7 CPU s on the function
   deck at tt against 9.9 s and moved the frequency by +0.06% against gear at 5 ps, and gear
@@ -282,7 +286,8 @@ levers:
   fingers become 69 devices). The eight fingers of the dac cascode XCAS stay devices of their
   own: the cascode sits at the edge of saturation at ss, 1.08 V, where the model's finger
   count moves its current, and merged it moved the trim frequency at ss_cold, code 9, by
-  0.11% (208.635 against 208.407 MHz, and 208.447 MHz with only the cascode unmerged). The
+  0.11% in a run with the window from 35 ns (208.635 against 208.407 MHz, and 208.447 MHz
+  with only the cascode unmerged). The
   kit draws its mismatch once per instance, so a run whose model header loads a mismatch
   section keeps every finger a device of its own.
 - Search. The code search closes a nearly linear trim law in four runs (the reach row of
@@ -300,12 +305,13 @@ supply benches against the same benches with gear steps of 5 ps and fifteen cycl
 ss_cold and ff_hot. It fails where a frequency moves by more than 0.1% or a percentage
 figure by more than 0.1 points.
 
-The clean-clone ``.ci/run`` of commit 309d69a (empty HOME, 8 cores) took 136.0 CPU minutes
-of user time and 22.9 minutes, against 197 CPU minutes and 32.1 minutes before these
-levers. That is still 16 minutes over the 120 that a 2-core machine needs. The table gives
-each bench's share, as the sum over its run folders of the time from the first file
-written to the last, which is its CPU time since every run is one ngspice thread (eight at
-once on eight cores).
+The clean-clone ``.ci/run`` of commit 9592cf8 (empty HOME, 8 cores) took 153.4 CPU minutes
+of user time and 25.8 minutes, against 197 CPU minutes and 32.1 minutes before these
+levers. That is 33 minutes over the 120 that a 2-core machine needs. A window from 35 ns
+had brought the run to 136 CPU minutes (commit 309d69a), but it was not settled on the
+final core. The table gives each bench's share, as the sum over its run folders of the time
+from the first file written to the last, which is its CPU time since every run is one
+ngspice thread (eight at once on eight cores).
 
 .. list-table:: CPU minutes of the clean-clone CI run, extracted core
    :header-rows: 1
@@ -315,33 +321,33 @@ once on eight cores).
      - Corners and samples
      - CPU minutes
    * - trim, corners (merged fingers)
-     - 16, about 95 ns each
+     - 16 of about 105 ns
      - 5
-     - 13.0
+     - 15.9
    * - trim, mismatch samples (every finger)
-     - 16, about 90 ns each
+     - 16 of about 100 ns
      - 10 at tt
-     - 44.1
+     - 51.7
    * - model
-     - 11 transistor runs of about 95 ns, 4 model runs
+     - 11 transistor runs of about 105 ns, 4 model runs
      - 5
-     - 13.3
+     - 13.4
    * - reach (every finger)
-     - 4 or 5 of about 100 ns
+     - 4 or 5 of about 110 ns
      - 10 at ss_cold
-     - 11.7
+     - 12.7
    * - supply
-     - 8 or 9 of about 95 ns, the droop run of 345 ns
+     - 8 or 9 of about 105 ns, the droop run of 345 ns
      - 5
-     - 9.6
+     - 10.2
    * - disable_fine
-     - a reference run and 11 of about 70 ns
+     - a reference run and 11 of about 80 ns
      - 5
-     - 7.1
+     - 8.6
    * - disable
-     - a reference run and 8 of about 70 ns
+     - a reference run and 8 of about 80 ns
      - 5
-     - 5.9
+     - 6.2
    * - startup (deck, every finger)
      - 2 blocks for 125 ns
      - 5
@@ -349,11 +355,11 @@ once on eight cores).
    * - lockup_phase
      - a reference run and 4 of about 345 ns at 100 ps
      - 5
-     - 3.2
+     - 3.1
    * - lockup (deck)
      - 3 blocks for 4 us
      - 5
-     - 2.5
+     - 2.7
    * - drift, power, function, bias, powerdown
      -
      - 1 to 5
@@ -361,11 +367,11 @@ once on eight cores).
    * - fault ``swapped_starving_bias`` (model bench again, and its build)
      -
      - 5
-     - 11.2
+     - 13.7
    * - fault ``forced_reset_polarity`` (lockup_phase again, and its build)
      -
      - 5
-     - 4.0
+     - 4.5
    * - ``signoff/brc_core.toml`` (DRC, LVS, core bench, layout fault)
      -
      - 5
@@ -376,12 +382,33 @@ once on eight cores).
      - about 1.5
 
 The mismatch samples of the trim bench are a third of the run. They keep every finger, and
-each of their 160 runs spends 36 of its 90 ns waiting for the bias lines to settle after en.
+each of their 160 runs spends 46 of its 100 ns waiting for the bias lines to settle after en.
 A trim sweep that steps the code within one run would still wait about 30 ns for vbn after
 each step, so it was not built. The model bench runs its transistors twice, once for the
-fit and once more under ``swapped_starving_bias``.
+fit and once more under ``swapped_starving_bias``. The slower settling of the final bias
+(the 64 um dac cascode and the 600 fF vbp MIM) costs the 10 ns of window that the runs
+had given back.
 
-COMPARISON
+The comparison of the clean-clone CI run of commit 9592cf8 against the references (runs
+of ``make compare``'s benches on the same extracted core): every frequency of the trim and
+supply benches lies within 0.033% of the converged runs at tt and ss_cold, and duty,
+trim error, step, supply deviation and droop excess within 0.04 points. Two kinds of
+percentage figure do not hold 0.1 points. ``swing_pct`` is up to 0.53 points low and
+``ramp_start_pct`` and ``ramp_rail_pct`` up to 0.24 points high, because they take the
+peak of clk's overshoot and the start of each ramp from the samples, which 20 ps steps
+catch less closely than 5 ps steps. The 20 ps step was the benches' step before these
+levers too (the window alone moves the swing by 0.001 points in a function run), and the
+rows on these figures hold 12.9 and 10.1 points of margin, so they are listed here and not
+mended. ``make compare`` fails on them.
+
+.. include:: generated/compare_trim.rst
+
+.. include:: generated/compare_supply.rst
+
+The merged fingers of the corner runs hold every trim figure of the CI run within 0.009%
+and 0.051 points of the same bench with every finger a device, at ss_cold and ff_hot.
+
+.. include:: generated/compare_merge.rst
 
 Runs outside CI
 ---------------

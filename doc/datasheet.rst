@@ -139,26 +139,26 @@ The figures that matter most to a user, from the same run:
      - Status
    * - Frequency at the default code 2
      - corner's own supply
-     - 200.9 MHz
-     - 184.3 MHz (ss_hot) to 198.9 MHz (ff_cold)
+     - 201.0 MHz
+     - 184.6 MHz (ss_hot) to 199.0 MHz (ff_cold)
      - 180 to 220 MHz at tt
      - met at tt
    * - Trim step
      - adjacent codes
-     - 1.24 to 1.90%
+     - 1.24 to 1.91%
      - 2.19% (ff_cold, code 0 to 1)
      - at most 3%
      - met
    * - Error of the code nearest 200 MHz
      - corner's own supply
-     - 0.45% (code 2)
-     - 0.78% (ff_hot, code 4)
+     - 0.48% (code 2)
+     - 0.79% (ff_hot, code 4)
      - at most 2%
      - met
    * - Supply deviation, 1.08 to 1.32 V
      - code trimmed at 1.2 V
-     - 1.70%
-     - 3.72% (ff_cold, 1.32 V)
+     - 1.72%
+     - 3.73% (ff_cold, 1.32 V)
      - at most 5%
      - met
    * - Start-up, en to settled period
@@ -182,7 +182,7 @@ The figures that matter most to a user, from the same run:
    * - Duty cycle
      - every code
      - 48.4 to 48.9%
-     - 48.11% (ss_hot), 47.76% over the mismatch samples
+     - 48.15% (ss_hot), 47.76% over the mismatch samples
      - 45 to 55%
      - met
    * - Swing, mean cycle maximum less minimum
@@ -194,19 +194,19 @@ The figures that matter most to a user, from the same run:
    * - Shortest clk high pulse at disable
      - en falling at any phase
      - 48.7%
-     - 48.51% (ss_hot)
+     - 48.63% (ss_hot)
      - at least 45% of the period
      - met
    * - Clock stop after en falls
      -
      - 0.97 periods
-     - 0.99 periods (ss_cold)
+     - 0.98 periods (ss_cold)
      - at most 2 periods
      - met
    * - Rail step excess (droop)
      - 60 mV steps, 3 ns edges
-     - 2.66%
-     - 2.79% (ss_cold)
+     - 2.70%
+     - 2.76% (ss_cold)
      - at most 1%
      - missed at every corner
    * - Ripple, 20 mV peak at 1 MHz
@@ -217,7 +217,7 @@ The figures that matter most to a user, from the same run:
      - met
    * - Temperature drift, 0 to 85 C
      - code trimmed at 27 C
-     - 1.72%
+     - 1.69%
      -
      - at most 4% at tt (stretch)
      - met
@@ -242,7 +242,7 @@ The code is static: set it before en rises.
 To choose a code, measure clk at the operating supply and temperature with the code at 2,
 then step the code by the frequency error over the local step (1.5 to 2.2% per code near
 200 MHz) and measure again. The nearest code is within 0.8% of 200 MHz at every corner.
-Code 13 reaches at least 209.0 MHz (ss_hot) and code 0 stays at or below 193.5 MHz (tt), so
+Code 13 reaches at least 209.3 MHz (ss_hot) and code 0 stays at or below 193.6 MHz (tt), so
 the window keeps two codes in hand at the slow corners and room to trim down at the fast
 ones.
 
@@ -256,8 +256,8 @@ The supply bench trims to the code nearest 200 MHz at 1.2 V and then runs that c
 
 At the slow corners the frequency falls at the bottom of the range and is flat above
 1.2 V; at the fast corners it falls as the supply rises. The deviation from nominal is
-1.70% at tt, 3.18% at ss_cold and 3.56% at ss_hot (both at 1.08 V), and 3.72% at ff_cold
-and 3.63% at ff_hot (both at 1.32 V), at codes 2, 3, 5, 0 and 2. The sizing note, section
+1.72% at tt, 3.09% at ss_cold and 3.50% at ss_hot (both at 1.08 V), and 3.73% at ff_cold
+and 3.67% at ff_hot (both at 1.32 V), at codes 2, 3, 5, 0 and 2. The sizing note, section
 Balance, gives what sets each end of the curve.
 
 Rail steps. The droop run of the supply bench steps the whole rail in 60 mV steps with
@@ -270,8 +270,8 @@ the settled frequencies before and after its step (testbench note, section Rail 
 After each step the first cycle overshoots the new settled frequency, because a ramp that
 started at the old supply runs to a threshold at the new one, and the period then settles
 over about four cycles as vbn follows. The largest excess over the span of the settled
-frequencies is 2.66% of nominal at tt, 2.79% at ss_cold, 1.98% at ss_hot, 2.03% at ff_cold
-and 2.24% at ff_hot, over the project's own limit of 1% (open row ``droop``, out of reach
+frequencies is 2.70% of nominal at tt, 2.76% at ss_cold, 2.06% at ss_hot, 2.00% at ff_cold
+and 2.17% at ff_hot, over the project's own limit of 1% (open row ``droop``, out of reach
 for this ring after three attempts; sizing note, section Droop).
 
 Ripple. A 20 mV peak sine at 1 MHz on 1.2 V moves the clock as follows:
@@ -284,9 +284,9 @@ Ripple. A 20 mV peak sine at 1 MHz on 1.2 V moves the clock as follows:
    * - tt
      - 0.13%
    * - ss_cold
-     - 0.33%
+     - 0.32%
    * - ss_hot
-     - 0.39%
+     - 0.38%
    * - ff_cold
      - 0.51%
    * - ff_hot
@@ -309,7 +309,7 @@ value in 10.1 to 15.0 ns at tt and in 32.5 ns at the slowest, ss_cold at code 0 
 on the 64 um cascode. The clock runs while they settle.
 
 When en falls, the latch lets the current high pulse of clk finish, so no pulse is shorter
-than 48.5% of the period, and the clock stops within 0.99 periods. en falling at eight
+than 48.6% of the period, and the clock stops within 0.98 periods. en falling at eight
 phases of a cycle and in eleven 30 ps steps around the latch window were run at every
 corner. With en low and the reference off the block draws 82.0 nA at ff_hot, the corner of
 that row. The lock-up bench, which powers the block down from a supply ramp, a locked state
@@ -327,15 +327,15 @@ Reference current and temperature
 
 The frequency moves by 0.59 to 0.74% for each percent of the reference current (model
 bench, ibias at 0.9 and 1.1 times the bench current on the extracted core at the trimmed
-code and 1.2 V): tt 0.673, ss_cold 0.650, ss_hot 0.585, ff_cold 0.734, ff_hot 0.685. A
+code and 1.2 V): tt 0.672, ss_cold 0.649, ss_hot 0.585, ff_cold 0.735, ff_hot 0.687. A
 static error of the reference is trimmed out with the frequency, but any change of the
 reference with supply or temperature after trimming reaches the clock at this ratio. In the
 testbench the reference comes from a mirror on the same rail, whose own change with the
 supply is part of every supply figure above.
 
 Temperature drift, with the code trimmed at 27 C and the block then run at 0 and 85 C at the
-same process and supply (drift bench of the signoff run): at tt, code 2, 202.26 MHz at 0 C
-and 197.45 MHz at 85 C against 200.90 MHz, a drift of 1.72% (stretch row, at most 4%). The
+same process and supply (drift bench of the signoff run): at tt, code 2, 202.30 MHz at 0 C
+and 197.56 MHz at 85 C against 200.97 MHz, a drift of 1.69% (stretch row, at most 4%). The
 frequency falls with temperature. ``make drift`` runs the bench at the other process
 corners; it was not run on the present ring.
 
@@ -385,12 +385,12 @@ left out of the fit, and under ripple.
 
 .. include:: generated/model_table.rst
 
-The model meets the transistors within 0.14% at 1.14 and 1.26 V at every corner (limit 2%,
+The model meets the transistors within 0.11% at 1.14 and 1.26 V at every corner (limit 2%,
 row ``model_error``), and its ripple figure is at most 0.51% (limit 1%, row ``ripple``).
 The planted fault ``swapped_starving_bias`` (the starving pmos of S2 on vbn) raises the
 model's ripple figure above the limit; signoff's fault check in the CI run applied it to a
 copy, remade the extraction and the model, and found the ripple row failed at three of the
-five corners, worst 3.18% at ss_cold (0.70% at the least affected corner).
+five corners, worst 3.18% at ss_cold (0.69% at the least affected corner).
 
 Using the model in a system deck::
 
@@ -420,7 +420,8 @@ Runs behind this datasheet:
 - ``signoff/brc_core.toml``: zero DRC errors in the kit's deck, an LVS match, the
   extraction, and the core's own clock at every corner.
 - Planted faults: ``forced_reset_polarity`` (forced-reset pull-up on the wrong enable
-  phase, caught by ``lockup_park``: 110 ns, the whole run, at ss_cold),
+  phase, caught by ``lockup_park``: 102.0 ns at tt and 110 ns, the whole run, at
+  ss_cold),
   ``swapped_starving_bias`` (caught by ``ripple``) and ``sparse_substrate_ties`` (caught by
   the kit's LU.b rule).
 - The crossings of the ranges (``make crossings``; crossings note).
@@ -429,7 +430,7 @@ Not run on the present ring: ``make mismatch``, ``make ripple`` (transistors und
 ``make drift`` at the corners other than tt, and ``make jitter``. The model was compared
 with the transistors only at the trimmed code of each corner, at 1.14 and 1.26 V.
 
-Open row, with its best figure: ``droop`` (2.79% at ss_cold), out of reach for this ring
+Open row, with its best figure: ``droop`` (2.76% at ss_cold), out of reach for this ring
 after three recorded attempts (sizing note, section Droop). The rules LU.b and wide-metal
 spacing of brc_core are judged
 by ``make rules`` because signoff does not take a command that reads the GDS only.

@@ -318,7 +318,7 @@ hand estimates unless the row says otherwise.
        minutes.
      - high
      - Each bench is costed as runs, simulated ns and CPU seconds per ns (benches note,
-       section Run length and cost). The command runs end on ten cycles from 35 ns after en,
+       section Run length and cost). The command runs end on ten cycles from 45 ns after en,
        en rises 1 ns into the run, the code search closes a nearly linear law in four runs,
        corner runs merge their fingers, and the forced-reset fault reruns the short
        ``lockup_phase`` bench. Gear steps of 50 ps saved little and moved the frequency by

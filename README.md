@@ -46,45 +46,46 @@ attempts behind it.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| trim_error | at most 2% | 0.78% | ff_hot (code 4) | met |
+| trim_error | at most 2% | 0.79% | ff_hot (code 4) | met |
 | trim_step | at most 3% | 2.19% | ff_cold, code 0 to 1 | met |
-| trim_error_mismatch | at most 2% | 0.90% | tt, sample 6 | met |
-| trim_step_mismatch | at most 3% | 2.13% | tt, sample 3 | met |
-| supply_deviation | at most 5% | 3.72% | ff_cold | met |
+| trim_error_mismatch | at most 2% | 0.86% | tt, sample 6 | met |
+| trim_step_mismatch | at most 3% | 2.11% | tt, sample 3 | met |
+| supply_deviation | at most 5% | 3.73% | ff_cold | met |
 | startup | at most 40 ns | 32.5 ns | ss_cold, code 0 | met |
 | supply_current | at most 120 uA | 110.3 uA | tt, code 15 | met |
 | powerdown_current | at most 100 nA | 82.0 nA | ff_hot | met |
-| duty | 45 to 55% | 48.11% | ss_hot | met |
+| duty | 45 to 55% | 48.15% | ss_hot | met |
 | duty_mismatch | 45 to 55% | 47.76% | tt, sample 8 | met |
 | clock_typical | 180 to 220 MHz | 201.0 MHz | tt, code 2 | met |
 | clock_swing | at least 90% | 102.9% | ff_hot | met |
-| model_error | at most 2% | 0.14% | ss_hot | met (model against the extracted core) |
+| model_error | at most 2% | 0.11% | ss_hot | met (model against the extracted core) |
 | ripple | at most 1% | 0.51% | ff_cold | met (model) |
-| supply_deviation_typical (stretch) | at most 2% | 1.70% | tt | printed, met |
-| temperature_drift (stretch) | at most 4% | 1.72% | tt | printed, met |
+| supply_deviation_typical (stretch) | at most 2% | 1.72% | tt | printed, met |
+| temperature_drift (stretch) | at most 4% | 1.69% | tt | printed, met |
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| trim_window_low | code 13 at least 200 MHz | 209.0 MHz | ss_hot | met |
-| trim_window_high | code 0 at most 200 MHz | 193.5 MHz | tt | met |
-| trim_reach_mismatch | at most 2% | 0.64% | ss_cold, sample 6 | met |
+| trim_window_low | code 13 at least 200 MHz | 209.3 MHz | ss_hot | met |
+| trim_window_high | code 0 at most 200 MHz | 193.6 MHz | tt | met |
+| trim_reach_mismatch | at most 2% | 0.60% | ss_cold, sample 10 | met |
 | ramp_start | at most 10% of vdd from the reset rail | -0.12% | ff_hot | met |
 | trim_monotonic | no step against the sense of the law | 0 | every corner | met |
-| droop | at most 1% | 2.79% | ss_cold | open, out of reach after three attempts |
-| disable_pulse | at least 45% of the period | 48.51% | ss_hot | met |
-| disable_stop | at most 2 periods | 0.99 | ss_cold | met |
-| disable_fine_pulse | at least 45% | 48.52% | ss_hot | met |
-| disable_fine_stop | at most 2 periods | 0.86 | ss_hot | met |
+| droop | at most 1% | 2.76% | ss_cold | open, out of reach after three attempts |
+| disable_pulse | at least 45% of the period | 48.63% | ss_hot | met |
+| disable_stop | at most 2 periods | 0.98 | ss_cold | met |
+| disable_fine_pulse | at least 45% | 48.66% | ss_hot | met |
+| disable_fine_stop | at most 2 periods | 0.87 | ss_hot | met |
 | lockup_current | at most 100 nA | 97.3 nA | ff_hot | met |
 | lockup_clk | at most 10% of vdd | 0.0002% | ff_hot | met |
 | lockup_park | at most 100 ns | 66.2 ns | ss_hot | met |
 | bias_ratio | at most 0.5% | 0.46% | ss_hot, code 15 | met (schematic bias cell) |
 | bias_compliance | at most 0.6 V | 0.47 V | ss_cold | met (schematic bias cell) |
 
-The clean-clone `.ci/run` behind these figures took 22.9 minutes on 8 cores and 136 CPU
-minutes (user time). `doc/benches.rst`, section Run length and cost, gives each bench's
+The clean-clone `.ci/run` behind these figures took 25.8 minutes on 8 cores and 153 CPU
+minutes (user time), over the 120 CPU minutes that a 2-core machine needs within CI's
+limit. `doc/benches.rst`, section Run length and cost, gives each bench's
 share and the levers behind it.
 
 `signoff run signoff/brc_core.toml` (kind analog) gives zero DRC errors in the kit's

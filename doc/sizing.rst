@@ -451,8 +451,8 @@ en falls, more than five periods after the window of a running ring, so a normal
 never meets it. Where the ring stops at a phase of the removal is set by how the bias
 decays, so the phase that needs the forced reset moves with the corner. With the planted
 fault ``forced_reset_polarity`` (XPW on enb) the ring crawls on by leakage alone, and the
-faults check of the same CI run found it parked only after 102.3 ns at tt and not within
-the 110 ns of the run at ss_cold (97.7 ns at ss_hot, 92.4 ns at ff_cold).
+faults check of the clean-clone CI run found it parked only after 102.0 ns at tt and not
+within the 110 ns of the run at ss_cold (97.7 ns at ss_hot, 92.7 ns at ff_cold).
 
 Droop
 -----
@@ -611,14 +611,99 @@ stand up to 1.6 um beside their device, because XN4S moved under its switch, whe
 metal2 lines of the ring leave no room closer in.
 
 Attempt 1 is the product. Attempt 2 made the droop worse at the bench's timing, at both
-corners, and at the worst of the four phases (failure note "Short starving nmos of S3 on vbn"), and was taken out. No third attempt was drawn, because the runs with both lines held
-to their rails by 10 pF already left 2.57% at the worst phase (table above): the bias lines
-can at best remove the part above that, and the rest belongs to the ring. A ramp that starts
-from its rail at the old supply runs to the threshold of the next stage at the new one, so a
-3 ns edge shifts the end of the ramp that it overlaps by up to half the step over the ramp's
-slew (about 0.1 ns of a 5 ns period at tt) unless the share of the ramp node's load that goes
-to the rail matches the threshold's share of the supply. That balance of the ring nodes was
-not measured. The droop row stays open.
+corners, and at the worst of the four phases (failure note "Short starving nmos of S3 on
+vbn"), and was taken out.
+
+The droop run now spreads its eight steps over eight phases of the clock (benches note,
+section Rail steps), and the later runs below use it, on the extracted core with the dac
+cascode of the section Bias and attempt 1 (``signoff sim`` of the supply bench, code 2 at
+tt and 3 at ss_cold). The rows marked as held are runs of the same netlist with a line held
+to its rail by 10 pF from 50 ns on, with the settled frequencies of the same netlist (a
+script outside the project, tt only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design or run
+     - Droop tt (%)
+     - Droop ss_cold (%)
+     - Deviation ss_cold (%)
+     - Start-up ss_cold (ns)
+     - Lock-up ff_hot (nA)
+   * - attempt 1, the product
+     - 2.59
+     - 2.75
+     - 3.15
+     - 32.5
+     - 97.3
+   * - vbn held
+     - 2.18
+     -
+     -
+     -
+     -
+   * - vbp held
+     - 2.44
+     -
+     -
+     -
+     -
+   * - both held
+     - 2.05
+     -
+     -
+     -
+     -
+   * - the dac cascode gate vcn held
+     - 2.53
+     -
+     -
+     -
+     -
+   * - 2 fF from n2 to vdd, code 5
+     - 3.03
+     -
+     -
+     -
+     -
+   * - 2 fF from n2 to vss, code 5
+     - 2.72
+     -
+     -
+     -
+     -
+   * - 2 fF from n4 to vss, code 5
+     - 2.57
+     -
+     -
+     -
+     -
+   * - 3. vbn MIM of 385 fF (XCN 16 um by 16 um)
+     - 2.09
+     - 2.62
+     - 3.41
+     - 32.6
+     - 101.2
+
+vbn is now the larger part of what the bias lines leave, so the third attempt raised the vbn
+MIM to the largest that the bias rows hold beside XCP (commit 78ca5ba). It lowered the droop
+by half a point at tt, but the lock-up current at ff_hot rose over its 100 nA row, because the
+subthreshold followers that park vbn in power-down charge the larger MIM for longer (failure
+note "Larger vbn MIM raised the lock-up current"). It was taken out. The 600 fF of attempt 1
+costs the lock-up row 5 nA for the same reason (92.0 nA before).
+
+With both lines held, 2.05% is left at tt, and the dac cascode gate held alone gives almost
+nothing. Load added to a ramp node does not help either: 2 fF from n2 to vdd makes the droop
+worse than the same load to vss, and 2 fF on n4 leaves it where it was. The remaining two
+points belong to the ring, whose basic and starved stages answer a step at different speeds:
+the basic stages at once, the ramps of S2 and S4 only once the ramp that started at the old
+supply has reached its threshold at the new one, and each ramp node follows the rail only by
+the share of its load that goes to it. The droop row is therefore out of reach for this ring
+with its bias lines as they are, after three recorded attempts. Its figure in the product
+is 2.70% at tt and 2.76% at ss_cold in the clean-clone CI run (2.59% and 2.75% in the runs
+above, whose window opened 10 ns earlier), and 2.09% at tt with attempt 3. A
+supply for the ring that does not move with the rail, or a bias that follows a step within
+a cycle, would be a change of architecture and was not tried.
 
 Open rows
 ---------

@@ -26,19 +26,22 @@ temperature only, and ss_cold_high repeats ss_cold.
 Results
 -------
 
-The tables come from one ``make crossings`` run of the present drawing (the extracted core
-whose wiring table is in the layout note), run at low priority beside the CI run and
-stopped after the drift bench, so the model, disable and disable_fine benches were not run
-at the crossings and their tables say so. Every crossing that ran oscillates, trims within
-0.75% of 200 MHz with steps up to 2.12%, keeps code 13 above 200 MHz (218.3 MHz at
-ss_cold_bcs) and code 0 below it (198.8 MHz at ff_hot_low), starts within 28.5 ns
-(ss_cold_bcs), and parks clk low after the three lock-up cases. The supply deviation is at
-most 3.58% (ff_hot_low). What misses a row at a crossing misses it at the corners too and is
-on the open list: the droop excess (3.00% at ss_cold_bcs). Two figures miss a row that the
-specification states at tt only, and are listed here: the supply current at ff_hot_wcs is
-124.3 uA at code 15, and the supply deviation at ff_hot_low is 3.58% against the stretch
-limit of 2%. The lowest duty cycle is 47.1% (fs). The lock-up current at ff_hot_wcs is 92.9 nA and the power-down current
-81.4 nA, against 100 nA.
+The tables come from one ``make crossings`` run of the final core (commit 9592cf8 with the
+comparison tables of the next commit, the extracted core whose wiring table is in the layout
+note), every bench of the configuration at each crossing. Every crossing oscillates, trims
+within 0.87% of 200 MHz (fs) with steps up to 2.12% (ff_hot_wcs), keeps code 13 above
+200 MHz (218.4 MHz at ss_cold_bcs) and code 0 below it (198.4 MHz at ff_hot_low), starts
+within 33.8 ns (ss_cold_bcs), parks clk and n1 within 50.1 ns after the hub removed ibias
+(ss_cold_bcs), and stops the clock within 0.99 periods of en falling with no pulse under
+47.3% of the period (fs). The supply deviation is at most 3.68% (ff_hot_low) and the model
+meets the transistors within 0.10%. What misses a row at a crossing misses it at the corners
+too and is on the open list: the droop excess (2.85% at sf). Two figures miss a row that
+the specification states at tt only, and are listed here: the supply current at ff_hot_wcs
+is 124.1 uA at code 15, and the supply deviation at ff_hot_low is 3.68% against the stretch
+limit of 2%. The lowest duty cycle is 47.1% (fs). The lock-up current at ff_hot_wcs is
+99.2 nA against 100 nA, the least margin of the run, because the parked bias lines still
+settle 4 us after the park (sizing note, section Current and leakage), and the power-down
+current there is 82.0 nA.
 
 .. include:: generated/crossings.rst
 

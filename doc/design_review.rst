@@ -340,9 +340,10 @@ hand estimates unless the row says otherwise.
      - high
      - The bias lines' capacitance is split by the rail it goes to (``layout/pex.py split``),
        the droop is run with each line held, and three attempts are recorded: a vbp MIM of
-       600 fF (adopted), a shorter starving nmos of S3 (taken out) and a third in the sizing
-       note. The steps now land at eight phases of the clock. The row stays open, because
-       with both lines held by 10 pF at least 2% is left by the ring itself.
+       600 fF (adopted), a shorter starving nmos of S3 (taken out) and a vbn MIM of 385 fF
+       (taken out, since the parked line then raised the lock-up current over 100 nA). The
+       steps now land at eight phases of the clock. The row stays open, because with both
+       lines held by 10 pF 2.05% is left by the ring itself at tt.
      - ``droop`` at every corner, sizing note section Droop
    * - J7
      - The bias bench's operating point converged only by source stepping, and its

@@ -303,13 +303,17 @@ signoff hands them the extracted netlist as it is.
 supply benches against the same benches with gear steps of 5 ps and fifteen cycles from
 45 ns after en, and the trim bench with merged fingers against every finger a device at
 ss_cold and ff_hot. It fails where a frequency moves by more than 0.1% or a percentage
-figure by more than 0.1 points.
+figure by more than 0.1 points. Its reference opens at 45 ns too, since the window moved
+back there, so it shows the step and the length of the run; the window itself rests on the
+runs of 200 ns above.
 
 The clean-clone ``.ci/run`` of commit 9592cf8 (empty HOME, 8 cores) took 153.4 CPU minutes
 of user time and 25.8 minutes, against 197 CPU minutes and 32.1 minutes before these
 levers. That is 33 minutes over the 120 that a 2-core machine needs. A window from 35 ns
 had brought the run to 136 CPU minutes (commit 309d69a), but it was not settled on the
-final core. The table gives each bench's share, as the sum over its run folders of the time
+final core. A second clean-clone run of the same benches (commit d52ca29, which changes only
+documents and comments of the open list) took 140.1 CPU minutes and 23.8 minutes, so the
+CPU time of one run moves by about 9% from run to run on this machine. The table gives each bench's share, as the sum over its run folders of the time
 from the first file written to the last, which is its CPU time since every run is one
 ngspice thread (eight at once on eight cores).
 

@@ -84,8 +84,8 @@ Rows of the project's own, from the same run:
 | bias_compliance | at most 0.6 V | 0.47 V | ss_cold | met (schematic bias cell) |
 
 The clean-clone `.ci/run` behind these figures took 25.8 minutes on 8 cores and 153 CPU
-minutes (user time), over the 120 CPU minutes that a 2-core machine needs within CI's
-limit. `doc/benches.rst`, section Run length and cost, gives each bench's
+minutes (user time), and a second run of the same benches 23.8 minutes and 140 CPU minutes,
+over the 120 CPU minutes that a 2-core machine needs within CI's limit. `doc/benches.rst`, section Run length and cost, gives each bench's
 share and the levers behind it.
 
 `signoff run signoff/brc_core.toml` (kind analog) gives zero DRC errors in the kit's

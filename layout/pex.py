@@ -259,12 +259,11 @@ def finish(raw, schematic, cell):
         tokens = line.split()
         kind = tokens[0][0].lower()
         if kind == "c":
-            if len(tokens) < 4:
-                raise ExtractError(f"capacitor line without a value: {line}")
-            first, second = net(tokens[1]), net(tokens[2])
+            ends, value = capacitor(line, tokens)
+            first, second = net(ends[0]), net(ends[1])
             if first.lower() == second.lower():
                 continue
-            capacitors.append((tokens[0], first, second, spice_number(tokens[3])))
+            capacitors.append((tokens[0], first, second, value))
         elif kind == "x":
             nodes, model = instance_nodes(tokens)
             parameters = [token for token in tokens[1:] if "=" in token]
@@ -384,6 +383,13 @@ def mim_value(parameters):
     return MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
 
 
+def capacitor(line, tokens):
+    """The two nets and the value (F) of a plain capacitor line."""
+    if len(tokens) < 4:
+        raise ExtractError(f"capacitor line without a value: {line}")
+    return tokens[1:3], spice_number(tokens[3])
+
+
 def split(text, cell, net):
     """{other net: (wiring, mim)} in farads: the capacitance of net in the cell by the net at its other end.
 
@@ -397,9 +403,8 @@ def split(text, cell, net):
         tokens = line.split()
         kind = tokens[0][0].lower()
         if kind == "c":
-            if len(tokens) < 4:
-                raise ExtractError(f"capacitor line without a value: {line}")
-            ends, value, slot = tokens[1:3], spice_number(tokens[3]), 0
+            ends, value = capacitor(line, tokens)
+            slot = 0
         elif kind == "x" and instance_nodes(tokens)[1].lower() == "cap_cmim":
             nodes, _ = instance_nodes(tokens)
             if len(nodes) != 2:

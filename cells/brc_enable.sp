@@ -18,7 +18,7 @@ XPX3 x n4 vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
 * d rises slowly once en is low, so a ring that stalled with n1 low after the hub removed ibias is still parked,
 * 27 ns after en falls at ff, 0 C and 66 ns at ss, 85 C, well after the reset window of a running ring
 XND d en vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1   ; clears d at once when en rises
-XPW d en vdd vdd sg13_lv_pmos w=0.15u l=4.00u ng=1   ; weak, needs no ibias; a pmos, since an nmos gate at vdd leaks
+XPW d en vdd vdd sg13_lv_pmos w=0.30u l=8.00u ng=1   ; weak, needs no ibias; a pmos, since an nmos gate at vdd leaks
 XCD d vss cap_cmim w=6.0u l=6.0u                      ; 54 fF, sets the delay with XPW
 XNDB db d vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPDB db d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1

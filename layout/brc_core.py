@@ -20,7 +20,7 @@ SIZES = {
     "XEN.XPX2": ("pmos", 0.22, 0.13, 1),
     "XEN.XPX3": ("pmos", 0.22, 0.13, 1),
     "XEN.XND": ("nmos", 0.30, 0.13, 1),
-    "XEN.XPW": ("pmos", 0.15, 4.00, 1),
+    "XEN.XPW": ("pmos", 0.30, 8.00, 1),
     "XEN.XNDB": ("nmos", 0.30, 0.13, 1),
     "XEN.XPDB": ("pmos", 0.45, 0.13, 1),
     "XEN.XNS": ("nmos", 0.30, 0.13, 1),

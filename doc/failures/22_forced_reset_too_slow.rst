@@ -19,7 +19,7 @@ ss, 85 C, where the leakage of XND also works against it.
 A pull-up of 4 um length was tried first, in runs of the extracted netlist with only that
 line edited. It parked within 63 ns at ss_hot, 52 ns at ss_cold and 22 ns at ff_cold. The
 drawing of the shorter device was not clean, because the extraction found d shorted to
-en in the enable column, so it was never committed.
+en in the enable column. It is held in commit f1e434f and was taken out in the next one.
 
 Fix: XPW is 0.3 um by 8 um, with the same length and twice the width, which gives the
 same current as the 4 um device and draws cleanly (DRC and LVS clean). The lock-up

@@ -31,6 +31,17 @@ PHASE_DISABLE = 200e-9
 PHASE_PARK = 110e-9
 PHASE_STEP = 100e-12
 
+# rail ramp: 0 V to the corner's supply in 10 ns with no operating point, en rising 1 us after the ramp or high
+# throughout. Steps of up to 50 ps gave the settle times of 5 ps steps within 0.04 ns at ss_cold, in a third of
+# the time of 20 ps steps, most of which goes on the microsecond in power-down
+RAMP = 10e-9
+RAMP_WAIT = 1e-6
+RAMP_RUN = 150e-9
+RAMP_MAX_STEP = 50e-12
+RAMP_CODES = (0, 15)
+PARKED_HIGH = ("v(xdut.n1)", "v(xdut.xcore.n3)", "v(xdut.xcore.n5)")
+PARKED_LOW = ("v(xdut.xcore.n4)", "v(clk)")
+
 # ramp nodes of the starved stages S2 and S4, with the rail each one is reset to
 RAMPS = (("v(xdut.xcore.xring.n2)", "vss"), ("v(xdut.xcore.n4)", "vdd"))
 RAMP_PROBES = ("v(clk)", "v(en)", *(probe for probe, _ in RAMPS))
@@ -305,9 +316,45 @@ def lockup_phase(setup):
         show("park_ns", park * 1e9)
 
 
+def _ramp_settle(data, supply, start, label):
+    settle, settled = measure.ramp_settle(data["time"], measure.column(data, "v(clk)"), supply, start)
+    if not settled:
+        print(f"{label}: the clock has not settled {settle * 1e9:.1f} ns after the ramp, the end of the run",
+              file=sys.stderr)
+    return settle
+
+
+def rampup(setup):
+    """The rail ramps from 0 V with en low, and en rises a microsecond later: the park pattern just before en
+    and the settle time from en. Then the rail ramps with en high, and the settle time counts from the ramp."""
+    supply = setup.supply
+    rail = [(0.0, 0.0), (RAMP, supply)]
+    probes = ("v(clk)", "v(en)", *PARKED_HIGH, PARKED_LOW[0])
+    rise = RAMP + RAMP_WAIT
+    for code in RAMP_CODES:
+        data = sim.run(setup.folder / f"late_{code:02d}", sim.deck(
+            setup, code=code, supply=supply, stop=rise + RAMP_RUN, rail=rail, en_rise=rise, dead=True,
+            max_step=RAMP_MAX_STEP, probes=probes, title=f"rail ramp, en 1 us later, code {code}"))
+        time = data["time"]
+        before = rise - 0.5e-9
+        high = min(measure.level_at(time, measure.column(data, probe), before) for probe in PARKED_HIGH)
+        low = max(measure.level_at(time, measure.column(data, probe), before) for probe in PARKED_LOW)
+        show("park_high_pct", high / supply * 100)
+        show("park_low_pct", low / supply * 100)
+        en = measure.column(data, "v(en)")
+        enable = measure.enable_time(time[time >= before], en[time >= before], supply)
+        show("late_settle_ns", _ramp_settle(data, supply, enable, f"code {code}, en after the ramp") * 1e9)
+
+    for code in RAMP_CODES:
+        data = sim.run(setup.folder / f"high_{code:02d}", sim.deck(
+            setup, code=code, supply=supply, stop=RAMP + RAMP_RUN, rail=rail, en_rise=None, dead=True,
+            max_step=RAMP_MAX_STEP, probes=("v(clk)", "v(en)"), title=f"rail ramp with en high, code {code}"))
+        show("high_settle_ns", _ramp_settle(data, supply, RAMP, f"code {code}, en high") * 1e9)
+
+
 def main(argv=None):
     benches = {"trim": trim, "reach": reach, "supply": supply, "drift": drift, "disable": disable, "disable_fine": disable_fine,
-               "lockup_phase": lockup_phase}
+               "lockup_phase": lockup_phase, "rampup": rampup}
     parser = argparse.ArgumentParser(prog="python3 -m brc.benches")
     parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--converged", action="store_true",

@@ -159,6 +159,34 @@ def settle_time(time, clk, vdd, t_enable, tolerance=0.05, final_cycles=5):
     return float(edges[first] - t_enable)
 
 
+def ramp_settle(time, clk, vdd, start, tolerance=0.05, final_cycles=5, steady_pct=1.0):
+    """Settle time from start as settle_time counts it, and whether the clock had settled by the end of the data:
+    its last final_cycles periods within steady_pct of the final_cycles before them. A clock with fewer periods
+    than that, or one still drifting, gives the whole span after start, a lower bound, and False."""
+    time, clk = _signal(time, clk)
+    start = _number("start", start)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start * 1e9:.3f} ns lies outside the data")
+    span = float(time[-1] - start)
+    cycles = periods(time, clk, vdd, start)
+    if len(cycles) < 2 * final_cycles + 2:
+        return span, False
+    lengths = np.array(cycles)[:, 1]
+    final = np.mean(lengths[-final_cycles:])
+    before = np.mean(lengths[-2 * final_cycles:-final_cycles])
+    if abs(final / before - 1) * 100 > steady_pct:
+        return span, False
+    return settle_time(time, clk, vdd, start, tolerance, final_cycles), True
+
+
+def level_at(time, values, at):
+    time, values = _signal(time, values)
+    at = _number("at", at)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at * 1e9:.3f} ns lies outside the data ({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    return float(np.interp(at, time, values))
+
+
 def high_pulses(time, clk, vdd, start, stop):
     """Rise time and width of every high pulse rising in [start, stop], except one still high at the end of the data."""
     rises = crossings(time, clk, _number("vdd", vdd) / 2, "rise")

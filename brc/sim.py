@@ -108,11 +108,16 @@ TOP = "xdut vdd 0 en ibias t0 t1 t2 t3 clk brc_top"
 
 def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None, rail=None, ripple=None,
          ibias_scale=1.0, dut=(TOP,), probes=("v(clk)", "v(en)", "i(vdd1)", "i(vib)"),
-         output="wave.txt", title="babyringclock run", step=None):
+         output="wave.txt", title="babyringclock run", step=None, en_rise=EN_RISE, dead=False, max_step=None):
     """One brc_top (or the lines of dut in its place) in the testbench surroundings, writing its waveforms with wrdata.
     rail, a list of (time, volts), steps the shared supply of the block, the hub source, en and the trim ties;
-    ripple, (peak volts, hertz), puts a sine on that supply instead."""
-    enable = [f"0 {supply}", f"{EN_RISE:.6g} {supply}", f"{EN_RISE + EDGE:.6g} 0"]
+    ripple, (peak volts, hertz), puts a sine on that supply instead. en rises at en_rise, or is high from the
+    start where en_rise is None. dead starts every node at 0 V with no operating point, for a rail that ramps
+    from 0 V."""
+    if en_rise is None:
+        enable = ["0 0"]
+    else:
+        enable = [f"0 {supply}", f"{en_rise:.6g} {supply}", f"{en_rise + EDGE:.6g} 0"]
     if en_fall is not None:
         enable += [f"{en_fall:.6g} 0", f"{en_fall + EDGE:.6g} {supply}"]
     if rail and ripple:
@@ -145,7 +150,8 @@ def deck(setup, *, code, supply, stop, en_fall=None, ibias_off=None, temp=None, 
              ".control",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
              f"save {' '.join(probes)}",
-             f"tran {(step or STEP) * 1e12:g}p {stop:.6g}",
+             f"tran {(step or STEP) * 1e12:g}p {stop:.6g}"
+             + (f" 0 {max_step * 1e12:g}p" if max_step else "") + (" uic" if dead else ""),
              f"wrdata {output} {' '.join(probes)}",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"

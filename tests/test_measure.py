@@ -6,7 +6,7 @@ import pytest
 from brc.measure import (
     MeasureError, column, cycle_extremes, duty, enable_time, frequency, high_pulses, largest_step_pct, load,
     mean_current, nearest_error_pct, periods, ramp_rail_pct, ramp_start_pct, ratio_move_pct, sense_reversals,
-    park_time, settle_time, settled_edges, starved_share, step_excess_pct, swing)
+    level_at, park_time, ramp_settle, settle_time, settled_edges, starved_share, step_excess_pct, swing)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -112,6 +112,47 @@ def test_settle_time_too_few_periods():
 
     with pytest.raises(MeasureError, match="6 periods"):
         settle_time(time, clk, VDD, t_enable)
+
+
+def test_ramp_settle_decaying_period():
+    lengths = np.array([8.0, 7.0, 6.0, 5.5, 5.2, 5.1] + [5.0] * 20) * 1e-9
+    pulses = pulses_from_periods(12e-9, lengths)
+    time, clk, t_enable = clock_case("ramp_settle.txt", pulses, pulses[-1][0] + 4e-9)
+
+    settle, settled = ramp_settle(time, clk, VDD, t_enable)
+    assert settled
+    assert settle == pytest.approx(28.5e-9, abs=0.1e-9)
+
+
+def test_ramp_settle_still_drifting():
+    lengths = 5e-9 * 0.98 ** np.arange(26)
+    pulses = pulses_from_periods(12e-9, lengths)
+    time, clk, t_enable = clock_case("ramp_drift.txt", pulses, pulses[-1][0] + 4e-9)
+
+    settle, settled = ramp_settle(time, clk, VDD, t_enable)
+    assert not settled
+    assert settle == pytest.approx(time[-1] - t_enable)
+
+
+def test_ramp_settle_too_few_periods():
+    pulses = pulses_from_periods(12e-9, [5e-9] * 10)
+    time, clk, t_enable = clock_case("ramp_short.txt", pulses, pulses[-1][0] + 4e-9)
+
+    assert ramp_settle(time, clk, VDD, t_enable) == (pytest.approx(time[-1] - t_enable), False)
+    with pytest.raises(MeasureError, match="outside the data"):
+        ramp_settle(time, clk, VDD, time[-1] + 1e-9)
+
+
+def test_level_at():
+    time = np.linspace(0.0, 10e-9, 11)
+    values = np.linspace(0.0, 1.0, 11)
+
+    assert level_at(time, values, 2.5e-9) == pytest.approx(0.25)
+    assert level_at(time, values[::-1], 2.5e-9) == pytest.approx(0.75)
+    with pytest.raises(MeasureError, match="outside the data"):
+        level_at(time, values, 11e-9)
+    with pytest.raises(MeasureError):
+        level_at(time, values[:5], 2e-9)
 
 
 @pytest.mark.parametrize("runt", [2, 17])

@@ -54,9 +54,23 @@ XPMS dn enqb pm vdd sg13_lv_pmos w=1.00u l=0.18u ng=1   ; opens the branch in po
 XND dn vbn vss vss sg13_lv_nmos w=4.00u l=2.00u ng=4    ; 4 nmos units of 1u/2u
 XTNN dn enq vbn vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XTNP dn enqb vbn vdd sg13_lv_pmos w=0.30u l=0.18u ng=1
-* vbn parks two thresholds below vdd in power-down: the starving nmos stay on, and their gates leak far less
-* than at vdd. Both devices are 0.13 um, the highest threshold of sg13_lv; longer ones park vbn higher
-XBNU vdd enqb bn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XBND bn bn vbn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XCN vbn vss cap_cmim w=10.0u l=10.0u                    ; 150 fF, to vss so that vbn stays put on supply steps
+
+* power-down park
+* vbn and vcn are joined to vbp, which XBPD and the diode XCG pull down to a threshold above vss within a
+* microsecond of the rail coming up: n4 stays held low by S4, and at enable XCM, XPM and the vbp diode all
+* charge their lines from below
+XJN vbp enqb vbn vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XJC vcn enqb vbn vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XJK vbp kick vbn vss sg13_lv_nmos w=0.30u l=0.13u ng=1   ; shares the kick with vbn, which a ramp leaves at vss
+
+* start-up of the cascode gate loop
+* vbp near vdd leaves XCM, the cascode and the dac all off, a stable state that a rail ramp with en high
+* leaves behind. XSS senses vbp against the weak load XSL; while it is off, kick pulls vbp down and vcn up
+XSS live vbp vdd vdd sg13_lv_pmos w=2.00u l=1.00u ng=1   ; twice XCM, so the kick lets go once XCM carries a few uA
+XSL live enq vss vss sg13_lv_nmos w=0.15u l=10.0u ng=1   ; under 1 uA at ff, 0 C, open in power-down
+XSIP kick live vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+XSIN kick live vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XKP vbp kick vss vss sg13_lv_nmos w=2.00u l=0.13u ng=1   ; takes the 600 fF of vbp down in a few ns
+XKC enq kick vcn vss sg13_lv_nmos w=0.30u l=0.13u ng=1   ; follower, so vcn stops a threshold below kick
 .ends brc_bias

@@ -155,7 +155,6 @@ STACKS = [
         (["XEN.XPW", "XEN.XPDB"], ["XEN.XND", "XEN.XNDB"]),
         (["XEN.XPS", "XEN.XPH1", "XEN.XPH2", "XEN.XPH3"], ["XEN.XNS", "XEN.XNH1", "XEN.XNH2", "XEN.XNH3"]),
         (["XEN.XPQ", "XEN.XPQB"], ["XEN.XNQ", "XEN.XNQB"]),
-        (["XBIAS.XSS", "XBIAS.XSIP"], ["XBIAS.XSL", "XBIAS.XSIN", "XBIAS.XKP", "XBIAS.XKC"]),
     ]),
     ("ring", 6.0, [
         (["XRING.XS1.XMPE"], ["XRING.XS1.XMNE"]),
@@ -169,6 +168,7 @@ STACKS = [
     ]),
     ("bias", 0.0, [
         (["XBIAS.XCM", "XBIAS.XCW"], ["XBIAS.XCG"]),
+        (["XBIAS.XSS", "XBIAS.XSIP"], ["XBIAS.XSL", "XBIAS.XSIN", "XBIAS.XKP", "XBIAS.XKC"]),
         (["XBIAS.XAPP", "XBIAS.XAP"], ["XBIAS.XRPD", "XBIAS.XAN"]),
         ([], ["XBIAS.XW4", "XBIAS.XW3", "XBIAS.XW2", "XBIAS.XW1"]),
         ([], ["XBIAS.XCAS"]),

@@ -8,5 +8,5 @@
 .subckt brc_core vdd vss en ibias trim0 trim1 trim2 trim3 n1
 XEN vdd vss en n1 n4 enq enqb qb brc_enable
 XBIAS vdd vss ibias enq enqb trim0 trim1 trim2 trim3 vbp vbn brc_bias
-XRING vdd vss enq vbp vbn n1 n3 n4 n5 brc_ring
+XRING vdd vss enq enqb vbp vbn n1 n3 n4 n5 brc_ring
 .ends brc_core

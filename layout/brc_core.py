@@ -86,6 +86,7 @@ SIZES = {
     "XRING.XP4W": ("pmos", 0.60, 0.13, 1),
     "XRING.XN4W": ("nmos", 0.30, 0.13, 1),
     "XRING.XN4S": ("nmos", 1.72, 2.00, 1),
+    "XRING.XN4P": ("nmos", 0.30, 1.00, 1),
     "XRING.XN5": ("nmos", 0.50, 0.80, 1),
     "XRING.XP5": ("pmos", 1.25, 0.80, 1),
     "XEN.XCD": ("cmim", 6.0, 6.0, 1),
@@ -115,7 +116,7 @@ NETS = {
     "XRING.XP2S": ("vdd", "vbp", "p2"), "XRING.XP2W": ("p2", "n1", "n2"), "XRING.XN2W": ("vss", "n1", "n2"),
     "XRING.XP3S": ("vdd", "vbp", "p3"), "XRING.XP3W": ("p3", "n2", "n3"),
     "XRING.XN3S": ("vss", "vbn", "s3"), "XRING.XN3W": ("s3", "n2", "n3"),
-    "XRING.XP4W": ("vdd", "n3", "n4"), "XRING.XN4W": ("s4", "n3", "n4"), "XRING.XN4S": ("s4", "vbn", "vss"),
+    "XRING.XP4W": ("vdd", "n3", "n4"), "XRING.XN4W": ("s4", "n3", "n4"), "XRING.XN4S": ("s4", "vbn", "vss"), "XRING.XN4P": ("s4", "enqb", "vss"),
     "XRING.XP5": ("n5", "n4", "vdd"), "XRING.XN5": ("n5", "n4", "vss"),
 
     "XBIAS.XCM": ("vdd", "vbp", "cm"), "XBIAS.XCW": ("cm", "enqb", "vcn"), "XBIAS.XCG": ("vss", "vcn", "vcn"),
@@ -182,7 +183,8 @@ RING = "ring"
 RING_NODES = ["n1", "n2", "n3", "n4", "n5"]
 
 # starving devices and the switch each one feeds, placed beyond it on the side away from the gate channel
-STARVING = {"XRING.XP2S": "XRING.XP2W", "XRING.XP3S": "XRING.XP3W", "XRING.XN3S": "XRING.XN3W", "XRING.XN4S": "XRING.XN4W"}
+STARVING = {"XRING.XP2S": "XRING.XP2W", "XRING.XP3S": "XRING.XP3W", "XRING.XN3S": "XRING.XN3W", "XRING.XN4P": "XRING.XN4W",
+            "XRING.XN4S": "XRING.XN4W"}
 
 # caps: stack, rail that takes the bottom plate, which side of the rail, and the terminal whose riser
 # takes the top plate

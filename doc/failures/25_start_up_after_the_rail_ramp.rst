@@ -49,12 +49,15 @@ Runs that were not adopted, each on the extracted netlist with only the bias lin
 
 Fix. In power-down vbn and the cascode gate vcn are joined to vbp (XJN, XJC), which XBPD and
 the cascode gate diode XCG pull down to a threshold above vss. The stacked vbn followers
-are gone. n4 is then held low by S4 within a microsecond of the ramp, and at enable the
-vbp diode, XCM and XPM all charge their lines from below. A start-up for the cascode gate
+are gone, and at enable the vbp diode, XCM and XPM all charge their lines from below. The
+first drawing of this fix (commit f2fcbd8) left n4 to S4 alone, and the lock case of the
+lockup bench drew 1674.4 nA at ss_cold in the clean-clone CI run: the kick had taken the
+joined lines to 0.12 V before the latch reset, where the starving nmos of S4 no longer pulls
+n4 down, and n4 drifted through mid-supply into S5. XN4P (0.3 um by 1 um, gate on enqb) now
+pulls s4 to vss in power-down, so S4's switch holds n4 low whatever the level of vbn, and
+the lock case draws 0.35 nA there. A start-up for the cascode gate
 loop senses vbp with XSS against the weak load XSL. While vbp sits near vdd with the block
 enabled, kick pulls vbp down (XKP), joins vbn to it (XJK) and lifts vcn through a follower
-(XKC), and it lets go once XSS carries more than XSL. On the extracted core the rampup
-bench now gives 28.1 ns at ss_cold with en 1 us after the ramp and 39.7 ns at ff_hot with
-en high through it. The last figure is set by the hub reference, which charges about
-400 fF of mirror gates on the ibias pin from 10 uA while the rail ramps, since the start-up
-aid shares its charge only at an enable edge.
+(XKC), and it lets go once XSS carries more than XSL. The last rampup figure, with en high
+through the ramp at ff_hot, is set by the hub reference, which settles about 30 ns after
+the ramp (failure note "Compact start-up column").

@@ -32,12 +32,13 @@ PHASE_PARK = 110e-9
 PHASE_STEP = 100e-12
 
 # rail ramp: 0 V to the corner's supply in 10 ns with no operating point, en rising 1 us after the ramp or high
-# throughout. Steps of up to 50 ps gave the settle times of 5 ps steps within 0.04 ns at ss_cold, in a third of
-# the time of 20 ps steps, most of which goes on the microsecond in power-down
+# throughout. Steps of up to 100 ps gave the settle times of 5 ps steps within 0.06 ns at ss_cold and ff_hot, in
+# a twelfth of their time, most of which goes on the microsecond in power-down. 100 ns after en gave the same
+# settle times as 150 ns
 RAMP = 10e-9
 RAMP_WAIT = 1e-6
-RAMP_RUN = 150e-9
-RAMP_MAX_STEP = 50e-12
+RAMP_RUN = 100e-9
+RAMP_MAX_STEP = 100e-12
 RAMP_CODES = (0, 15)
 PARKED_HIGH = ("v(xdut.n1)", "v(xdut.xcore.n3)", "v(xdut.xcore.n5)")
 PARKED_LOW = ("v(xdut.xcore.n4)", "v(clk)")

@@ -75,8 +75,18 @@ Supply current is the mean current from ``vdd1`` plus the hub reference that ent
        reference; a block started in the locked state (latch set, n5 high, n1 low) with en
        low and no reference; a running clock whose reference is removed at 60 ns and whose
        en falls at 80 ns. Current is the mean over the last 500 ns, because the parked bias
-       lines settle slowly through their followers.
+       lines settle slowly through the subthreshold devices that park them.
      - ``ipd_na`` and ``clk_pct`` (clk at the end) for each case
+   * - rampup
+     - command
+     - the rail of the block, the hub source, en and the ties ramps from 0 V to the corner's
+       supply in 10 ns with every node at 0 V and no operating point, at codes 0 and 15:
+       once with en low and rising 1 us after the ramp, once with en high throughout, each
+       100 ns past en or the ramp, at steps of up to 100 ps (below)
+     - ``park_high_pct`` (lowest of n1, n3 and n5) and ``park_low_pct`` (highest of n4 and
+       clk) 0.5 ns before en rises, ``late_settle_ns`` from en, ``high_settle_ns`` from the
+       end of the ramp; a clock that has not settled by the end of the run (its last five
+       periods more than 1% from the five before) prints the whole span after en or the ramp
    * - lockup_phase
      - command
      - a reference run at the default code, then four runs whose hub reference is removed at

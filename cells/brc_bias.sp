@@ -68,7 +68,7 @@ XJK vbp kick vbn vss sg13_lv_nmos w=0.30u l=0.13u ng=1   ; shares the kick with 
 * vbp near vdd leaves XCM, the cascode and the dac all off, a stable state that a rail ramp with en high
 * leaves behind. XSS senses vbp against the weak load XSL; while it is off, kick pulls vbp down and vcn up
 XSS live vbp vdd vdd sg13_lv_pmos w=2.00u l=1.00u ng=1   ; twice XCM, so the kick lets go once XCM carries a few uA
-XSL live enq vss vss sg13_lv_nmos w=0.15u l=10.0u ng=1   ; under 1 uA at ff, 0 C, open in power-down
+XSL live enq vss vss sg13_lv_nmos w=0.15u l=10.0u ng=1   ; 2.3 uA at tt and 3.5 uA at ff, 0 C while running, open in power-down
 XSIP kick live vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XSIN kick live vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XKP vbp kick vss vss sg13_lv_nmos w=2.00u l=0.13u ng=1   ; takes the 600 fF of vbp down in a few ns

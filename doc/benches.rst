@@ -302,8 +302,13 @@ levers:
   section keeps every finger a device of its own.
 - Search. The code search closes a nearly linear trim law in four runs (the reach row of
   the table above).
-- Faults. ``forced_reset_polarity`` reruns ``lockup_phase`` (about 40 s a corner) in place
-  of the 4 us lock-up deck. The lock-up deck takes steps of up to 2 ns once the blocks are
+- Rail ramp. rampup spends most of its time on the microsecond in power-down, so it takes
+  steps of up to 100 ps in place of 20 ps. Against 5 ps steps on the present core its settle
+  times moved by -0.04 ns (ss_cold, en 1 us after the ramp, 28.34 ns) and +0.06 ns (ff_hot,
+  en high, 39.40 ns), and runs that ended 100 and 150 ns after en gave the same settle
+  times (runs outside the project, code 0).
+- Faults. ``forced_reset_polarity`` reruns ``lockup_phase`` in place of the 4 us lock-up
+  deck, and ``startup_sense_on_vbn`` reruns ``rampup``. The lock-up deck takes steps of up to 2 ns once the blocks are
   parked, which gave the same currents at ff_cold and ff_hot in two thirds of the time.
 
 The decks (function, startup, power, powerdown, lockup, bias) keep every finger, since
@@ -317,17 +322,19 @@ figure by more than 0.1 points. Its reference opens at 45 ns too, since the wind
 back there, so it shows the step and the length of the run; the window itself rests on the
 runs of 200 ns above.
 
-The clean-clone ``.ci/run`` of commit 9592cf8 (empty HOME, 8 cores) took 153.4 CPU minutes
-of user time and 25.8 minutes, against 197 CPU minutes and 32.1 minutes before these
-levers. That is 33 minutes over the 120 that a 2-core machine needs. A window from 35 ns
-had brought the run to 136 CPU minutes (commit 309d69a), but it was not settled on the
-final core. A second clean-clone run of the same benches (commit d52ca29, which changes only
-documents and comments of the open list) took 140.1 CPU minutes and 23.8 minutes, so the
-CPU time of one run moves by about 9% from run to run on this machine. The table gives each bench's share, as the sum over its run folders of the time
+The clean-clone ``.ci/run`` of commit 903e683 (empty HOME, 8 cores, alone on the machine)
+took 232.4 CPU minutes of user time and 39.3 minutes, over the 200 CPU minutes of the
+whole run. The runs of the commit 9592cf8 before the power-down park and the start-up of
+the bias took 140.1 to 161.4 CPU minutes and 23.8 to 26.5 minutes. Most of the rise is the
+machine: the trim bench, whose runs did not change, took 93.0 CPU minutes against 59.0 to
+67.6, while ``signoff sim`` of the function deck at tt took 32.2 CPU s on the landed core and
+33.6 s on the present one, both on this machine. The rest comes from the rampup bench and
+its fault, and from the lock-up benches, whose ring now keeps running after the reference
+is removed. The table gives each bench's share, as the sum over its run folders of the time
 from the first file written to the last, which is its CPU time since every run is one
 ngspice thread (eight at once on eight cores).
 
-.. list-table:: CPU minutes of the clean-clone CI run, extracted core
+.. list-table:: CPU minutes of the clean-clone CI run of commit 903e683, extracted core
    :header-rows: 1
 
    * - Bench
@@ -337,63 +344,67 @@ ngspice thread (eight at once on eight cores).
    * - trim, corners (merged fingers)
      - 16 of about 105 ns
      - 5
-     - 15.9
+     - 21.2
    * - trim, mismatch samples (every finger)
      - 16 of about 100 ns
      - 10 at tt
-     - 51.7
+     - 71.8
    * - model
      - 11 transistor runs of about 105 ns, 4 model runs
      - 5
-     - 13.4
+     - 18.6
    * - reach (every finger)
      - 4 or 5 of about 110 ns
      - 10 at ss_cold
-     - 12.7
+     - 18.2
    * - supply
      - 8 or 9 of about 105 ns, the droop run of 345 ns
      - 5
-     - 10.2
+     - 14.6
    * - disable_fine
      - a reference run and 11 of about 80 ns
      - 5
-     - 8.6
+     - 11.3
    * - disable
      - a reference run and 8 of about 80 ns
      - 5
-     - 6.2
+     - 8.5
    * - startup (deck, every finger)
      - 2 blocks for 125 ns
      - 5
-     - 4.1
+     - 7.0
    * - lockup_phase
      - a reference run and 4 of about 345 ns at 100 ps
      - 5
-     - 3.1
+     - 7.1
    * - lockup (deck)
      - 3 blocks for 4 us
      - 5
-     - 2.7
+     - 6.7
+   * - rampup
+     - 2 runs of 1.11 us and 2 of 110 ns, steps of up to 100 ps
+     - 5
+     - 6.1
    * - drift, power, function, bias, powerdown
      -
      - 1 to 5
-     - 2.5
+     - 3.6
    * - fault ``swapped_starving_bias`` (model bench again, and its build)
      -
      - 5
-     - 13.7
+     - 14.5
    * - fault ``forced_reset_polarity`` (lockup_phase again, and its build)
      -
      - 5
-     - 4.5
-   * - ``signoff/brc_core.toml`` (DRC, LVS, core bench, layout fault)
+     - 6.7
+   * - fault ``startup_sense_on_vbn`` (rampup again, and its build)
      -
      - 5
-     - 2.5
-   * - venvs, extraction, model, tests and rules
+     - 5.1
+   * - ``signoff/brc_core.toml``, venvs, extraction, model, tests and rules
      -
      -
-     - about 1.5
+     - the rest, about 11
 
 The mismatch samples of the trim bench are a third of the run. They keep every finger, and
 each of their 160 runs spends 46 of its 100 ns waiting for the bias lines to settle after en.

@@ -9,7 +9,9 @@ buffer as schematic, with the same decks, commands and netlists as the signoff r
 without mismatch samples. The benches are read from the configuration when the run
 starts, so a bench added there is included, and a bench that no corner bears on is
 named and left out. ``make crossings-table`` writes the tables below from the folder
-that the run leaves in ``build/crossings``.
+that the run leaves in ``build/crossings``. The tables were made on the core before the power-down
+park and the start-up of the bias were drawn (commit 3958801 and before), and ``make
+crossings`` was not run on the present core, so they hold no ``rampup`` bench.
 
 Each bench has a table with a row for each crossing and a column for each figure. A
 figure that a bench prints several times is given by its worst value against the rows

@@ -44,8 +44,8 @@ so the dac current is (36 + code)/15 times the reference, and makes from it the 
 lines vbp and vbn, which set the starving current of the three starved stages in
 proportion. S2 ramps n2 up on its starving current and resets it to vss at once, S4 ramps
 n4 down and resets it to vdd at once, and S3 is the comparator between them. The NAND S1
-is one of the two basic stages and gates the ring with the latched enable. brc_core (latch, bias and ring) is drawn, 63.9 um by
-130.5 um:
+is one of the two basic stages and gates the ring with the latched enable. brc_core (latch, bias and ring) is drawn, 86.9 um by
+134.0 um:
 
 .. image:: figures/brc_core_layout.png
    :width: 30%
@@ -139,50 +139,62 @@ The figures that matter most to a user, from the same run:
      - Status
    * - Frequency at the default code 2
      - corner's own supply
-     - 201.0 MHz
-     - 184.6 MHz (ss_hot) to 199.0 MHz (ff_cold)
+     - 202.4 MHz
+     - 185.5 MHz (ss_hot) to 200.6 MHz (ff_cold)
      - 180 to 220 MHz at tt
      - met at tt
    * - Trim step
      - adjacent codes
-     - 1.24 to 1.91%
-     - 2.19% (ff_cold, code 0 to 1)
+     - 1.23 to 1.91%
+     - 2.17% (ff_cold, code 0 to 1)
      - at most 3%
      - met
    * - Error of the code nearest 200 MHz
      - corner's own supply
-     - 0.48% (code 2)
-     - 0.79% (ff_hot, code 4)
+     - 0.61% (code 1)
+     - 0.61% (tt, code 1)
      - at most 2%
      - met
    * - Supply deviation, 1.08 to 1.32 V
      - code trimmed at 1.2 V
-     - 1.72%
-     - 3.73% (ff_cold, 1.32 V)
+     - 1.78%
+     - 3.76% (ff_hot, 1.32 V)
      - at most 5%
      - met
    * - Start-up, en to settled period
      - codes 0 and 15
-     - 15.0 ns
-     - 32.5 ns (ss_cold, code 0)
+     - 14.3 to 19.8 ns
+     - 25.4 ns (ff_hot, code 0)
      - at most 40 ns
+     - met
+   * - Start-up after a rail ramp
+     - 10 ns ramp from 0 V, en 1 us later; codes 0 and 15
+     - 9.9 to 19.3 ns
+     - 28.1 ns (ss_cold, code 0)
+     - at most 40 ns (project row)
+     - met
+   * - Start-up with en high through the ramp
+     - from the end of a 10 ns ramp; codes 0 and 15
+     - 32.4 to 33.3 ns
+     - 39.5 ns (ff_hot, code 0)
+     - at most 40 ns (project row)
      - met
    * - Supply current
      - codes 0 and 15, reference included
-     - 85.5 to 110.3 uA
+     - 88.1 to 112.9 uA
      -
      - at most 120 uA at tt
      - met
    * - Power-down current
      - en low, reference off
      -
-     - 82.0 nA (ff_hot)
+     - 83.9 nA (ff_hot)
      - at most 100 nA at ff, 85 C
      - met
    * - Duty cycle
      - every code
-     - 48.4 to 48.9%
-     - 48.15% (ss_hot), 47.76% over the mismatch samples
+     - 48.6 to 49.2%
+     - 48.32% (ss_hot), 48.05% over the mismatch samples
      - 45 to 55%
      - met
    * - Swing, mean cycle maximum less minimum
@@ -193,31 +205,31 @@ The figures that matter most to a user, from the same run:
      - met
    * - Shortest clk high pulse at disable
      - en falling at any phase
-     - 48.7%
-     - 48.63% (ss_hot)
+     - 49.1%
+     - 48.85% (ss_hot)
      - at least 45% of the period
      - met
    * - Clock stop after en falls
      -
      - 0.97 periods
-     - 0.98 periods (ss_cold)
+     - 0.99 periods (ss_cold)
      - at most 2 periods
      - met
    * - Rail step excess (droop)
      - 60 mV steps, 3 ns edges
-     - 2.70%
-     - 2.76% (ss_cold)
+     - 2.91%
+     - 2.91% (tt)
      - at most 1%
      - missed at every corner
    * - Ripple, 20 mV peak at 1 MHz
      - model
-     - 0.13%
-     - 0.51% (ff_cold)
+     - 0.14%
+     - 0.52% (ff_hot)
      - at most 1%
      - met
    * - Temperature drift, 0 to 85 C
      - code trimmed at 27 C
-     - 1.69%
+     - 1.67%
      -
      - at most 4% at tt (stretch)
      - met
@@ -236,13 +248,14 @@ bench of the run):
 .. image:: figures/trim.png
 
 Each code adds 0.86 to 2.2% to the frequency, because it adds one unit to a starving current
-of 36 + code units, and the starved stages take 59 to 66% of the period at the trimmed code.
+of 36 + code units, and the starved stages take 59 to 75% of the period at the trimmed code
+(the model's ``share``).
 The code is static: set it before en rises.
 
 To choose a code, measure clk at the operating supply and temperature with the code at 2,
 then step the code by the frequency error over the local step (1.5 to 2.2% per code near
-200 MHz) and measure again. The nearest code is within 0.8% of 200 MHz at every corner.
-Code 13 reaches at least 209.3 MHz (ss_hot) and code 0 stays at or below 193.6 MHz (tt), so
+200 MHz) and measure again. The nearest code is within 0.62% of 200 MHz at every corner.
+Code 13 reaches at least 210.1 MHz (ss_hot) and code 0 stays at or below 195.0 MHz (tt), so
 the window keeps two codes in hand at the slow corners and room to trim down at the fast
 ones.
 
@@ -256,8 +269,8 @@ The supply bench trims to the code nearest 200 MHz at 1.2 V and then runs that c
 
 At the slow corners the frequency falls at the bottom of the range and is flat above
 1.2 V; at the fast corners it falls as the supply rises. The deviation from nominal is
-1.72% at tt, 3.09% at ss_cold and 3.50% at ss_hot (both at 1.08 V), and 3.73% at ff_cold
-and 3.67% at ff_hot (both at 1.32 V), at codes 2, 3, 5, 0 and 2. The sizing note, section
+1.78% at tt, 3.26% at ss_cold and 3.65% at ss_hot (both at 1.08 V), and 3.68% at ff_cold
+and 3.76% at ff_hot (both at 1.32 V), at codes 1, 3, 5, 0 and 1. The sizing note, section
 Balance, gives what sets each end of the curve.
 
 Rail steps. The droop run of the supply bench steps the whole rail in 60 mV steps with
@@ -270,8 +283,8 @@ the settled frequencies before and after its step (testbench note, section Rail 
 After each step the first cycle overshoots the new settled frequency, because a ramp that
 started at the old supply runs to a threshold at the new one, and the period then settles
 over about four cycles as vbn follows. The largest excess over the span of the settled
-frequencies is 2.70% of nominal at tt, 2.76% at ss_cold, 2.06% at ss_hot, 2.00% at ff_cold
-and 2.17% at ff_hot, over the project's own limit of 1% (open row ``droop``, out of reach
+frequencies is 2.91% of nominal at tt, 2.78% at ss_cold, 2.35% at ss_hot, 2.66% at ff_cold
+and 1.96% at ff_hot, over the project's own limit of 1% (open row ``droop``, out of reach
 for this ring after three attempts; sizing note, section Droop).
 
 Ripple. A 20 mV peak sine at 1 MHz on 1.2 V moves the clock as follows:
@@ -282,15 +295,15 @@ Ripple. A 20 mV peak sine at 1 MHz on 1.2 V moves the clock as follows:
    * - Corner
      - Model (signoff run)
    * - tt
-     - 0.13%
+     - 0.14%
    * - ss_cold
-     - 0.32%
+     - 0.35%
    * - ss_hot
-     - 0.38%
+     - 0.40%
    * - ff_cold
-     - 0.51%
-   * - ff_hot
      - 0.50%
+   * - ff_hot
+     - 0.52%
 
 The figure is the largest distance of one cycle's frequency from the settled frequency at a
 flat 1.2 V, over about two ripple periods, at the code trimmed at 1.2 V. The model row is
@@ -302,40 +315,53 @@ Start-up and disable
 
 .. image:: figures/startup.png
 
-At enable the start-up aid shares its charge onto the ibias pin, the bias lines vbp and vbn move from
-their parked levels, and the ring starts at once. The period settles within 5% of its final
-value in 10.1 to 15.0 ns at tt and in 32.5 ns at the slowest, ss_cold at code 0 (limit
-40 ns), as vbp and vbn settle on their 600 fF and 150 fF capacitors and the dac cascode gate
-on the 64 um cascode. The clock runs while they settle.
+In power-down the bias lines vbp, vbn and the dac cascode gate are joined and pulled down
+to about a threshold above vss, and every ring node sits at a defined level (n1, n3 and n5
+high, n2, n4 and clk low). The park is reached within a microsecond of the rail coming up
+with en low. At enable the start-up aid shares its charge onto the ibias pin, the bias
+lines are charged from their park by devices that are fully on, and the ring starts at
+once. The period settles within 5% of its final value in 14.3 to 19.8 ns at tt and in
+25.4 ns at the slowest, ff_hot at code 0 (limit 40 ns), as vbp and vbn settle on their
+600 fF and 150 fF capacitors and the dac cascode gate on the 64 um cascode. The clock runs
+while they settle.
+
+en may rise at any time after the rail. With en rising 1 us after a 10 ns ramp from 0 V
+the clock settles within 28.1 ns (ss_cold, code 0). With en held high while the rail
+ramps, a start-up circuit pulls the cascode gate loop of the bias out of its off state, and
+the clock settles within 39.5 ns of the end of the ramp (ff_hot, code 0), where the hub
+mirror of the testbench, which ramps with the rail, itself takes about 30 ns to settle.
+The project rows ``ramp_startup``, ``ramp_startup_enabled``, ``ramp_park_high`` and
+``ramp_park_low`` hold these cases at every corner.
 
 When en falls, the latch lets the current high pulse of clk finish, so no pulse is shorter
-than 48.6% of the period, and the clock stops within 0.98 periods. en falling at eight
+than 48.85% of the period, and the clock stops within 0.99 periods. en falling at eight
 phases of a cycle and in eleven 30 ps steps around the latch window were run at every
-corner. With en low and the reference off the block draws 82.0 nA at ff_hot, the corner of
+corner. With en low and the reference off the block draws 83.9 nA at ff_hot, the corner of
 that row. The lock-up bench, which powers the block down from a supply ramp, a locked state
-and a running clock, gives 16.4 to 25.6 nA at the other corners and 97.3 nA at ff_hot, 4 us
-after the park, while the bias lines still settle on their park followers.
+and a running clock, gives 0.3 to 19.5 nA at the other corners and 93.0 nA at ff_hot, 4 us
+after the park, while the bias lines still settle on the subthreshold devices that park
+them.
 
-If the hub takes ibias away before it drops en, the ring slows down on the decaying bias
-and stops part way through a ramp after 100 to 200 ns. When en then falls, clk and n1 are
-parked within 66.2 ns at every corner (ss_hot worst, project row ``lockup_park``, at most
-100 ns), through the latch window where the ring stopped with n1 high, and through the
-forced reset of the latch where it stopped in the n2 ramp.
+If the hub takes ibias away while en is high, vbp drifts up and the start-up pulls it down
+again, so the ring keeps running at 93 to 181 MHz on the kicked bias and draws 36 to 89 uA
+until en falls (code 2, 100 to 200 ns after the removal, runs outside signoff). When en then falls, clk and n1 are parked within 10.1 ns at every
+corner (ss_cold worst, project row ``lockup_park``, at most 100 ns), through the reset
+window of the latch.
 
 Reference current and temperature
 ---------------------------------
 
-The frequency moves by 0.59 to 0.74% for each percent of the reference current (model
+The frequency moves by 0.58 to 0.73% for each percent of the reference current (model
 bench, ibias at 0.9 and 1.1 times the bench current on the extracted core at the trimmed
-code and 1.2 V): tt 0.672, ss_cold 0.649, ss_hot 0.585, ff_cold 0.735, ff_hot 0.687. A
+code and 1.2 V): tt 0.674, ss_cold 0.644, ss_hot 0.581, ff_cold 0.732, ff_hot 0.690. A
 static error of the reference is trimmed out with the frequency, but any change of the
 reference with supply or temperature after trimming reaches the clock at this ratio. In the
 testbench the reference comes from a mirror on the same rail, whose own change with the
 supply is part of every supply figure above.
 
 Temperature drift, with the code trimmed at 27 C and the block then run at 0 and 85 C at the
-same process and supply (drift bench of the signoff run): at tt, code 2, 202.30 MHz at 0 C
-and 197.56 MHz at 85 C against 200.97 MHz, a drift of 1.69% (stretch row, at most 4%). The
+same process and supply (drift bench of the signoff run): at tt, code 1, 200.05 MHz at 0 C
+and 195.46 MHz at 85 C against 198.78 MHz, a drift of 1.67% (stretch row, at most 4%). The
 frequency falls with temperature. ``make drift`` runs the bench at the other process
 corners; it was not run on the present ring.
 
@@ -419,18 +445,20 @@ Runs behind this datasheet:
   tt for the trim error and step and the duty cycle, and at ss_cold for the code reach.
 - ``signoff/brc_core.toml``: zero DRC errors in the kit's deck, an LVS match, the
   extraction, and the core's own clock at every corner.
-- Planted faults: ``forced_reset_polarity`` (forced-reset pull-up on the wrong enable
-  phase, caught by ``lockup_park``: 102.0 ns at tt and 110 ns, the whole run, at
-  ss_cold),
-  ``swapped_starving_bias`` (caught by ``ripple``) and ``sparse_substrate_ties`` (caught by
-  the kit's LU.b rule).
+- Planted faults: ``startup_sense_on_vbn`` (the start-up sense pmos on vbn, caught by
+  ``ramp_startup_enabled``), ``swapped_starving_bias`` (caught by ``ripple``) and
+  ``sparse_substrate_ties`` (caught by the kit's LU.b rule). ``forced_reset_polarity``
+  (forced-reset pull-up on the wrong enable phase) is caught by no bench, since the
+  start-up keeps a ring without reference running until it parks through the latch
+  window, and is listed as open.
 - The crossings of the ranges (``make crossings``; crossings note).
 
 Not run on the present ring: ``make mismatch``, ``make ripple`` (transistors under ripple),
-``make drift`` at the corners other than tt, and ``make jitter``. The model was compared
+``make drift`` at the corners other than tt, ``make jitter``, and on the present core
+``make crossings``, ``make compare`` and ``make slow-bound``. The model was compared
 with the transistors only at the trimmed code of each corner, at 1.14 and 1.26 V.
 
-Open row, with its best figure: ``droop`` (2.76% at ss_cold), out of reach for this ring
+Open row, with its figure: ``droop`` (2.91% at tt, 2.09% at tt with attempt 3), out of reach for this ring
 after three recorded attempts (sizing note, section Droop). The rules LU.b and wide-metal
 spacing of brc_core are judged
 by ``make rules`` because signoff does not take a command that reads the GDS only.

@@ -16,8 +16,9 @@ needs. The first rebalancing attempt and the plan for the next one were
 read once more, which gave H1 to H8 (H1 to H3 from the attempt itself). The plan for the
 verification cost and the faster variant was read in the same way, and the landed netlists,
 waveforms and sign-off logs with runs of the extracted core gave J4 to J8 (J1 to J3 belong to
-the faster variant, which is not built yet). The figures quoted for the failing cases are
-hand estimates unless the row says otherwise.
+the faster variant, which is not built yet). A rail ramp from 0 V, run on the landed
+extracted core, gave K1. The figures quoted for the failing cases are hand estimates
+unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -299,10 +300,10 @@ hand estimates unless the row says otherwise.
    * - H7
      - A 90 nA power-down aim had no cut behind it: 97.0 nA at ff_hot.
      - medium
-     - The rows stay at 100 nA and 90 nA is an aim. The reworked bias (vbn parked two
-       thresholds below vdd by two stacked 0.13 um followers, no cascode resistor, the
-       cascode switch at 0.13 um) is the cut; the 0.5 um switches of S3 are kept. The
-       sizing note gives the figures.
+     - The rows stay at 100 nA and 90 nA is an aim. The reworked bias (no cascode
+       resistor, the cascode switch at 0.13 um, and vbn parked low, now joined to vbp as
+       in K1) is the cut; the 0.5 um switches of S3 are kept. The sizing note gives the
+       figures.
      - ``powerdown_current`` and ``lockup_current``
    * - H8
      - The ``swapped_starving_bias`` patch edited lines of the ring that a rebuilt ring
@@ -361,4 +362,11 @@ hand estimates unless the row says otherwise.
      - ``lockup_phase`` removes ibias at four phases of a period and drops en 200 ns later,
        when the ring has stalled; with a 20 ns gap the ring was still running. The forced
        reset was too slow for the 100 ns row at ss_hot and is now twice as strong.
-     - ``lockup_park`` and the faults check (``forced_reset_polarity``)
+     - ``lockup_park``; the ``forced_reset_polarity`` fault moves ``lockup_current``
+       since K1, because the start-up keeps a ring without reference running
+   * - K1
+     - A rail ramp with en low left n4 undriven (53.2 ns at ss_cold); with en high the dac
+       stayed off.
+     - high
+     - vbn and vcn joined to vbp in power-down; a start-up for the cascode gate loop.
+     - ``rampup`` rows

@@ -12,7 +12,7 @@ extracted netlist, and ``make layout-plot`` the picture in
 Floorplan
 ---------
 
-The core is 67.5 um by 130.5 um (8,806 um2). Devices are placed in rows of PCells,
+The core is 86.9 um by 134.0 um (11,645 um2). Devices are placed in rows of PCells,
 nmos and pmos rows sharing wide Metal1 rails, with a substrate tie under each vss rail
 and a 1 um n-well tie in each well. Outside the ring, every source, drain and gate is
 brought by a Metal2 stub to a Metal3 track of its net, and nets that run between rows
@@ -34,8 +34,10 @@ From the bottom up:
      - the five stages in signal order with their starving devices, and the enable
        devices on n1 and n4 (see Ring)
    * - bias
-     - cascode gate branch, start-up aid, dac switches and cascode, vbp and vbn diodes
-       and their power-down switches, and the vbp, vbn and aid MIMs
+     - cascode gate branch, start-up of the cascode gate loop (a column of its own, whose
+       10 um long load XSL sets the width of the core), start-up aid, dac switches and
+       cascode, vbp and vbn diodes, the switches that join vbn and vcn to vbp in
+       power-down, and the vbp, vbn and aid MIMs
    * - reference and dac
      - XREF in one row, then the unit array
 
@@ -93,10 +95,12 @@ has its drains on the left for that reason, joined across the channel on Metal2,
 n4 line passes under them to its gate.
 
 The starving devices stand beyond their switches, on the side away from the channel:
-XP2S and XP3S above the pmos, XN3S and XN4S below the nmos. In the band between the
-switches and the starving devices a Metal1 bar joins each starving device to its
-switch (p2, p3, s3 and s4), and another joins the drain of XMPE to n1. The nets that
-leave the ring (enq, x, xa, xb, vbp and vbn) run on Metal2 across the starving
+XP2S and XP3S above the pmos, XN3S, XN4P and XN4S below the nmos. XN4P, which parks s4 in
+power-down, stands in the starving row of S4 beside XN4S and is 1 um long so that its gate
+contact fits beside its vss strip. In the band between the switches and the starving
+devices a Metal1 bar joins each starving device to its switch (p2, p3, s3 and s4), and
+another joins the drain of XMPE to n1. The nets that
+leave the ring (enq, enqb, x, xa, xb, vbp and vbn) run on Metal2 across the starving
 devices to the tracks of channel a below the ring and channel c above it. A switch
 reaches its rail on Metal1, or on Metal2 where a starving device or a bar is in the
 way. Metal4 risers are kept off the ring group. The port n1 is labelled on the Metal1
@@ -118,7 +122,8 @@ counted twice if both were kept.
 
 The extracted core with ``pre_layout=1`` on its devices (``make slow-bound``) is therefore a
 slow bound: 179.0 MHz at tt, 1.2 V and the default code, against 201.2 MHz with
-``pre_layout=0`` (function bench of the CI run), 11.0% slower.
+``pre_layout=0`` (function bench of the CI run), 11.0% slower. These runs were made on the core before the power-down park and the start-up of
+the bias were drawn, and ``make slow-bound`` was not run on the present core.
 
 Matching
 --------

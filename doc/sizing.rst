@@ -369,46 +369,84 @@ operating point (ss_cold, code 15: 0.34272 to 0.34296%, where the old point was 
 one), and a ten times longer transient or the operating point alone gives the same figures
 within 0.00013 points at tt and ss_hot.
 
+Power-down park and start-up
+----------------------------
+
+In power-down vbn and the cascode gate vcn are joined to vbp (XJN and XJC, gates on enqb),
+and the joined lines are pulled down by the pmos follower XBPD and the cascode gate diode
+XCG. A rail ramp lifts vbp toward vdd on its 600 fF MIM while vbn and vcn stay near vss on
+theirs, so the join first shares the charge and the two pull-downs then take the lines to
+about a threshold above vss. One microsecond after a 10 ns ramp the joined lines sit at
+0.26 V at ss_cold and 0.14 to 0.22 V at the other corners (extracted core, code 0, runs
+outside signoff), where S4 holds n4 low and S3 holds n3 high. At enable the vbp diode, the cascode gate branch XCM and the vbn mirror
+XPM all have their gates low, so each line is charged from below by a device that is
+fully on.
+
+The cascode gate loop (vbp, XCM, vcn, the dac cascode, the dac, vbp) has a second stable
+state with vbp near vdd and no current. A ramp with en high leaves it there, since the
+park never acts. The start-up senses vbp with the pmos XSS (2 um by 1 um, twice XCM)
+against the load XSL (0.15 um by 10 um, on enq). While XSS carries less than XSL, the
+inverter XSIP and XSIN raises kick, which pulls vbp down through XKP (2 um), joins vbn to
+it through XJK and lifts vcn through the follower XKC. Once vbp is low enough for XSS to
+carry more than XSL, kick falls. In power-down XSL is open and XSS is on, so kick stays low
+and the start-up draws no current. While the block runs, XSL carries 2.3 uA at tt and
+3.5 uA at ff_cold (code 15, runs outside signoff), which is most of the rise of the supply
+current from 110.3 to 112.9 uA at tt. A 10 um length was meant to keep it under 1 uA, but
+the reverse short-channel effect of sg13_lv gives the long device a low threshold.
+
+The ``rampup`` bench ramps the rail from 0 V in 10 ns with no operating point, at codes 0
+and 15. With en rising 1 us after the ramp the clock settles within 28.1 ns (ss_cold), and
+with en high through the ramp within 39.5 ns of the end of the ramp (ff_hot), against
+40 ns, in the clean-clone CI run. The second figure is set by the hub reference: the hub
+mirror of the testbench ramps with the rail and settles about 30 ns after it, delivering up
+to 14.3 uA on the way (failure note "Compact start-up column"), and the clock follows its
+reference. The margin of 0.5 ns is what the hub leaves, and a drawing that moved vbp by
+a few fF of wiring took the figure to 40.55 ns. The start-up also
+acts when the hub removes ibias while en is high: vbp then rises, kick pulls it down again,
+and the ring keeps running at 93 to 181 MHz, drawing 36 to 89 uA (five corners, code 2,
+100 to 200 ns after the removal, runs outside signoff), until en falls. Failure note 25 gives the runs that led
+here.
+
 Current and leakage
 -------------------
 
-The supply current at tt, reference included, is 85.5 uA at code 0 and 110.3 uA at code
-15 (power bench), 8% below the 120 uA limit at code 15, so the aim of 5% in hand holds
+The supply current at tt, reference included, is 88.1 uA at code 0 and 112.9 uA at code
+15 (power bench), 6% below the 120 uA limit at code 15, so the aim of 5% in hand holds
 at both codes.
 
-Power-down draws 82.0 nA at ff_hot (powerdown bench), within the aim of 90 nA. The lock-up
+Power-down draws 83.9 nA at ff_hot (powerdown bench), within the aim of 90 nA. The lock-up
 bench, which reaches power-down from a supply ramp, a locked state and a running clock,
-gives 95.6 to 97.3 nA at ff_hot, within its 100 nA row but over the aim. The cut that
-reached 92.0 nA before is in the bias: vbn parks two thresholds below vdd through two
-stacked 0.13 um followers, the cascode resistor path is gone, and the dac cascode switch
-is 0.13 um long (before: 97.0 nA). The lock-up cases end above the plain power-down case
-because the followers that park vbp and vbn are in subthreshold near their park levels, so
-4 us after the park they still charge the bias lines with a current of about C n kT/q over
-the time since, whatever their width. The 600 fF vbp MIM of the droop section added about
-5 nA of it, and a 385 fF vbn MIM would have added 4 nA more (failure note "Larger vbn MIM
-raised the lock-up current"). The 0.5 um switches of S3, which hold about half of the
-ring's parked leakage, were left as they are, so the ss_cold curve carries no cost of the
-cut.
+gives 89.9 to 93.0 nA at ff_hot, within its 100 nA row but over the aim. The cut is in the
+bias: vbn and the cascode gate are parked low with vbp, so the 40 um2 of nmos gates on vbn
+no longer sit at 0.78 V as they did with the stacked followers of the landed bias (one nmos
+of 40 um by 2 um leaks 19.7 nA through its gate at 0.78 V and 0.4 nA at 0.3 V at ff, 85 C, in
+a dc run outside the project), the cascode
+resistor path is gone, and the dac cascode switch is 0.13 um long. The lock-up cases end
+above the plain power-down case because XBPD and XCG, which park the joined lines, are in
+subthreshold near their park level, so 4 us after the park they still discharge the lines
+with a current of about C n kT/q over the time since, and the 600 fF vbp MIM draws it from
+vdd. The 0.5 um switches of S3, which hold about half of the ring's parked leakage, were
+left as they are, so the ss_cold curve carries no cost of the cut.
 
 Lock-up after the reference is removed
 --------------------------------------
 
 The hub may take ibias away before it drops en, at any phase of the clock. The dac current
-then decays with the reference diode's gate charge, vbp drifts up and vbn down, and the
-ring slows down over about six cycles. It keeps switching for 110 to 180 ns after the
-removal at tt and ss_cold and then stops part way through a ramp. A ring that stops in the
-S4 ramp leaves n1 high, and the latch resets through its window (n1 and n4 high) as soon
-as en falls. A ring that stops in the n2 ramp leaves n1 and n4 low, so the window stays
-shut, and only the forced reset clears the latch: XPW, a weak pmos that needs no bias,
-charges the 54 fF MIM XCD on node d once en is low, and db then breaks the hold path of
-the latch.
+then decays with the reference diode's gate charge and vbp drifts up. Once XSS no longer
+carries more than its load, the start-up pulls vbp down again (section Power-down park and
+start-up), so the ring does not stall. It keeps running on the kicked bias until en falls,
+and it then parks through the reset window of the latch (n1 and n4 high). The forced reset
+of the latch (XPW, a weak pmos that needs no bias, charging the 54 fF MIM XCD on node d once
+en is low) stays for a ring that stops with n1 and n4 low, where the window stays shut, but
+no bench stops the ring there since the start-up acts. With the pull-up on the wrong phase
+(planted fault ``forced_reset_polarity``) the lock-up rows pass, so that fault is listed as
+a miss in signoff/pending.
 
 The ``lockup_phase`` bench removes the reference at four phases of one period (2.5, 27.5,
 52.5 and 77.5% of the period after n1 falls, the first in the n2 ramp, which the bench
 checks on its reference run), drops en 200 ns later and times the park (clk below 10% of
 the supply and n1 above 90% to the end of the run). The project row ``lockup_park`` allows
-100 ns. With a gap of 20 ns no phase at any corner needed the forced reset, since the ring
-was still running (park within 12.9 ns), so the bench waits until the ring has stalled.
+100 ns.
 
 .. list-table:: Park time after en falls (ns), extracted core, ``lockup_phase`` in the clean-clone CI run
    :header-rows: 1
@@ -420,39 +458,29 @@ was still running (park within 12.9 ns), so the bench waits until the ring has s
      - ff_cold
      - ff_hot
    * - 0 (n2 ramp)
-     - 0
-     - 56.9
-     - 32.1
-     - 0
-     - 32.8
-   * - 1
-     - 39.4
-     - 56.9
-     - 3.7
-     - 0
-     - 32.8
-   * - 2
-     - 39.4
-     - 34.4
-     - 66.2
-     - 27.1
-     - 6.7
-   * - 3
+     - 8.1
+     - 9.9
      - 3.0
-     - 0
-     - 62.4
-     - 27.1
-     - 0
-
-The forced reset sets the longest park times. The landed pull-up (0.15 um by 8 um) took
-66.7 ns at tt, 99.2 ns at ss_cold and more than 110 ns at ss_hot, so it is now 0.3 um wide
-(failure note "Forced reset too slow for a stalled ring"). At ff_cold it acts 27 ns after
-en falls, more than five periods after the window of a running ring, so a normal disable
-never meets it. Where the ring stops at a phase of the removal is set by how the bias
-decays, so the phase that needs the forced reset moves with the corner. With the planted
-fault ``forced_reset_polarity`` (XPW on enb) the ring crawls on by leakage alone, and the
-faults check of the clean-clone CI run found it parked only after 102.0 ns at tt and not
-within the 110 ns of the run at ss_cold (97.7 ns at ss_hot, 92.7 ns at ff_cold).
+     - 2.6
+     - 7.9
+   * - 1
+     - 7.5
+     - 3.3
+     - 2.0
+     - 2.8
+     - 0.7
+   * - 2
+     - 6.7
+     - 1.4
+     - 8.6
+     - 3.1
+     - 7.4
+   * - 3
+     - 7.4
+     - 10.1
+     - 3.0
+     - 2.8
+     - 6.2
 
 Droop
 -----
@@ -700,8 +728,10 @@ the basic stages at once, the ramps of S2 and S4 only once the ramp that started
 supply has reached its threshold at the new one, and each ramp node follows the rail only by
 the share of its load that goes to it. The droop row is therefore out of reach for this ring
 with its bias lines as they are, after three recorded attempts. Its figure in the product
-is 2.70% at tt and 2.76% at ss_cold in the clean-clone CI run (2.59% and 2.75% in the runs
-above, whose window opened 10 ns earlier), and 2.09% at tt with attempt 3. A
+is 2.91% at tt and 2.78% at ss_cold in the clean-clone CI run of the present core (2.70% and
+2.76% before the power-down park and the start-up of the bias added about 22 fF of wiring
+and the start-up devices to vbp; 2.59% and 2.75% in the runs above, whose window opened
+10 ns earlier), and 2.09% at tt with attempt 3. A
 supply for the ring that does not move with the rail, or a bias that follows a step within
 a cycle, would be a change of architecture and was not tried.
 
@@ -711,8 +741,9 @@ Open rows
 One project row is missed on the extracted core and stands in signoff/pending: ``droop``
 (section Droop). ``bias_ratio`` is met at 0.46% (ss_hot, code 15, schematic bias cell).
 Every row of the specification is met at every corner. The planted fault
-``forced_reset_polarity`` is caught by ``lockup_park`` (section Lock-up after the reference
-is removed).
+``startup_sense_on_vbn`` is caught by ``ramp_startup_enabled``, and
+``forced_reset_polarity`` is caught by no bench and listed as a miss (section Lock-up after
+the reference is removed).
 
 Rebalancing attempts
 --------------------

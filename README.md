@@ -6,6 +6,8 @@ five inverting stages: two basic stages, whose delay falls as the supply rises, 
 current-starved stages, whose delay rises with the supply. A bias mirror with a 4-bit
 binary trim sets the starving current from a 10 uA hub reference, an enable latch powers
 the block down without a runt pulse, and a squaring buffer drives 50 fF.
+In power-down the bias lines are joined and parked low, and a start-up of the bias lets en
+rise at any time after the rail comes up, or stay high while it ramps.
 
 The ring follows Biabanifard et al., "Combined Skewed CMOS Ring Oscillator",
 section 2 (basic and current-starved stages with opposite supply slopes).
@@ -46,59 +48,67 @@ attempts behind it.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| trim_error | at most 2% | 0.79% | ff_hot (code 4) | met |
-| trim_step | at most 3% | 2.19% | ff_cold, code 0 to 1 | met |
-| trim_error_mismatch | at most 2% | 0.86% | tt, sample 6 | met |
-| trim_step_mismatch | at most 3% | 2.11% | tt, sample 3 | met |
-| supply_deviation | at most 5% | 3.73% | ff_cold | met |
-| startup | at most 40 ns | 32.5 ns | ss_cold, code 0 | met |
-| supply_current | at most 120 uA | 110.3 uA | tt, code 15 | met |
-| powerdown_current | at most 100 nA | 82.0 nA | ff_hot | met |
-| duty | 45 to 55% | 48.15% | ss_hot | met |
-| duty_mismatch | 45 to 55% | 47.76% | tt, sample 8 | met |
-| clock_typical | 180 to 220 MHz | 201.0 MHz | tt, code 2 | met |
+| trim_error | at most 2% | 0.61% | tt (code 1) | met |
+| trim_step | at most 3% | 2.17% | ff_cold, code 0 to 1 | met |
+| trim_error_mismatch | at most 2% | 0.89% | tt, sample 8 | met |
+| trim_step_mismatch | at most 3% | 2.12% | tt, sample 8 | met |
+| supply_deviation | at most 5% | 3.76% | ff_hot | met |
+| startup | at most 40 ns | 25.4 ns | ff_hot, code 0 | met |
+| supply_current | at most 120 uA | 112.9 uA | tt, code 15 | met |
+| powerdown_current | at most 100 nA | 83.9 nA | ff_hot | met |
+| duty | 45 to 55% | 48.32% | ss_hot | met |
+| duty_mismatch | 45 to 55% | 48.05% | tt, sample 1 | met |
+| clock_typical | 180 to 220 MHz | 202.4 MHz | tt, code 2 | met |
 | clock_swing | at least 90% | 102.9% | ff_hot | met |
-| model_error | at most 2% | 0.11% | ss_hot | met (model against the extracted core) |
-| ripple | at most 1% | 0.51% | ff_cold | met (model) |
-| supply_deviation_typical (stretch) | at most 2% | 1.72% | tt | printed, met |
-| temperature_drift (stretch) | at most 4% | 1.69% | tt | printed, met |
+| model_error | at most 2% | 0.09% | ss_hot | met (model against the extracted core) |
+| ripple | at most 1% | 0.52% | ff_hot | met (model) |
+| supply_deviation_typical (stretch) | at most 2% | 1.78% | tt | printed, met |
+| temperature_drift (stretch) | at most 4% | 1.67% | tt | printed, met |
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| trim_window_low | code 13 at least 200 MHz | 209.3 MHz | ss_hot | met |
-| trim_window_high | code 0 at most 200 MHz | 193.6 MHz | tt | met |
-| trim_reach_mismatch | at most 2% | 0.60% | ss_cold, sample 10 | met |
+| trim_window_low | code 13 at least 200 MHz | 210.1 MHz | ss_hot | met |
+| trim_window_high | code 0 at most 200 MHz | 195.0 MHz | tt | met |
+| trim_reach_mismatch | at most 2% | 0.61% | ss_cold, sample 7 | met |
 | ramp_start | at most 10% of vdd from the reset rail | -0.12% | ff_hot | met |
 | trim_monotonic | no step against the sense of the law | 0 | every corner | met |
-| droop | at most 1% | 2.76% | ss_cold | open, out of reach after three attempts |
-| disable_pulse | at least 45% of the period | 48.63% | ss_hot | met |
-| disable_stop | at most 2 periods | 0.98 | ss_cold | met |
-| disable_fine_pulse | at least 45% | 48.66% | ss_hot | met |
+| droop | at most 1% | 2.91% | tt | open, out of reach after three attempts |
+| disable_pulse | at least 45% of the period | 48.85% | ss_hot | met |
+| disable_stop | at most 2 periods | 0.99 | ss_cold | met |
+| disable_fine_pulse | at least 45% | 48.88% | ss_hot | met |
 | disable_fine_stop | at most 2 periods | 0.87 | ss_hot | met |
-| lockup_current | at most 100 nA | 97.3 nA | ff_hot | met |
+| lockup_current | at most 100 nA | 93.0 nA | ff_hot | met |
 | lockup_clk | at most 10% of vdd | 0.0002% | ff_hot | met |
-| lockup_park | at most 100 ns | 66.2 ns | ss_hot | met |
+| lockup_park | at most 100 ns | 10.1 ns | ss_cold | met |
+| ramp_startup | at most 40 ns from en, 1 us after a rail ramp | 28.1 ns | ss_cold, code 0 | met |
+| ramp_startup_enabled | at most 40 ns from the end of a rail ramp with en high | 39.5 ns | ff_hot, code 0 | met |
+| ramp_park_high | n1, n3, n5 at least 90% of vdd before en | 99.99% | ff_hot | met |
+| ramp_park_low | n4, clk at most 10% of vdd before en | 0.004% | ff_hot | met |
 | bias_ratio | at most 0.5% | 0.46% | ss_hot, code 15 | met (schematic bias cell) |
 | bias_compliance | at most 0.6 V | 0.47 V | ss_cold | met (schematic bias cell) |
 
-The clean-clone `.ci/run` behind these figures took 25.8 minutes on 8 cores and 153 CPU
-minutes (user time), and a second run of the same benches 23.8 minutes and 140 CPU minutes,
-over the 120 CPU minutes that a 2-core machine needs within CI's limit. `doc/benches.rst`, section Run length and cost, gives each bench's
-share and the levers behind it.
+The clean-clone `.ci/run` behind these figures took 39.3 minutes on 8 cores and 232 CPU
+minutes (user time), over the 200 CPU minutes that a 2-core machine needs within CI's limit.
+`doc/benches.rst`, section Run length and cost, gives each bench's share and the levers
+behind it.
 
 `signoff run signoff/brc_core.toml` (kind analog) gives zero DRC errors in the kit's
 deck, an LVS match (Magic and netgen against `cells/brc_core.sp`), and its row
 `core_clock` (n1 at the default code, within 150 to 250 MHz at every corner). The
-project's own rule figures (`make rules`) are LU.b 18.9 um against 20 um and no
+project's own rule figures (`make rules`) are LU.b 19.4 um against 20 um and no
 wide-metal violation; signoff does not run them (a `tool:` row in `signoff/pending`).
-The planted faults are `forced_reset_polarity` (the forced-reset pull-up on the wrong
-enable phase, in the cell and in the drawn core, caught by `lockup_park`: a ring that
-stalled after the hub removed ibias is then never parked), `swapped_starving_bias` (the
-starving pmos of S2 on vbn, in the cell and in the drawn core, caught by the model's
-`ripple`) and `sparse_substrate_ties` (substrate ties under every second vss rail, caught
-by the kit's LU.b in `drc`).
+The planted faults are `startup_sense_on_vbn` (the pmos that senses vbp for the start-up
+of the cascode gate loop on vbn, in the cell and in the drawn core, caught by
+`ramp_startup_enabled`: a rail ramp with en high then leaves the dac off),
+`swapped_starving_bias` (the starving pmos of S2 on vbn, in the cell and in the drawn
+core, caught by the model's `ripple`) and `sparse_substrate_ties` (substrate ties under
+every second vss rail, caught by the kit's LU.b in `drc`). A fourth,
+`forced_reset_polarity` (the forced-reset pull-up of the latch on the wrong enable
+phase), is planted but caught by no bench, because the start-up keeps a ring whose
+reference was removed running until it parks through the latch window. It stands in
+`signoff/pending` as a miss.
 
 The block has no synthesisable logic: the enable latch is a transistor cell. No RTL
 bench, reset test, OpenROAD flow or logic fault applies.

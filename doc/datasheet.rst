@@ -6,8 +6,8 @@ SG13G2. It runs from one 1.2 V supply with sg13_lv devices and takes a 10 uA ref
 current from the hub. The oscillator is a combined ring of five inverting stages: two
 basic stages, whose delay falls as the supply rises, and three current-starved stages,
 whose delay rises with the supply, so that the two supply slopes largely cancel. A 4-bit
-binary trim sets the starving current, an enable latch stops the clock without a runt
-pulse and powers the block down, and a squaring buffer drives 50 fF.
+binary trim sets the starving current, an enable latch stops the clock and powers the
+block down, and a squaring buffer drives 50 fF.
 
 The ring follows Biabanifard et al., "Combined Skewed CMOS Ring Oscillator", section 2.
 
@@ -204,7 +204,8 @@ The figures that matter most to a user, from the same run:
      - at least 90% of vdd
      - met
    * - Shortest clk high pulse at disable
-     - en falling at any phase
+     - en falling at eight phases of a cycle and in eleven 30 ps steps around the latch
+       window; a fall at the latch's decision point can cut a pulse short
      - 49.1%
      - 48.85% (ss_hot)
      - at least 45% of the period
@@ -323,7 +324,11 @@ lines are charged from their park by devices that are fully on, and the ring sta
 once. The period settles within 5% of its final value in 14.3 to 19.8 ns at tt and in
 25.4 ns at the slowest, ff_hot at code 0 (limit 40 ns), as vbp and vbn settle on their
 600 fF and 150 fF capacitors and the dac cascode gate on the 64 um cascode. The clock runs
-while they settle.
+while they settle, and at tt and the fast corners its first periods are shorter than the
+final one (down to 0.52 of it at ff_cold, code 0, startup bench), so logic clocked from clk
+waits for the start-up time. The start-up figures hold with the testbench's hub mirror on a
+short line. Capacitance on the ibias line lengthens the start-up at the slow corners, and a
+long route takes it past 40 ns.
 
 en may rise at any time after the rail. With en rising 1 us after a 10 ns ramp from 0 V
 the clock settles within 28.1 ns (ss_cold, code 0). With en held high while the rail
@@ -333,10 +338,12 @@ mirror of the testbench, which ramps with the rail, itself takes about 30 ns to 
 The project rows ``ramp_startup``, ``ramp_startup_enabled``, ``ramp_park_high`` and
 ``ramp_park_low`` hold these cases at every corner.
 
-When en falls, the latch lets the current high pulse of clk finish, so no pulse is shorter
-than 48.85% of the period, and the clock stops within 0.99 periods. en falling at eight
-phases of a cycle and in eleven 30 ps steps around the latch window were run at every
-corner. With en low and the reference off the block draws 83.9 nA at ff_hot, the corner of
+When en falls, the latch lets the current high pulse of clk finish. A fall of en at the
+instant where the latch decides can leave it undecided for some nanoseconds, and it then
+cuts the next high pulse short (seen at ss_hot, code 2: falls within a window of 3 ps gave
+pulses of 7.8 to 48% of the period, runs outside signoff). With en falling at eight phases
+of a cycle and in eleven 30 ps steps around the latch window at every corner, no pulse was
+shorter than 48.85% of the period, and the clock stopped within 0.99 periods. With en low and the reference off the block draws 83.9 nA at ff_hot, the corner of
 that row. The lock-up bench, which powers the block down from a supply ramp, a locked state
 and a running clock, gives 0.3 to 19.5 nA at the other corners and 93.0 nA at ff_hot, 4 us
 after the park, while the bias lines still settle on the subthreshold devices that park

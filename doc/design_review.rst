@@ -118,7 +118,8 @@ unless the row says otherwise.
        the ring starved on both edges; failure note 20), so enq has settled before n5
        rises. A rising en sets it at once.
      - ``disable_fine_pulse`` and ``disable_fine_stop``: en steps of 30 ps around the edge
-       of n4 that closes the window
+       of n4 that closes the window; a fall within 3 ps of the decision point still leaves
+       the latch undecided and cuts a pulse short (datasheet, section Start-up and disable)
    * - F1
      - A fast droop of the rail while the clock runs leaves vbp and vbn some mV off for
        about 15 ns, so single periods stretch by several times the static change.

@@ -5,7 +5,7 @@ IHP SG13G2, built from sg13_lv devices on one 1.2 V supply. It is a combined rin
 five inverting stages: two basic stages, whose delay falls as the supply rises, and three
 current-starved stages, whose delay rises with the supply. A bias mirror with a 4-bit
 binary trim sets the starving current from a 10 uA hub reference, an enable latch powers
-the block down without a runt pulse, and a squaring buffer drives 50 fF.
+the block down and parks clk low, and a squaring buffer drives 50 fF.
 In power-down the bias lines are joined and parked low, and a start-up of the bias lets en
 rise at any time after the rail comes up, or stay high while it ramps.
 

@@ -205,6 +205,21 @@ def test_decks_use_the_default_code(deck):
     assert sum(1 << int(bit) for bit, cell in cells.items() if cell == "sg13g2_tiehi") == sim.DEFAULT_CODE
 
 
+def test_ramp_deck_starts_dead_with_en_high_or_late():
+    setup = sim.Setup(Path("header.spice"), Path("cells.spice"), Path("x"), VDD, 27)
+    rail = [(0.0, 0.0), (10e-9, VDD)]
+    high = sim.deck(setup, code=2, supply=VDD, stop=110e-9, rail=rail, en_rise=None, dead=True, max_step=100e-12)
+    late = sim.deck(setup, code=2, supply=VDD, stop=1.11e-6, rail=rail, en_rise=1.01e-6, dead=True)
+    plain = sim.deck(setup, code=2, supply=VDD, stop=100e-9)
+
+    assert "venb enb_in 0 pwl(0 0)" in high
+    assert re.search(r"(?m)^tran 20p 1\.1e-07 0 100p uic$", high)
+    assert f"venb enb_in 0 pwl(0 {VDD} 1.01e-06 {VDD} 1.0101e-06 0)" in late
+    assert re.search(r"(?m)^tran 20p 1\.11e-06 uic$", late)
+    assert re.search(r"(?m)^tran 20p 1e-07$", plain)
+    assert f"vdd1 vdd 0 pwl(0 0 1e-08 {VDD})" in high
+
+
 def test_unknown_process_fails():
     with pytest.raises(sim.SimError, match="nokit|no process"):
         sim.Setup.for_corner(CASES / "nokit", "nokit", 1.2, 27)
@@ -407,3 +422,48 @@ def test_settled_run_that_stays_short_fails(monkeypatch):
     with pytest.raises(MeasureError, match="clk cycles"):
         benches.settled(sim.Setup(None, None, Path("x"), VDD, 27), 2, VDD, "run", 5e-9)
     assert len(stops) == 2
+
+
+# rail-ramp bench
+
+def ramp_run(worst_high, worst_low, settle_period=5e-9):
+    """A fake sim.run for rampup: a parked ring with one node off its rail, then a clock from en."""
+    def run(folder, text, output="wave.txt"):
+        late = "enb_in 0 pwl(0 0)" not in text
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)", text).group(1))
+        time = np.arange(0.0, stop, 20e-12)
+        start = benches.RAMP + (benches.RAMP_WAIT if late else 0.0)
+        phase = np.clip(time - start - 1e-9, 0.0, None) / settle_period
+        clk = np.where((time > start + 1e-9) & (phase % 1 < 0.5), VDD, 0.0)
+        data = {"time": time, "v(clk)": clk, "v(en)": np.where(time > start, VDD, 0.0)}
+        for probe in benches.PARKED_HIGH:
+            data[probe] = np.full_like(time, (0.5 if probe == worst_high else 0.99) * VDD)
+        data[benches.PARKED_LOW[0]] = np.full_like(time, (0.3 if worst_low == benches.PARKED_LOW[0] else 0.01) * VDD)
+        if worst_low == "v(clk)":
+            data["v(clk)"] = np.where(time < start, 0.2 * VDD, clk)
+        return data
+    return run
+
+
+@pytest.mark.parametrize("worst_high", benches.PARKED_HIGH)
+@pytest.mark.parametrize("worst_low", benches.PARKED_LOW)
+def test_rampup_picks_the_worst_park_level(monkeypatch, capsys, worst_high, worst_low):
+    monkeypatch.setattr(sim, "run", ramp_run(worst_high, worst_low))
+    benches.rampup(sim.Setup(None, None, Path("x"), VDD, 27))
+    found = figures(capsys)
+    assert found["park_high_pct"] == [pytest.approx(50.0)] * 2
+    assert found["park_low_pct"] == [pytest.approx(30.0 if worst_low == benches.PARKED_LOW[0] else 20.0)] * 2
+    assert found["late_settle_ns"] == [pytest.approx(1.0, abs=0.05)] * 2
+    assert found["high_settle_ns"] == [pytest.approx(1.0, abs=0.05)] * 2
+
+
+def test_rampup_prints_the_run_length_for_a_dead_clock(monkeypatch, capsys):
+    def dead(folder, text, output="wave.txt"):
+        data = ramp_run("v(xdut.n1)", "v(clk)")(folder, text, output)
+        data["v(clk)"] = np.zeros_like(data["time"])
+        return data
+    monkeypatch.setattr(sim, "run", dead)
+    benches.rampup(sim.Setup(None, None, Path("x"), VDD, 27))
+    found = figures(capsys)
+    assert found["high_settle_ns"] == [pytest.approx(benches.RAMP_RUN * 1e9, abs=0.1)] * 2
+    assert found["late_settle_ns"] == [pytest.approx(benches.RAMP_RUN * 1e9, abs=0.1)] * 2
